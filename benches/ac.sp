@@ -1,0 +1,37 @@
+* titlna ac: closed-loop gain and band edges
+.include spice/core.spice
+.include spice/lna.spice
+.include benches/fixture.inc
+.param neigh_ac=0
+iref vdd irefpin dc 10u
+xlna inp inn outp outn irefpin vdd 0 lna
+
+* transducer motional arm, 2 MHz, Qm 8
+rm inp m1 200
+lm m1 m2 127u
+cm m2 m3 49.7p
+vtx m3 inn dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn)
+ac dec 40 1k 200Meg
+let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_2mhz_db find gain at=2e6
+let edge = gain_2mhz_db - 3
+meas ac f_low when gain=edge rise=1
+meas ac f_high when gain=edge fall=last
+if gain_2mhz_db > 0
+  if f_low > 0
+    if f_high > 2e6
+      echo "gain_2mhz_db = $&gain_2mhz_db"
+      let f_high_mhz = f_high/1e6
+      let f_low_khz = f_low/1e3
+      echo "f_high_mhz = $&f_high_mhz"
+      echo "f_low_khz = $&f_low_khz"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+* titlna stab: signal and common-mode loop gain by double injection at the OTA outputs
+.include benches/fixture.inc
+.param neigh_ac=0
+.param vdm=0 idm=0 vcm=0 icm=0
+iref vdd irefpin dc 10u
+
+* the top level opened at the OTA outputs
+xota gp gn xp xn cmc cmn vbhead vbpc vdd 0 ota
+xcmfb outp outn vtrip cmc cmn vbtail vdd 0 cmfb
+xreplica vtrip vbhead vdd 0 replica
+xbias irefpin vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn 0 fbnet
+xinbias inp inn 0 inbias
+
+* injection, x at the OTA, y at feedback, sense and load
+vip xp outp dc 0 ac {vdm+vcm}
+vin xn outn dc 0 ac {vcm-vdm}
+iip 0 xp dc 0 ac {idm+icm}
+iin 0 xn dc 0 ac {icm-idm}
+
+* transducer motional arm, source quiet
+rm inp m1 200
+lm m1 m2 127u
+cm m2 m3 49.7p
+vtx m3 inn dc 0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xp) v(xn) v(outp) v(outn) i(vip) i(vin)
+
+* signal loop
+alterparam vdm=1
+reset
+ac dec 40 1k 2G
+let vx = v(xp)-v(xn)
+let vy = v(outp)-v(outn)
+let tv = -vx/vy
+alterparam vdm=0
+alterparam idm=1
+reset
+ac dec 40 1k 2G
+let iy = (i(vip)-i(vin))/2
+let ti = -(iy-1)/iy
+let tdm = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+
+* common-mode loop
+alterparam idm=0
+alterparam vcm=1
+reset
+ac dec 40 1k 2G
+let vx = (v(xp)+v(xn))/2
+let vy = (v(outp)+v(outn))/2
+let tv = -vx/vy
+alterparam vcm=0
+alterparam icm=1
+reset
+ac dec 40 1k 2G
+let iy = (i(vip)+i(vin))/2
+let ti = -(iy-1)/iy
+let tcm = (ac3.tv*ti-1)/(ac3.tv+ti+2)
+
+* margins: phase at the last unity crossing, zero when the loop has no gain at DC
+setplot ac2
+let tdb = vdb(tdm)
+let tph = 180/pi*cph(tdm)
+meas ac fdm when tdb=0 fall=last
+meas ac phdmc find tph when tdb=0 fall=last
+let pm_signal_deg = 180 + phdmc
+echo "pm_signal_deg = $&pm_signal_deg"
+let dcdm = tdb[0]
+echo "loop_dc_signal_db = $&dcdm"
+echo "f_unity_signal_mhz = $&fdm"
+setplot ac4
+let tdb = vdb(tcm)
+let tph = 180/pi*cph(tcm)
+let dccm = tdb[0]
+echo "loop_dc_cm_db = $&dccm"
+meas ac fcm when tdb=0 fall=last
+meas ac phcmc find tph when tdb=0 fall=last
+let pm_cmfb_deg = 180 + phcmc
+echo "pm_cmfb_deg = $&pm_cmfb_deg"
+.endc
+.end

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Harmonic distortion of the thd bench output, from the raw file the deck writes."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from titlna.measure import MeasurementError  # noqa: E402
+from titlna.measure.distortion import harmonics, hd_dbc, thd_dbc  # noqa: E402
+from titlna.measure.raw import read_raw  # noqa: E402
+
+
+def measure(raw, vector, f0, cycles):
+    vectors = read_raw(raw, require=("time", vector))
+    record = (vectors["time"], vectors[vector.lower()], f0, cycles)
+    figures = {
+        "thd_dbc": thd_dbc(*record),
+        "hd2_dbc": hd_dbc(*record, order=2),
+        "hd3_dbc": hd_dbc(*record, order=3),
+        "vout_pp_v": 2 * harmonics(*record, count=1)[0],
+    }
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"non-finite {', '.join(bad)}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", default="thd.raw", help="raw file, relative to SIGNOFF_DIR")
+    parser.add_argument("--vector", default="vod", help="differential output vector")
+    parser.add_argument("--f0", type=float, default=1e6, help="tone frequency in Hz")
+    parser.add_argument("--cycles", type=int, default=4, help="periods at the end of the record to analyse")
+    args = parser.parse_args()
+
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        sys.exit("thd_post: SIGNOFF_DIR is not set")
+    try:
+        figures = measure(Path(run_dir) / args.raw, args.vector, args.f0, args.cycles)
+    except MeasurementError as error:
+        sys.exit(f"thd_post: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,43 @@
+* ota: inverter-based current-mirror OTA with cross-coupled gain boost
+.subckt ota gp gn outp outn cmc cmn vbhead vbpc vdd vss
+
+* head, 240 uA, gm/ID 20 at L 0.5 so vdsat stays near 0.1 V at slow_cold; 24 fingers of the bias diode
+xmh head vbhead vdd vdd sg13_lv_pmos w=710.4u l=0.5u ng=24
+
+* input PMOS, 120 uA each, gm/ID 22 at L 0.3: weak inversion keeps vsg low, short L keeps Cgd small
+xmpp xp gp head head sg13_lv_pmos w=384u l=0.3u ng=32
+xmpn xn gn head head sg13_lv_pmos w=384u l=0.3u ng=32
+
+* input NMOS, 42 uA each, gm/ID 11 at L 0.7 (2.125 um fingers)
+xmnp xp gp vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
+xmnn xn gn vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
+
+* diode md, 42 uA each, same fingers so node x rests at the gate voltage
+xmdp xp xp vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
+xmdn xn xn vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
+
+* cross-coupled pair, 36 uA each, r = 0.95; the output conductances at x keep the net conductance positive
+xmcp xp xn vss vss sg13_lv_nmos w=8.075u l=0.7u ng=4
+xmcn xn xp vss vss sg13_lv_nmos w=8.075u l=0.7u ng=4
+
+* output NMOS, K = 0.75 mirror of md, 31 uA; xn drives outp for negative feedback through Cf
+xmop outp xn vss vss sg13_lv_nmos w=6.375u l=0.7u ng=3
+xmon outn xp vss vss sg13_lv_nmos w=6.375u l=0.7u ng=3
+
+* pull-up, 35 uA each, gm/ID 10 at L 0.5, cascode at L 0.3
+xmup pcp cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=1
+xmun pcn cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=1
+xmcap outp vbpc pcp vdd sg13_lv_pmos w=20u l=0.3u ng=2
+xmcan outn vbpc pcn vdd sg13_lv_pmos w=20u l=0.3u ng=2
+
+* sink, 5 uA each at balance, W/L 2 so a high cmn sinks more than the largest pull-up
+xmsp outp cmn vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsn outn cmn vss vss sg13_lv_nmos w=4u l=2u ng=1
+
+* estimated wire loads
+cwh head vss 20f
+cwxp xp vss 5f
+cwxn xn vss 5f
+cwop outp vss 15f
+cwon outn vss 15f
+.ends ota

@@ -1,0 +1,18 @@
+* replica: quarter of one input half, gate tied to its own node x
+.subckt replica vtrip vbhead vdd vss
+
+* head, 30 uA, three fingers against the OTA head's 24
+xmh headr vbhead vdd vdd sg13_lv_pmos w=88.8u l=0.5u ng=3
+
+* inverter, quarter of one side
+xmp vtrip vtrip headr headr sg13_lv_pmos w=96u l=0.3u ng=8
+xmn vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
+
+* md and mcc, quarter size; mcc gate sits on x here as both sides rest at one voltage
+xmd vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
+xmc vtrip vtrip vss vss sg13_lv_nmos w=2.019u l=0.7u ng=1
+
+* estimated wire loads
+cwh headr vss 5f
+cwt vtrip vss 10f
+.ends replica

@@ -1,0 +1,1 @@
+"""Design support code for the titlna LNA."""

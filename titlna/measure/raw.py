@@ -1,0 +1,55 @@
+"""Reading ngspice raw files."""
+
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from titlna.measure import RawFileError
+
+
+def read_raw(path, require=()):
+    """Return the vectors of the first plot in an ngspice raw file by lower-case name.
+
+    The sweep axis is real (``time`` or ``frequency``), AC traces stay complex.
+    Every name in ``require`` must be present.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path}: no such raw file")
+    if path.stat().st_size == 0:
+        raise RawFileError(f"{path}: raw file is empty")
+
+    # spicelib raises many exception types on a damaged file
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise RawFileError(f"{path}: cannot read raw file ({error})") from error
+    if raw.get_nr_plots() == 0 or raw.nPoints == 0:
+        raise RawFileError(f"{path}: no plot with data in raw file")
+
+    # spicelib takes a number cut off at the end of an ascii file for a shorter valid one
+    if raw.raw_type.lower().startswith("values") and not path.read_bytes().endswith(b"\n"):
+        raise RawFileError(f"{path}: ascii raw file is truncated")
+
+    names = raw.get_trace_names()
+    points = raw.nPoints
+    vectors = {name.lower(): np.asarray(raw.get_trace(name).get_wave()) for name in names}
+
+    # the axis of an AC or noise plot is stored as complex
+    axis = names[0].lower()
+    if np.iscomplexobj(vectors[axis]):
+        if np.any(vectors[axis].imag != 0):
+            raise RawFileError(f"{path}: sweep axis {axis} is not real")
+        vectors[axis] = vectors[axis].real
+
+    for name, values in vectors.items():
+        if values.shape != (points,):
+            raise RawFileError(f"{path}: vector {name} has {values.size} of {points} points")
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: vector {name} has non-finite values")
+
+    missing = [name for name in require if name.lower() not in vectors]
+    if missing:
+        raise RawFileError(f"{path}: no vector {', '.join(missing)} (has {', '.join(vectors)})")
+    return vectors
