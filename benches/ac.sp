@@ -2,6 +2,7 @@
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
+vsup sup 0 dc {vdd}
 .param neigh_ac=0
 iref vdd irefpin dc 10u
 xlna inp inn outp outn irefpin vdd 0 lna

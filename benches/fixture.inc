@@ -1,7 +1,6 @@
 * shared bench fixture: supply grid of a digital neighbour, transducer C0 and loads
 
-* supply through package and a grid shared with the neighbour
-vsup sup 0 dc {vdd}
+* supply through package and a grid shared with the neighbour; each bench drives sup
 rpkg sup pkg 0.2
 lpkg pkg grid 2n
 cdecap grid 0 100p

@@ -1,5 +1,6 @@
 * titlna stab: signal and common-mode loop gain by double injection at the OTA outputs
 .include benches/fixture.inc
+vsup sup 0 dc {vdd}
 .param neigh_ac=0
 .param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u

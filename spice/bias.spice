@@ -10,7 +10,7 @@ xm10 s1 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm1c vbhead iref s1 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xph vbhead vbhead vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=1
 
-* tail reference, 10 uA, half the CMFB tail
+* tail reference, 10 uA, a third of the CMFB tail
 xm20 s2 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm2c vbtail iref s2 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpt vbtail vbtail vdd vdd sg13_lv_pmos w=30u l=0.5u ng=2

@@ -24,15 +24,15 @@ xmcn xn xp vss vss sg13_lv_nmos w=8.075u l=0.7u ng=4
 xmop outp xn vss vss sg13_lv_nmos w=6.375u l=0.7u ng=3
 xmon outn xp vss vss sg13_lv_nmos w=6.375u l=0.7u ng=3
 
-* pull-up, 35 uA each, gm/ID 10 at L 0.5, cascode at L 0.3
-xmup pcp cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=1
-xmun pcn cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=1
+* pull-up, 40 uA each, gm/ID 10 at L 0.5 in the 4 um fingers of the cmc diode, cascode at L 0.3
+xmup pcp cmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmun pcn cmc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xmcap outp vbpc pcp vdd sg13_lv_pmos w=20u l=0.3u ng=2
 xmcan outn vbpc pcn vdd sg13_lv_pmos w=20u l=0.3u ng=2
 
-* sink, 5 uA each at balance, W/L 2 so a high cmn sinks more than the largest pull-up
-xmsp outp cmn vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmsn outn cmn vss vss sg13_lv_nmos w=4u l=2u ng=1
+* sink, 9 uA each at balance, W/L 2 at L 4 so a high cmn sinks more than the largest pull-up
+xmsp outp cmn vss vss sg13_lv_nmos w=8u l=4u ng=1
+xmsn outn cmn vss vss sg13_lv_nmos w=8u l=4u ng=1
 
 * estimated wire loads
 cwh head vss 20f

@@ -1,0 +1,35 @@
+* titlna psrr: differential output from ripple on the shared supply grid
+.include spice/core.spice
+.include spice/lna.spice
+.include benches/fixture.inc
+vsup sup 0 dc {vdd}
+.param neigh_ac=0
+.param tx_ac=1
+iref vdd irefpin dc 10u
+xlna inp inn outp outn irefpin vdd 0 lna
+
+* transducer motional arm
+rm inp m1 200
+lm m1 m2 127u
+cm m2 m3 49.7p
+vtx m3 inn dc 0 ac {tx_ac}
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(vdd)
+
+* differential gain, then the neighbour's current into the grid
+ac lin 1 1e6 1e6
+let adm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+alterparam tx_ac=0
+alterparam neigh_ac=1
+reset
+ac lin 1 1e6 1e6
+let ripple = mag(v(vdd))
+let odm = mag(v(outp)-v(outn))
+let psrr = ac1.adm*ripple/odm
+let psrr_1mhz_db = 20*log10(psrr)
+echo "psrr_1mhz_db = $&psrr_1mhz_db"
+.endc
+.end

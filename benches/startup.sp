@@ -1,0 +1,82 @@
+* titlna startup: power-up with a late reference, and release from held gates and outputs
+.include benches/fixture.inc
+.param neigh_ac=0
+.param ramp=1 iref_start=0 hold=0 held_high=0
+vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
+iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
+
+* the top level, gates and outputs open to the hold switches
+xota gp gn outp outn cmc cmn vbhead vbpc vdd 0 ota
+xcmfb outp outn vtrip cmc cmn vbtail vdd 0 cmfb
+xreplica vtrip vbhead vdd 0 replica
+xbias irefpin vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn 0 fbnet
+xinbias inp inn 0 inbias
+
+* hold switches, released at 1 us
+vhold held 0 dc {0.7+held_high*(vdd-0.7)}
+vctl ctl 0 pwl(0 {hold} 1u {hold} 1.1u 0)
+shgp gp held ctl 0 swhold
+shgn gn held ctl 0 swhold
+shop outp held ctl 0 swhold
+shon outn held ctl 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e14
+
+* transducer motional arm, source quiet
+rm inp m1 200
+lm m1 m2 127u
+cm m2 m3 49.7p
+vtx m3 inn dc 0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(vtrip) v(gp) v(gn) v(vdd) v(grid)
+
+* start 1: supply ramp from zero, reference 20 us late
+tran 20n 300u 0 50n uic
+let err = abs((v(outp)+v(outn))/2-v(vtrip))
+meas tran efinal find err at=300u
+meas tran tlast when err=0.01 fall=last
+let t95 = 9.5e-6
+let settle_ramp_us = 300
+if efinal < 0.01
+  let settle_ramp_us = (tlast-t95)*1e6
+end
+let lna = v(vdd)*(v(grid)-v(vdd))
+meas tran pavg avg lna from=280u to=300u
+let power_mw = pavg*1e3
+echo "settle_ramp_us = $&settle_ramp_us"
+
+* starts 2 and 3: gates and outputs held at 0.7 V, then at the supply
+alterparam ramp=0
+alterparam iref_start=10u
+alterparam hold=1
+reset
+tran 20n 300u 0 50n
+let err = abs((v(outp)+v(outn))/2-v(vtrip))
+meas tran efinal2 find err at=300u
+meas tran tlast2 when err=0.01 fall=last
+let settle_mid_us = 300
+if efinal2 < 0.01
+  let settle_mid_us = (tlast2-1.1e-6)*1e6
+end
+echo "settle_mid_us = $&settle_mid_us"
+
+alterparam held_high=1
+reset
+tran 20n 300u 0 50n
+let err = abs((v(outp)+v(outn))/2-v(vtrip))
+meas tran efinal3 find err at=300u
+meas tran tlast3 when err=0.01 fall=last
+let settle_high_us = 300
+if efinal3 < 0.01
+  let settle_high_us = (tlast3-1.1e-6)*1e6
+end
+echo "settle_high_us = $&settle_high_us"
+
+let ocm_settle_us = max(tran1.settle_ramp_us, max(tran2.settle_mid_us, settle_high_us))
+echo "ocm_settle_us = $&ocm_settle_us"
+echo "power_mw = $&tran1.power_mw"
+.endc
+.end

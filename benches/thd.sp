@@ -1,0 +1,32 @@
+* titlna thd: 1 MHz tone at 420 mVpp differential output
+.include spice/core.spice
+.include spice/lna.spice
+.include benches/fixture.inc
+vsup sup 0 dc {vdd}
+.param neigh_ac=0
+iref vdd irefpin dc 10u
+xlna inp inn outp outn irefpin vdd 0 lna
+
+* transducer motional arm with the tone source
+rm inp m1 200
+lm m1 m2 127u
+cm m2 m3 49.7p
+vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* source amplitude for 420 mVpp at the output of this corner
+ac lin 1 1e6 1e6
+let vpeak = 0.21/mag(v(outp)-v(outn))
+let vpk = vpeak
+alter @vtx[sin] = [ 0 $&vpk 1e6 ]
+
+* settle through the high-pass corner, then eight periods
+tran 2n 30u 21.5u
+let vod = v(outp)-v(outn)
+write thd.raw vod
+.endc
+.end
