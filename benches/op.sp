@@ -1,25 +1,66 @@
-* titlna operating point
-.include spice/core.spice
-.include spice/lna.spice
+* titlna operating point: currents at node x, output headroom, CMFB strength and Cp
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
 .param neigh_ac=0
+.param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u
-xlna inp inn outp outn irefpin vdd 0 lna
+.include benches/opened.inc
+
+* transducer motional arm
 rm inp m1 200
 lm m1 m2 127u
 cm m2 m3 49.7p
-vtx m3 inn dc 0
+vtx m3 inn dc 0 ac 1
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 op
-print v(outp) v(outn) v(xlna.gp) v(xlna.gn) v(xlna.xcore.vtrip) v(xlna.xcore.xota.head) v(xlna.xcore.xota.xp) v(xlna.xcore.xota.xn)
-print v(xlna.xcore.cmc) v(xlna.xcore.cmn) v(xlna.vbhead) v(xlna.vbpc) v(xlna.vbtail) v(xlna.xcore.xcmfb.sense) v(xlna.xcore.xcmfb.tail) v(xlna.xcore.xota.pcp)
-print @n.xlna.xcore.xota.xmh.nsg13_lv_pmos[ids] @n.xlna.xcore.xota.xmpp.nsg13_lv_pmos[ids] @n.xlna.xcore.xota.xmnp.nsg13_lv_nmos[ids] @n.xlna.xcore.xota.xmdp.nsg13_lv_nmos[ids] @n.xlna.xcore.xota.xmcp.nsg13_lv_nmos[ids]
-print @n.xlna.xcore.xota.xmop.nsg13_lv_nmos[ids] @n.xlna.xcore.xota.xmup.nsg13_lv_pmos[ids] @n.xlna.xcore.xota.xmsp.nsg13_lv_nmos[ids] @n.xlna.xcore.xreplica.xmh.nsg13_lv_pmos[ids]
-print @n.xlna.xcore.xcmfb.xmt.nsg13_lv_pmos[ids] @n.xlna.xcore.xcmfb.xmc.nsg13_lv_nmos[ids] @n.xlna.xbias.xph.nsg13_lv_pmos[ids] @n.xlna.xbias.xpc.nsg13_lv_pmos[ids]
-print @n.xlna.xcore.xota.xmop.nsg13_lv_nmos[vdss] @n.xlna.xcore.xota.xmpp.nsg13_lv_pmos[gm] @n.xlna.xcore.xota.xmnp.nsg13_lv_nmos[gm] @n.xlna.xcore.xota.xmdp.nsg13_lv_nmos[gm] @n.xlna.xcore.xota.xmcp.nsg13_lv_nmos[gm]
-print i(vsup)
+
+* node x branch currents, p side
+let i_head_ua = @n.xota.xmh.nsg13_lv_pmos[ids]*1e6
+let i_inp_ua = @n.xota.xmpp.nsg13_lv_pmos[ids]*1e6
+let i_inn_ua = @n.xota.xmnp.nsg13_lv_nmos[ids]*1e6
+let i_md_ua = @n.xota.xmdp.nsg13_lv_nmos[ids]*1e6
+let i_cc_ua = @n.xota.xmcp.nsg13_lv_nmos[ids]*1e6
+let x_balance_ua = i_inp_ua-i_inn_ua-i_md_ua-i_cc_ua
+let i_out_ua = @n.xota.xmop.nsg13_lv_nmos[ids]*1e6
+let i_pullup_ua = @n.xota.xmup.nsg13_lv_pmos[ids]*1e6
+let i_sink_ua = @n.xota.xmsp.nsg13_lv_nmos[ids]*1e6
+let i_replica_ua = @n.xreplica.xmh.nsg13_lv_pmos[ids]*1e6
+let i_cmfb_tail_ua = @n.xcmfb.xmt.nsg13_lv_pmos[ids]*1e6
+let i_supply_ua = (v(grid)-v(vdd))*1e6
+
+* voltages and headroom; the output swings 0.1 V below rest at 400 mVpp differential
+let vtrip_v = v(vtrip)
+let vout_v = v(outp)
+let vhead_v = v(xota.head)
+let head_vsd_v = v(vdd)-v(xota.head)
+let out_margin_v = v(outp)-0.1-@n.xota.xmop.nsg13_lv_nmos[vdss]
+let r_boost = @n.xota.xmcp.nsg13_lv_nmos[gm]/@n.xota.xmdp.nsg13_lv_nmos[gm]
+
+* positive common-mode transconductance G+ and the CMFB's, from the devices' small-signal values
+let gm_n = @n.xota.xmnp.nsg13_lv_nmos[gm]
+let gm_md = @n.xota.xmdp.nsg13_lv_nmos[gm]
+let gm_cc = @n.xota.xmcp.nsg13_lv_nmos[gm]
+let gm_o = @n.xota.xmop.nsg13_lv_nmos[gm]
+let gplus_ms = gm_o*gm_n/(gm_md+gm_cc)*1e3
+let gm1 = @n.xcmfb.xm1.nsg13_lv_pmos[gm]
+let gm2 = @n.xcmfb.xm2.nsg13_lv_pmos[gm]
+let gpair = gm1*gm2/(gm1+gm2)
+let gcmn = @n.xcmfb.xm2.nsg13_lv_pmos[gds]+@n.xcmfb.xma2.nsg13_lv_nmos[gds]
+let gcmfb_fast = 4*gpair
+let gcmfb_slow = 3*gpair*@n.xota.xmsp.nsg13_lv_nmos[gm]/gcmn
+let gcmfb_ms = (gcmfb_fast+gcmfb_slow)*1e3
+let gcmfb_over_gplus = gcmfb_ms/gplus_ms
+
+print i_head_ua i_inp_ua i_inn_ua i_md_ua i_cc_ua x_balance_ua i_out_ua i_pullup_ua i_sink_ua i_replica_ua i_cmfb_tail_ua i_supply_ua
+print vtrip_v vout_v vhead_v head_vsd_v out_margin_v r_boost gplus_ms gcmfb_ms gcmfb_over_gplus
+
+* OTA input capacitance per side, Miller included, from the gate current at 2 MHz
+ac lin 1 2e6 2e6
+let yg = (i(vgp)-i(vgn))/(v(gp)-v(gn))
+let cp_pf = imag(yg)/(2*pi*2e6)*1e12
+print cp_pf
 .endc
 .end

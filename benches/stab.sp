@@ -5,19 +5,7 @@ vsup sup 0 dc {vdd}
 .param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u
 
-* the top level opened at the OTA outputs
-xota gp gn xp xn cmc cmn vbhead vbpc vdd 0 ota
-xcmfb outp outn vtrip cmc cmn vbtail vdd 0 cmfb
-xreplica vtrip vbhead vdd 0 replica
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
-
-* injection, x at the OTA, y at feedback, sense and load
-vip xp outp dc 0 ac {vdm+vcm}
-vin xn outn dc 0 ac {vcm-vdm}
-iip 0 xp dc 0 ac {idm+icm}
-iin 0 xn dc 0 ac {icm-idm}
+.include benches/opened.inc
 
 * transducer motional arm, source quiet
 rm inp m1 200

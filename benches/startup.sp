@@ -5,13 +5,8 @@
 vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
 
-* the top level, gates and outputs open to the hold switches
-xota gp gn outp outn cmc cmn vbhead vbpc vdd 0 ota
-xcmfb outp outn vtrip cmc cmn vbtail vdd 0 cmfb
-xreplica vtrip vbhead vdd 0 replica
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
+.param vdm=0 idm=0 vcm=0 icm=0
+.include benches/opened.inc
 
 * hold switches, released at 1 us
 vhold held 0 dc {0.7+held_high*(vdd-0.7)}
