@@ -19,6 +19,7 @@ set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
 ac dec 40 1k 200Meg
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+write ac.raw gain
 meas ac gain_2mhz_db find gain at=2e6
 let edge = gain_2mhz_db - 3
 meas ac f_low when gain=edge rise=1

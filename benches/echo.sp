@@ -48,6 +48,7 @@ meas tran iss integ is from=26.5u to=29.5u
 let aout = sqrt(occ^2+oss^2)
 let ain = sqrt(icc^2+iss^2)
 let gain_db = 20*log10(aout/ain)
+write echo.raw vod vid
 
 * burst at the pins and the largest voltage across any input-device terminal pair
 meas tran burst_pin_v max vid from=0 to=5u

@@ -59,7 +59,8 @@ let pm_signal_deg = 180 + phdmc
 echo "pm_signal_deg = $&pm_signal_deg"
 let dcdm = tdb[0]
 echo "loop_dc_signal_db = $&dcdm"
-echo "f_unity_signal_mhz = $&fdm"
+let fu = fdm/1e6
+echo "f_unity_signal_mhz = $&fu"
 setplot ac4
 let tdb = vdb(tcm)
 let tph = 180/pi*cph(tcm)

@@ -1,0 +1,54 @@
+# titlna: first-cut LNA at schematic level, judged by signoff
+
+VENV ?= build/venv
+PYTHON ?= $(VENV)/bin/python3
+CORNERS = tt slow_cold slow_hot fast_hot
+CONFIGS = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup test unit signoff echo plots op-table gmid clean
+
+setup: $(VENV)/bin/activate
+
+$(VENV)/bin/activate: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# main job: the echo at tt, with its plot
+echo:
+	signoff sim signoff/titlna.toml echo --corner tt
+	$(PYTHON) doc/plots.py echo
+
+plots:
+	signoff sim signoff/titlna.toml echo --corner tt
+	signoff sim signoff/titlna.toml ac --corner tt
+	$(PYTHON) doc/plots.py echo ac
+
+# recorded tables, outside CI
+op-table:
+	@rm -f build/op_table.txt
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/titlna.toml op --corner $$corner | head -1 >> build/op_table.txt || exit 1; \
+	done
+	$(PYTHON) doc/op_table.py build/op_table.txt > doc/op_table.rst
+
+gmid:
+	$(PYTHON) sizing/gmid.py --out build/gmid > doc/gmid_tables.txt
+
+clean:
+	rm -rf build
