@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff echo plots op-table gmid clean
+.PHONY: setup test unit signoff echo plots op-table gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -46,6 +46,10 @@ op-table:
 		signoff sim signoff/titlna.toml op --corner $$corner | head -1 >> build/op_table.txt || exit 1; \
 	done
 	$(PYTHON) doc/op_table.py build/op_table.txt > doc/op_table.rst
+
+# README results table from the last signoff run
+results:
+	$(PYTHON) doc/results.py
 
 gmid:
 	$(PYTHON) sizing/gmid.py --out build/gmid > doc/gmid_tables.txt

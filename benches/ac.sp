@@ -20,14 +20,14 @@ save v(outp) v(outn) v(inp) v(inn)
 ac dec 40 1k 200Meg
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 write ac.raw gain
-meas ac gain_2mhz_db find gain at=2e6
-let edge = gain_2mhz_db - 3
+meas ac g2m find gain at=2e6
+let edge = g2m - 3
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=last
-if gain_2mhz_db > 0
+if g2m > 0
   if f_low > 0
     if f_high > 2e6
-      echo "gain_2mhz_db = $&gain_2mhz_db"
+      echo "gain_2mhz_db = $&g2m"
       let f_high_mhz = f_high/1e6
       let f_low_khz = f_low/1e3
       echo "f_high_mhz = $&f_high_mhz"

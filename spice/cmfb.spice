@@ -1,7 +1,7 @@
 * cmfb: output common-mode loop, referenced to the replica trip point
 .subckt cmfb outp outn vtrip cmc cmn vbtail vdd vss
 
-* sense, 4 MOhm rhigh each side with 150 fF bypass
+* sense, 4.4 MOhm rhigh each side with 150 fF bypass
 xrsp outp sense vss rhigh w=0.5u l=1350u
 xrsn outn sense vss rhigh w=0.5u l=1350u
 xcbp outp sense cap_cmim w=10u l=10u

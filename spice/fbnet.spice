@@ -27,7 +27,7 @@ xcin10 inn gn cap_cmim w=25.82u l=25.82u
 xcfp outp gp cap_cmim w=25.82u l=25.82u
 xcfn outn gn cap_cmim w=25.82u l=25.82u
 
-* Rf, 2.1 MOhm at tt for a 75 kHz corner with Cf
+* Rf, 2.3 MOhm at tt for a 67 kHz corner with Cf, 42 to 123 kHz over the corners
 xrfp outp gp vss rhigh w=0.5u l=710u
 xrfn outn gn vss rhigh w=0.5u l=710u
 
