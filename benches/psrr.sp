@@ -28,8 +28,10 @@ reset
 ac lin 1 1e6 1e6
 let ripple = mag(v(vdd))
 let odm = mag(v(outp)-v(outn))
-let psrr = ac1.adm*ripple/odm
-let psrr_1mhz_db = 20*log10(psrr)
-echo "psrr_1mhz_db = $&psrr_1mhz_db"
+if odm > 0
+  let psrr = ac1.adm*ripple/odm
+  let psrr_1mhz_db = 20*log10(psrr)
+  echo "psrr_1mhz_db = $&psrr_1mhz_db"
+end
 .endc
 .end

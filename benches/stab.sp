@@ -49,26 +49,35 @@ let iy = (i(vip)+i(vin))/2
 let ti = -(iy-1)/iy
 let tcm = (ac3.tv*ti-1)/(ac3.tv+ti+2)
 
-* margins: phase at the last unity crossing, zero when the loop has no gain at DC
+* margins at the last unity crossing; a loop with no gain at DC prints a margin of 0
 setplot ac2
 let tdb = vdb(tdm)
 let tph = 180/pi*cph(tdm)
-meas ac fdm when tdb=0 fall=last
-meas ac phdmc find tph when tdb=0 fall=last
-let pm_signal_deg = 180 + phdmc
-echo "pm_signal_deg = $&pm_signal_deg"
 let dcdm = tdb[0]
+let pm_signal_deg = 0
+if dcdm > 0
+  meas ac fdm when tdb=0 fall=last
+  meas ac phdmc find tph when tdb=0 fall=last
+  let pm_signal_deg = 180 + phdmc
+  let fu = fdm/1e6
+  echo "f_unity_signal_mhz = $&fu"
+end
 echo "loop_dc_signal_db = $&dcdm"
-let fu = fdm/1e6
-echo "f_unity_signal_mhz = $&fu"
+echo "pm_signal_deg = $&pm_signal_deg"
+
 setplot ac4
 let tdb = vdb(tcm)
 let tph = 180/pi*cph(tcm)
 let dccm = tdb[0]
+let pm_cmfb_deg = 0
+if dccm > 0
+  meas ac fcm when tdb=0 fall=last
+  meas ac phcmc find tph when tdb=0 fall=last
+  let pm_cmfb_deg = 180 + phcmc
+  let fu = fcm/1e6
+  echo "f_unity_cm_mhz = $&fu"
+end
 echo "loop_dc_cm_db = $&dccm"
-meas ac fcm when tdb=0 fall=last
-meas ac phcmc find tph when tdb=0 fall=last
-let pm_cmfb_deg = 180 + phcmc
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
 .endc
 .end

@@ -26,7 +26,7 @@ vtx m3 inn dc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(vtrip) v(gp) v(gn) v(vdd) v(grid)
+save v(outp) v(outn) v(vtrip) v(vdd) v(grid)
 
 * start 1: supply ramp from zero, reference 20 us late
 tran 20n 300u 0 50n uic
@@ -72,6 +72,8 @@ echo "settle_high_us = $&settle_high_us"
 
 let ocm_settle_us = max(tran1.settle_ramp_us, max(tran2.settle_mid_us, settle_high_us))
 echo "ocm_settle_us = $&ocm_settle_us"
-echo "power_mw = $&tran1.power_mw"
+if tran1.pavg > 0
+  echo "power_mw = $&tran1.power_mw"
+end
 .endc
 .end
