@@ -17,7 +17,7 @@ $(VENV)/bin/activate: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: unit signoff
+test: setup unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,11 +30,11 @@ signoff:
 	done
 
 # main job: the echo at tt, with its plot
-echo:
+echo: setup
 	signoff sim signoff/titlna.toml echo --corner tt
 	$(PYTHON) doc/plots.py echo
 
-plots:
+plots: setup
 	signoff sim signoff/titlna.toml echo --corner tt
 	signoff sim signoff/titlna.toml ac --corner tt
 	$(PYTHON) doc/plots.py echo ac

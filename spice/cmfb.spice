@@ -1,7 +1,7 @@
 * cmfb: output common-mode loop, referenced to the replica trip point
 .subckt cmfb outp outn vtrip cmc cmn vbtail vdd vss
 
-* sense, 4.4 MOhm rhigh each side with 150 fF bypass
+* sense, 4.4 MOhm rhigh each side, 150 fF bypass against the pair's 90 fF gate
 xrsp outp sense vss rhigh w=0.5u l=1350u
 xrsn outn sense vss rhigh w=0.5u l=1350u
 xcbp outp sense cap_cmim w=10u l=10u
@@ -14,7 +14,7 @@ xmt tail vbtail vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
 xm1 a1 sense tail tail sg13_lv_pmos w=45u l=0.5u ng=4
 xm2 cmn vtrip tail tail sg13_lv_pmos w=90u l=0.5u ng=8
 
-* mirror load; cmn is the high-gain node and drives the sinks directly
+* mirror load at L 1, 10 and 20 uA near gm/ID 12; cmn is the high-gain node and drives the sinks directly
 xma1 a1 a1 vss vss sg13_lv_nmos w=3u l=1u ng=1
 xma2 cmn a1 vss vss sg13_lv_nmos w=6u l=1u ng=2
 

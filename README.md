@@ -37,7 +37,7 @@ Every figure below is from the schematic (junction areas and estimated wire load
 |---|---|---|---|---|---|---|
 | main_tt | ≥ 19.5 and ≤ 20.5 dB | 19.74 | – | – | – | schematic |
 | main | ≥ 19.5 and ≤ 20.5 dB | 19.74 | 19.8 | 19.7 | 19.55 | schematic |
-| gain_2mhz | ≥ 19.5 and ≤ 20.5 dB | 19.74 (worst of 2) | 19.8 (worst of 2) | 19.71 (worst of 2) | 19.56 (worst of 2) | schematic |
+| gain_2mhz | ≥ 19.5 and ≤ 20.5 dB | 19.74 | 19.8 | 19.71 | 19.56 | schematic |
 | bw_high | ≥ 8 MHz | 44.86 | 50.6 | 30.23 | 31.97 | schematic |
 | bw_low | ≥ 20 and ≤ 200 kHz | 67.15 | 42.31 | 102 | 122.5 | schematic |
 | noise_2mhz | ≤ 10 nV/rtHz | 5.469 | 4.502 | 7.041 | 7.082 | schematic |
@@ -64,8 +64,7 @@ The model row waits for the Python model. `doc/op_table.rst` has the operating p
 The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice and signoff must be on the machine. signoff is the project's sign-off tool and is required: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 ```
-make setup          # Python venv in build/venv with numpy, spicelib, pytest, matplotlib
-make echo           # main job: the echo bench at tt and doc/echo_tt.png
+make echo           # sets up build/venv (numpy, spicelib, pytest, matplotlib), runs the echo bench at tt, plots doc/echo_tt.png
 make test           # unit tests, then signoff run on every configuration in signoff/
 ```
 
