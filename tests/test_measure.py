@@ -18,6 +18,19 @@ from titlna.measure.psrr import at_frequency, psrr_db  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 F0 = 1e6
+
+
+@pytest.fixture(scope="session")
+def simulated(tmp_path_factory):
+    """Folder with tone.raw and rc_ac.raw, made by ngspice from the decks in tests/cases."""
+    folder = tmp_path_factory.mktemp("raw")
+    for deck in ("tone.cir", "rc_ac.cir"):
+        (folder / deck).write_text((CASES / deck).read_text())
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+    for raw in ("tone.raw", "rc_ac.raw"):
+        assert (folder / raw).stat().st_size > 0
+    return folder
 HD2_DBC = -50.0
 HD3_DBC = -60.0
 THD_DBC = 10 * np.log10(10 ** (HD2_DBC / 10) + 10 ** (HD3_DBC / 10))
@@ -261,8 +274,8 @@ def test_worst_rejects_bad_input():
 
 # raw files
 
-def test_read_tone_raw():
-    vectors = read_raw(CASES / "tone.raw", require=("time", "vod"))
+def test_read_tone_raw(simulated):
+    vectors = read_raw(simulated / "tone.raw", require=("time", "vod"))
     t, vod = vectors["time"], vectors["vod"]
 
     assert list(vectors) == ["time", "v(outp)", "v(outn)", "vod"]
@@ -276,8 +289,8 @@ def test_read_tone_raw():
     assert np.diff(crossings) == pytest.approx(1e-6, rel=1e-3)
 
 
-def test_read_complex_ac_raw():
-    vectors = read_raw(CASES / "rc_ac.raw", require=("v(out)",))
+def test_read_complex_ac_raw(simulated):
+    vectors = read_raw(simulated / "rc_ac.raw", require=("v(out)",))
     freq, out = vectors["frequency"], vectors["v(out)"]
 
     assert freq.dtype == float and np.iscomplexobj(out)
@@ -296,25 +309,25 @@ def test_read_missing_and_empty_files_raise(tmp_path):
 
 def test_read_garbled_raw_raises():
     with pytest.raises(RawFileError):
-        read_raw(CASES / "garbled.raw")
+        read_raw(CASES / "garbled_raw.txt")
 
 
 @pytest.mark.parametrize("case,fraction", [("tone.raw", 0.6), ("rc_ac.raw", 0.5), ("rc_ac.raw", 0.999)])
-def test_read_truncated_raw_raises(tmp_path, case, fraction):
-    data = (CASES / case).read_bytes()
+def test_read_truncated_raw_raises(tmp_path, case, fraction, simulated):
+    data = (simulated / case).read_bytes()
     cut = tmp_path / case
     cut.write_bytes(data[:int(len(data) * fraction)])
     with pytest.raises(RawFileError):
         read_raw(cut)
 
 
-def test_read_without_vector_raises():
+def test_read_without_vector_raises(simulated):
     with pytest.raises(RawFileError, match="no vector vout"):
-        read_raw(CASES / "tone.raw", require=("time", "vout"))
+        read_raw(simulated / "tone.raw", require=("time", "vout"))
 
 
-def test_read_non_finite_raw_raises(tmp_path):
-    text = (CASES / "rc_ac.raw").read_text()
+def test_read_non_finite_raw_raises(tmp_path, simulated):
+    text = (simulated / "rc_ac.raw").read_text()
     head, values = text.split("Values:\n")
     spoiled = tmp_path / "nan.raw"
     spoiled.write_text(head + "Values:\n" + values.replace("9.999990000010012e-01", "nan", 1))
@@ -339,8 +352,8 @@ def figures(stdout):
     return {name: float(value) for name, value in lines}
 
 
-def test_thd_post_on_tone_raw():
-    result = run_post(CASES, "--raw", "tone.raw")
+def test_thd_post_on_tone_raw(simulated):
+    result = run_post(simulated, "--raw", "tone.raw")
     assert result.returncode == 0, result.stderr
 
     values = figures(result.stdout)
@@ -351,16 +364,16 @@ def test_thd_post_on_tone_raw():
     assert values["vout_pp_v"] == pytest.approx(2.0, rel=1e-3)
 
 
-def test_thd_post_on_default_raw_name(tmp_path):
-    (tmp_path / "thd.raw").write_bytes((CASES / "tone.raw").read_bytes())
+def test_thd_post_on_default_raw_name(tmp_path, simulated):
+    (tmp_path / "thd.raw").write_bytes((simulated / "tone.raw").read_bytes())
     result = run_post(tmp_path, "--cycles", "3")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.2)
 
 
 @pytest.mark.parametrize("options", [[], ["--raw", "tone.raw", "--vector", "vout"], ["--raw", "tone.raw", "--cycles", "9"]])
-def test_thd_post_failure_prints_no_figure(tmp_path, options):
-    (tmp_path / "tone.raw").write_bytes((CASES / "tone.raw").read_bytes())
+def test_thd_post_failure_prints_no_figure(tmp_path, options, simulated):
+    (tmp_path / "tone.raw").write_bytes((simulated / "tone.raw").read_bytes())
     result = run_post(tmp_path, *options)
 
     assert result.returncode != 0
@@ -369,8 +382,8 @@ def test_thd_post_failure_prints_no_figure(tmp_path, options):
     assert "thd_post:" in result.stderr
 
 
-def test_thd_post_needs_signoff_dir():
-    result = run_post(None, "--raw", str(CASES / "tone.raw"))
+def test_thd_post_needs_signoff_dir(simulated):
+    result = run_post(None, "--raw", str(simulated / "tone.raw"))
 
     assert result.returncode != 0
     assert result.stdout == ""
