@@ -3,15 +3,12 @@
 .include spice/lna.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
-.param neigh_ac=0
+.param neigh_ac=0 rm_noisy=1
 .param burst_amp=0 echo_amp=0
 iref vdd irefpin dc 10u
 xlna inp inn outp outn irefpin vdd 0 lna
 
-* transducer motional arm; the source is a 2 MHz carrier under two envelopes with 0.25 us edges
-rm inp m1 200
-lm m1 m2 127u
-cm m2 m3 49.7p
+* transducer source, a 2 MHz carrier under two envelopes with 0.25 us edges
 vac m3 m4 dc 0 ac 1
 btx m4 inn v = (burst_amp*v(burst) + echo_amp*v(echo))*sin(2*pi*2e6*time)
 vburst burst 0 pwl(0 0 0.25u 1 4.75u 1 5u 0)

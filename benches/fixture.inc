@@ -1,4 +1,4 @@
-* shared bench fixture: supply grid of a digital neighbour, transducer C0 and loads
+* shared bench fixture: supply grid of a digital neighbour, transducer and loads
 
 * supply through package and a grid shared with the neighbour; each bench drives sup
 rpkg sup pkg 0.2
@@ -7,8 +7,11 @@ cdecap grid 0 100p
 ineigh grid 0 dc 1m ac {neigh_ac}
 rgrid grid vdd 1
 
-* transducer static capacitance; each bench adds the motional arm and its source
+* transducer, 2 MHz, Qm 8; each bench drives m3 against inn and sets rm_noisy
 c0 inp inn 470p
+rm inp m1 200 noisy={rm_noisy}
+lm m1 m2 127u
+cm m2 m3 49.7p
 
 * ADC sampling load, 2 pF cap_cmim each output
 xclp outp 0 cap_cmim w=36.51u l=36.51u

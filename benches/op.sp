@@ -1,15 +1,12 @@
 * titlna operating point: currents at node x, output headroom, CMFB strength and Cp
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
-.param neigh_ac=0
+.param neigh_ac=0 rm_noisy=1
 .param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u
 .include benches/opened.inc
 
-* transducer motional arm
-rm inp m1 200
-lm m1 m2 127u
-cm m2 m3 49.7p
+* transducer source
 vtx m3 inn dc 0 ac 1
 
 .options method=gear reltol=1e-4

@@ -3,15 +3,12 @@
 .include spice/lna.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
-.param neigh_ac=0
+.param neigh_ac=0 rm_noisy=1
 .param tx_ac=1
 iref vdd irefpin dc 10u
 xlna inp inn outp outn irefpin vdd 0 lna
 
-* transducer motional arm
-rm inp m1 200
-lm m1 m2 127u
-cm m2 m3 49.7p
+* transducer source
 vtx m3 inn dc 0 ac {tx_ac}
 
 .options method=gear reltol=1e-4

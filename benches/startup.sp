@@ -1,6 +1,6 @@
 * titlna startup: power-up with a late reference, and release from held gates and outputs
 .include benches/fixture.inc
-.param neigh_ac=0
+.param neigh_ac=0 rm_noisy=1
 .param ramp=1 iref_start=0 hold=0 held_high=0
 vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
@@ -17,10 +17,7 @@ shop outp held ctl 0 swhold
 shon outn held ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e14
 
-* transducer motional arm, source quiet
-rm inp m1 200
-lm m1 m2 127u
-cm m2 m3 49.7p
+* transducer source
 vtx m3 inn dc 0
 
 .options method=gear reltol=1e-4

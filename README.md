@@ -1,6 +1,6 @@
 # titlna
 
-titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two 10 pF input capacitors, an inverter-based current-mirror OTA holds its gates at virtual ground, and 1 pF feedback capacitors set a gain of 10 (20 dB). rhigh resistors across the feedback capacitors give the DC path and a high-pass corner near 70 kHz, so the amplifier recovers quickly after each transmit burst.
+titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two 10 pF input capacitors, an inverter-based current-mirror OTA holds its gates at virtual ground, and 1 pF feedback capacitors set a gain of 10 (20 dB). rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 67 kHz (ac bench, tt, schematic), so the amplifier recovers quickly after each transmit burst.
 
 This is the first cut: every analog block is in transistors and the whole amplifier works at all four corners on the schematic. Nothing is drawn yet, and the Python model and the datasheet are still to come (see `signoff/pending`).
 
