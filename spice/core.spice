@@ -1,6 +1,6 @@
 * core: OTA, CMFB and replica, the drawn block
-.subckt core gp gn outp outn vbhead vbpc vbtail vdd vss
+.subckt core gp gn outp outn senp senn vbhead vbpc vbtail vdd vss
 xota gp gn outp outn cmc cmn vbhead vbpc vdd vss ota
-xcmfb outp outn vtrip cmc cmn vbtail vdd vss cmfb
+xcmfb senp senn vtrip cmc cmn vbtail vdd vss cmfb
 xreplica vtrip vbhead vdd vss replica
 .ends core

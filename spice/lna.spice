@@ -1,6 +1,8 @@
 * lna: titlna top level
 .subckt lna inp inn outp outn iref vdd vss
-xcore gp gn outp outn vbhead vbpc vbtail vdd vss core
+
+* core with the CMFB sense tied to the OTA outputs
+xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd vss core
 xbias iref vbhead vbpc vbtail vdd vss bias
 xfbnet inp inn gp gn outp outn vss fbnet
 xinbias inp inn vss inbias
