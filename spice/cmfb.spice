@@ -25,8 +25,4 @@ xmpd cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * slow-path pole at cmn, 3 pF: sets the CMFB margin
 xcc cmn vss cap_cmim w=45u l=45u
 
-* estimated wire loads
-cws sense vss 5f
-cwa a1 vss 3f
-cwc cmc vss 10f
 .ends cmfb

@@ -34,10 +34,4 @@ xmcan outn vbpc pcn vdd sg13_lv_pmos w=20u l=0.3u ng=2
 xmsp outp cmn vss vss sg13_lv_nmos w=8u l=4u ng=1
 xmsn outn cmn vss vss sg13_lv_nmos w=8u l=4u ng=1
 
-* estimated wire loads
-cwh head vss 20f
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwop outp vss 15f
-cwon outn vss 15f
 .ends ota

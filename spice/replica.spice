@@ -12,7 +12,4 @@ xmn vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
 xmd vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
 xmc vtrip vtrip vss vss sg13_lv_nmos w=2.019u l=0.7u ng=1
 
-* estimated wire loads
-cwh headr vss 5f
-cwt vtrip vss 10f
 .ends replica
