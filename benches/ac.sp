@@ -19,6 +19,8 @@ let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 write ac.raw gain
 meas ac g2m find gain at=2e6
 let edge = g2m - 3
+meas ac gband_min min gain from=0.5e6 to=5e6
+meas ac gband_max max gain from=0.5e6 to=5e6
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=last
 if g2m > 0
@@ -29,6 +31,8 @@ if g2m > 0
       let f_low_khz = f_low/1e3
       echo "f_high_mhz = $&f_high_mhz"
       echo "f_low_khz = $&f_low_khz"
+      echo "gain_band_min_db = $&gband_min"
+      echo "gain_band_max_db = $&gband_max"
     end
   end
 end

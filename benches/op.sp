@@ -1,10 +1,18 @@
 * titlna operating point: currents at node x, output headroom, CMFB strength and Cp
+.include spice/core.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
-.param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u
-.include benches/opened.inc
+* core with probes in its gate leads
+xcore gpo gno outp outn outp outn vbhead vbpc vbtail vdd 0 core
+xbias irefpin vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn 0 fbnet
+xinbias inp inn 0 inbias
+
+* gate current probes
+vgp gp gpo dc 0
+vgn gn gno dc 0
 
 * transducer source
 vtx m3 inn dc 0 ac 1
@@ -15,44 +23,45 @@ set num_threads=1
 op
 
 * node x branch currents, p side
-let i_head_ua = @n.xota.xmh.nsg13_lv_pmos[ids]*1e6
-let i_inp_ua = @n.xota.xmpp.nsg13_lv_pmos[ids]*1e6
-let i_inn_ua = @n.xota.xmnp.nsg13_lv_nmos[ids]*1e6
-let i_md_ua = @n.xota.xmdp.nsg13_lv_nmos[ids]*1e6
-let i_cc_ua = @n.xota.xmcp.nsg13_lv_nmos[ids]*1e6
+let i_head_ua = @n.xcore.xota.xmh.nsg13_lv_pmos[ids]*1e6
+let i_inp_ua = @n.xcore.xota.xmpp.nsg13_lv_pmos[ids]*1e6
+let i_inn_ua = @n.xcore.xota.xmnp.nsg13_lv_nmos[ids]*1e6
+let i_md_ua = @n.xcore.xota.xmdp.nsg13_lv_nmos[ids]*1e6
+let i_cc_ua = @n.xcore.xota.xmcp.nsg13_lv_nmos[ids]*1e6
 let x_balance_ua = i_inp_ua-i_inn_ua-i_md_ua-i_cc_ua
-let i_out_ua = @n.xota.xmop.nsg13_lv_nmos[ids]*1e6
-let i_pullup_ua = @n.xota.xmup.nsg13_lv_pmos[ids]*1e6
-let i_sink_ua = @n.xota.xmsp.nsg13_lv_nmos[ids]*1e6
-let i_replica_ua = @n.xreplica.xmh.nsg13_lv_pmos[ids]*1e6
-let i_cmfb_tail_ua = @n.xcmfb.xmt.nsg13_lv_pmos[ids]*1e6
+let i_out_ua = @n.xcore.xota.xmop.nsg13_lv_nmos[ids]*1e6
+let i_pullup_ua = @n.xcore.xota.xmup.nsg13_lv_pmos[ids]*1e6
+let i_sink_ua = @n.xcore.xota.xmsp.nsg13_lv_nmos[ids]*1e6
+let i_replica_ua = @n.xcore.xreplica.xmh.nsg13_lv_pmos[ids]*1e6
+let i_cmfb_tail_ua = @n.xcore.xcmfb.xmt.nsg13_lv_pmos[ids]*1e6
 let i_supply_ua = (v(grid)-v(vdd))*1e6
 
 * voltages and headroom; the output swings 0.1 V below rest at 400 mVpp differential
-let vtrip_v = v(vtrip)
+let vtrip_v = v(xcore.vtrip)
 let vout_v = v(outp)
-let vhead_v = v(xota.head)
-let head_vsd_v = v(vdd)-v(xota.head)
-let out_margin_v = v(outp)-0.1-@n.xota.xmop.nsg13_lv_nmos[vdss]
-let r_boost = @n.xota.xmcp.nsg13_lv_nmos[gm]/@n.xota.xmdp.nsg13_lv_nmos[gm]
+let vhead_v = v(xcore.xota.head)
+let head_vsd_v = v(vdd)-v(xcore.xota.head)
+let out_margin_v = v(outp)-0.1-@n.xcore.xota.xmop.nsg13_lv_nmos[vdss]
+let r_boost = @n.xcore.xota.xmcp.nsg13_lv_nmos[gm]/@n.xcore.xota.xmdp.nsg13_lv_nmos[gm]
 
 * positive common-mode transconductance G+ and the CMFB's, from the devices' small-signal values
-let gm_n = @n.xota.xmnp.nsg13_lv_nmos[gm]
-let gm_md = @n.xota.xmdp.nsg13_lv_nmos[gm]
-let gm_cc = @n.xota.xmcp.nsg13_lv_nmos[gm]
-let gm_o = @n.xota.xmop.nsg13_lv_nmos[gm]
+let gm_n = @n.xcore.xota.xmnp.nsg13_lv_nmos[gm]
+let gm_md = @n.xcore.xota.xmdp.nsg13_lv_nmos[gm]
+let gm_cc = @n.xcore.xota.xmcp.nsg13_lv_nmos[gm]
+let gm_o = @n.xcore.xota.xmop.nsg13_lv_nmos[gm]
 let gplus_ms = gm_o*gm_n/(gm_md+gm_cc)*1e3
-let gm1 = @n.xcmfb.xm1.nsg13_lv_pmos[gm]
-let gm2 = @n.xcmfb.xm2.nsg13_lv_pmos[gm]
+let gm1 = @n.xcore.xcmfb.xm1.nsg13_lv_pmos[gm]
+let gm2 = @n.xcore.xcmfb.xm2.nsg13_lv_pmos[gm]
 let gpair = gm1*gm2/(gm1+gm2)
-let gcmn = @n.xcmfb.xm2.nsg13_lv_pmos[gds]+@n.xcmfb.xma2.nsg13_lv_nmos[gds]
+let gcmn = @n.xcore.xcmfb.xm4.nsg13_lv_pmos[gds]+@n.xcore.xcmfb.xmb4.nsg13_lv_nmos[gds]
 let gcmfb_fast = 4*gpair
-let gcmfb_slow = 3*gpair*@n.xota.xmsp.nsg13_lv_nmos[gm]/gcmn
+let gcmfb_slow = @n.xcore.xcmfb.xm3.nsg13_lv_pmos[gm]*@n.xcore.xota.xmsp.nsg13_lv_nmos[gm]/gcmn
+let gcmfb_fast_ms = gcmfb_fast*1e3
 let gcmfb_ms = (gcmfb_fast+gcmfb_slow)*1e3
 let gcmfb_over_gplus = gcmfb_ms/gplus_ms
 
 print i_head_ua i_inp_ua i_inn_ua i_md_ua i_cc_ua x_balance_ua i_out_ua i_pullup_ua i_sink_ua i_replica_ua i_cmfb_tail_ua i_supply_ua
-print vtrip_v vout_v vhead_v head_vsd_v out_margin_v r_boost gplus_ms gcmfb_ms gcmfb_over_gplus
+print vtrip_v vout_v vhead_v head_vsd_v out_margin_v r_boost gplus_ms gcmfb_fast_ms gcmfb_ms gcmfb_over_gplus
 
 * OTA input capacitance per side, Miller included, from the gate current at 2 MHz
 ac lin 1 2e6 2e6

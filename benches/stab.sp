@@ -1,11 +1,22 @@
 * titlna stab: signal and common-mode loop gain by double injection at the OTA outputs
+.include spice/core.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
 .param vdm=0 idm=0 vcm=0 icm=0
 iref vdd irefpin dc 10u
 
-.include benches/opened.inc
+* core opened at its boundary: the OTA drives xp and xn, the loop side (sense, Rf, Cf, load) is outp and outn
+xcore gp gn xp xn outp outn vbhead vbpc vbtail vdd 0 core
+xbias irefpin vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn 0 fbnet
+xinbias inp inn 0 inbias
+
+* injection in series with both OTA outputs
+vip xp outp dc 0 ac {vdm+vcm}
+vin xn outn dc 0 ac {vcm-vdm}
+iip 0 xp dc 0 ac {idm+icm}
+iin 0 xn dc 0 ac {icm-idm}
 
 * transducer source
 vtx m3 inn dc 0

@@ -1,12 +1,16 @@
 * titlna startup: power-up with a late reference, and release from held gates and outputs
+.include spice/core.spice
 .include benches/fixture.inc
 .param neigh_ac=0 rm_noisy=1
 .param ramp=1 iref_start=0 hold=0 held_high=0
 vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
 
-.param vdm=0 idm=0 vcm=0 icm=0
-.include benches/opened.inc
+* the amplifier with its core ports in reach of the hold switches
+xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd 0 core
+xbias irefpin vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn 0 fbnet
+xinbias inp inn 0 inbias
 
 * hold switches, released at 1 us
 vhold held 0 dc {0.7+held_high*(vdd-0.7)}
@@ -23,11 +27,11 @@ vtx m3 inn dc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(vtrip) v(vdd) v(grid)
+save v(outp) v(outn) v(xcore.vtrip) v(vdd) v(grid)
 
 * start 1: supply ramp from zero, reference 20 us late
 tran 20n 300u 0 50n uic
-let err = abs((v(outp)+v(outn))/2-v(vtrip))
+let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 meas tran efinal find err at=300u
 meas tran tlast when err=0.01 fall=last
 let t95 = 9.5e-6
@@ -46,7 +50,7 @@ alterparam iref_start=10u
 alterparam hold=1
 reset
 tran 20n 300u 0 50n
-let err = abs((v(outp)+v(outn))/2-v(vtrip))
+let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 meas tran efinal2 find err at=300u
 meas tran tlast2 when err=0.01 fall=last
 let settle_mid_us = 300
@@ -58,7 +62,7 @@ echo "settle_mid_us = $&settle_mid_us"
 alterparam held_high=1
 reset
 tran 20n 300u 0 50n
-let err = abs((v(outp)+v(outn))/2-v(vtrip))
+let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 meas tran efinal3 find err at=300u
 meas tran tlast3 when err=0.01 fall=last
 let settle_high_us = 300

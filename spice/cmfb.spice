@@ -1,28 +1,31 @@
 * cmfb: output common-mode loop, referenced to the replica trip point
-.subckt cmfb outp outn vtrip cmc cmn vbtail vdd vss
+.subckt cmfb senp senn vtrip cmc cmn vbtail vdd vss
 
-* sense, 4.4 MOhm rhigh each side, 150 fF bypass against the pair's 90 fF gate
-xrsp outp sense vss rhigh w=0.5u l=1350u
-xrsn outn sense vss rhigh w=0.5u l=1350u
-xcbp outp sense cap_cmim w=10u l=10u
-xcbn outn sense cap_cmim w=10u l=10u
+* sense, 4.4 MOhm rhigh each side, 150 fF bypass against the pairs' gates
+xrsp senp sense vss rhigh w=0.5u l=1350u
+xrsn senn sense vss rhigh w=0.5u l=1350u
+xcbp senp sense cap_cmim w=10u l=10u
+xcbn senn sense cap_cmim w=10u l=10u
 
-* tail, 30 uA, gm/ID 20 at L 0.5 for 0.1 V of headroom at slow_cold
+* fast path: 30 uA tail, gm/ID 20 at L 0.5 for 0.1 V of headroom at slow_cold
 xmt tail vbtail vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
 
-* pair, gm/ID 22 at L 0.5, wells at the tail; the 1:2 split leaves the pull-up path three times its resting current
+* 1:2 pair, gm/ID 22 at L 0.5, wells at the tail; the fast path rests at a third of the tail, so it can triple the pull-up
 xm1 a1 sense tail tail sg13_lv_pmos w=45u l=0.5u ng=4
-xm2 cmn vtrip tail tail sg13_lv_pmos w=90u l=0.5u ng=8
+xm2 vss vtrip tail tail sg13_lv_pmos w=90u l=0.5u ng=8
 
-* mirror load at L 1, 10 and 20 uA near gm/ID 12; cmn is the high-gain node and drives the sinks directly
+* a1 into the cmc diode, 10 uA; the pull-ups carry four times that
 xma1 a1 a1 vss vss sg13_lv_nmos w=3u l=1u ng=1
-xma2 cmn a1 vss vss sg13_lv_nmos w=6u l=1u ng=2
-
-* pull-up path, 10 uA into the cmc diode; pull-ups carry four times that
 xmc cmc a1 vss vss sg13_lv_nmos w=3u l=1u ng=1
 xmpd cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
-* slow-path pole at cmn, 3 pF: sets the CMFB margin
-xcc cmn vss cap_cmim w=45u l=45u
+* slow path: a 1 uA OTA integrating on cmn sets the DC balance and drives the sinks
+xms tails vbtail vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+xm3 b3 sense tails tails sg13_lv_pmos w=4u l=2u ng=1
+xm4 cmn vtrip tails tails sg13_lv_pmos w=4u l=2u ng=1
+xmb3 b3 b3 vss vss sg13_lv_nmos w=2u l=4u ng=1
+xmb4 cmn b3 vss vss sg13_lv_nmos w=2u l=4u ng=1
 
+* integrator cap; its crossover with the fast path sits far below the loop crossover
+xcc cmn vss cap_cmim w=45u l=45u
 .ends cmfb

@@ -1,7 +1,8 @@
 * fbnet: capacitive feedback of gain 10 with rhigh DC path
 .subckt fbnet inp inn gp gn outp outn vss
 
-* Cin, ten 1 pF units each side
+* Cin, ten 1 pF units and a trim unit of about 0.46 pF each side
+* The trim centres the gain, which the finite loop gain at 2 MHz holds 0.2 to 0.45 dB below the cap ratio.
 xcip1 inp gp cap_cmim w=25.82u l=25.82u
 xcip2 inp gp cap_cmim w=25.82u l=25.82u
 xcip3 inp gp cap_cmim w=25.82u l=25.82u
@@ -12,6 +13,7 @@ xcip7 inp gp cap_cmim w=25.82u l=25.82u
 xcip8 inp gp cap_cmim w=25.82u l=25.82u
 xcip9 inp gp cap_cmim w=25.82u l=25.82u
 xcip10 inp gp cap_cmim w=25.82u l=25.82u
+xcip11 inp gp cap_cmim w=17.5u l=17.5u
 xcin1 inn gn cap_cmim w=25.82u l=25.82u
 xcin2 inn gn cap_cmim w=25.82u l=25.82u
 xcin3 inn gn cap_cmim w=25.82u l=25.82u
@@ -22,14 +24,15 @@ xcin7 inn gn cap_cmim w=25.82u l=25.82u
 xcin8 inn gn cap_cmim w=25.82u l=25.82u
 xcin9 inn gn cap_cmim w=25.82u l=25.82u
 xcin10 inn gn cap_cmim w=25.82u l=25.82u
+xcin11 inn gn cap_cmim w=17.5u l=17.5u
 
 * Cf, one unit each side
 xcfp outp gp cap_cmim w=25.82u l=25.82u
 xcfn outn gn cap_cmim w=25.82u l=25.82u
 
-* Rf, 2.3 MOhm at tt for a 67 kHz corner with Cf, 42 to 123 kHz over the corners
-xrfp outp gp vss rhigh w=0.5u l=710u
-xrfn outn gn vss rhigh w=0.5u l=710u
+* Rf, 2.75 MOhm at tt for a 56 kHz corner with Cf, 35 to 102 kHz over the corners
+xrfp outp gp vss rhigh w=0.5u l=850u
+xrfn outn gn vss rhigh w=0.5u l=850u
 
 * estimated wire loads
 cwgp gp vss 10f
