@@ -17,7 +17,10 @@ vecho echo 0 pwl(0 0 25u 0 25.25u 1 29.75u 1 30u 0)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xlna.gp) v(xlna.gn) v(xlna.xcore.xota.head) v(xlna.xcore.xota.xp) v(xlna.xcore.xota.xn)
+set filetype=binary
+
+* every node voltage, for the terminal pairs of every device (benches/echo_post.py)
+save allv
 
 * source amplitudes for 1.0 V peak differential at the pins in the burst and 2 mV in the echo
 ac lin 1 2e6 2e6
@@ -46,14 +49,10 @@ let aout = sqrt(occ^2+oss^2)
 let ain = sqrt(icc^2+iss^2)
 let gain_db = 20*log10(aout/ain)
 write echo.raw vod vid
+write echo_nodes.raw allv
 
-* burst at the pins and the largest voltage across any input-device terminal pair
+* burst at the pins
 meas tran burst_pin_v max vid from=0 to=5u
-let stress1 = max(abs(v(xlna.gp)), abs(v(xlna.gn)))
-let stress2 = max(abs(v(xlna.xcore.xota.head)-v(xlna.gp)), abs(v(xlna.xcore.xota.head)-v(xlna.gn)))
-let stress3 = max(abs(v(xlna.xcore.xota.xp)-v(xlna.gp)), abs(v(xlna.xcore.xota.xn)-v(xlna.gn)))
-let stress = max(stress1, max(stress2, stress3))
-meas tran gate_stress_v max stress from=0 to=31u
 if ain > 0
   echo "gain_db = $&gain_db"
 end

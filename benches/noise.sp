@@ -1,4 +1,4 @@
-* titlna noise: input-referred density at 2 MHz
+* titlna noise: output noise density and gains at 2 MHz, referred by benches/noise_post.py
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -13,15 +13,12 @@ vtx m3 inn dc 0 ac 1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* gains from the pins and from the transducer's source, then the output noise
 ac lin 3 1.9e6 2.1e6
-let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+write noise_ac.raw v(outp) v(outn) v(inp) v(inn) v(m3)
 noise v(outp,outn) vtx lin 3 1.9e6 2.1e6
 setplot noise1
-let vn = onoise_spectrum/ac1.gain
-let vn_2mhz_nv = vn[1]*1e9
-let g2 = ac1.gain[1]
-if g2 > 1
-  echo "vn_2mhz_nv = $&vn_2mhz_nv"
-end
+write noise.raw onoise_spectrum
 .endc
 .end

@@ -17,18 +17,12 @@ set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd)
 
 * differential gain, then the neighbour's current into the grid
-ac lin 1 1e6 1e6
-let adm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+ac lin 3 0.9e6 1.1e6
+write psrr_dm.raw v(outp) v(outn) v(inp) v(inn)
 alterparam tx_ac=0
 alterparam neigh_ac=1
 reset
-ac lin 1 1e6 1e6
-let ripple = mag(v(vdd))
-let odm = mag(v(outp)-v(outn))
-if odm > 0
-  let psrr = ac1.adm*ripple/odm
-  let psrr_1mhz_db = 20*log10(psrr)
-  echo "psrr_1mhz_db = $&psrr_1mhz_db"
-end
+ac lin 3 0.9e6 1.1e6
+write psrr_supply.raw v(outp) v(outn) v(vdd)
 .endc
 .end

@@ -13,9 +13,12 @@ sys.path.insert(0, str(ROOT))
 from titlna.measure import MeasurementError, RawFileError  # noqa: E402
 from titlna.measure.corners import worst  # noqa: E402
 from titlna.measure.distortion import harmonics, hd_dbc, thd_dbc  # noqa: E402
-from titlna.measure.noise import density_at, integrate_density  # noqa: E402
+from titlna.measure.gain import differential  # noqa: E402
+from titlna.measure.netlist import devices_under, parse  # noqa: E402
+from titlna.measure.noise import density_at, integrate_density, referred  # noqa: E402
 from titlna.measure.psrr import at_frequency, psrr_db  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
+from titlna.measure.stress import worst_pair  # noqa: E402
 
 F0 = 1e6
 
@@ -31,6 +34,37 @@ def simulated(tmp_path_factory):
     for raw in ("tone.raw", "rc_ac.raw"):
         assert (folder / raw).stat().st_size > 0
     return folder
+
+
+def run_case(folder, deck, files=()):
+    """Copy a case deck into folder as run.sp, with the files it includes, and run ngspice there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text((CASES / deck).read_text())
+    for name in files:
+        (folder / Path(name).name).write_text((CASES / name).read_text())
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+@pytest.fixture(scope="session")
+def post_cases(tmp_path_factory):
+    """Run folders of the noise, psrr and gate stress cases, as signoff leaves them."""
+    folder = tmp_path_factory.mktemp("post")
+    run_case(folder / "noise", "noise_case.cir")
+    run_case(folder / "psrr", "psrr_case.cir")
+    run_case(folder / "stress", "stress/run.sp", ["stress/cells.spice", "stress/mos.inc"])
+    return folder
+
+
+def copy_run(source, target):
+    """A copy of a run folder that keeps the raw files newer than run.sp."""
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "run.sp").write_bytes((source / "run.sp").read_bytes())
+    for path in sorted(source.iterdir()):
+        if path.name != "run.sp":
+            (target / path.name).write_bytes(path.read_bytes())
+    return target
 HD2_DBC = -50.0
 HD3_DBC = -60.0
 THD_DBC = 10 * np.log10(10 ** (HD2_DBC / 10) + 10 ** (HD3_DBC / 10))
@@ -87,6 +121,55 @@ def test_inverted_input_gives_same_distortion():
 
     assert thd_dbc(t, -v, F0, 4) == pytest.approx(thd_dbc(t, v, F0, 4), abs=1e-9)
     assert hd_dbc(t, -v, F0, 4, order=2) == pytest.approx(hd_dbc(t, v, F0, 4, order=2), abs=1e-9)
+
+
+def rich_tone(t, levels, f0=F0):
+    """A 1 V tone with harmonics 2, 3, ... at the given levels in dBc."""
+    phase = 2 * np.pi * f0 * t
+    v = 0.3 + np.sin(phase)
+    for order, level in enumerate(levels, start=2):
+        v += 10 ** (level / 20) * np.sin(order * phase + 0.4 * order)
+    return v
+
+
+def total_dbc(levels):
+    return 10 * np.log10(np.sum(10 ** (np.asarray(levels) / 10)))
+
+
+# HD4 and HD5 carry more than HD3, so dropping either moves the THD by far more than the tolerance
+RICH = (-50.0, -60.0, -52.0, -54.0)
+
+
+def test_thd_counts_harmonics_four_and_five():
+    t = uneven_time(6.3)
+    v = rich_tone(t, RICH)
+
+    assert thd_dbc(t, v, F0, 4) == pytest.approx(total_dbc(RICH), abs=0.1)
+    assert thd_dbc(t, v, F0, 4, count=5) == pytest.approx(total_dbc(RICH), abs=0.1)
+    assert thd_dbc(t, v, F0, 4, count=4) == pytest.approx(total_dbc(RICH[:3]), abs=0.1)
+    assert thd_dbc(t, v, F0, 4, count=3) == pytest.approx(total_dbc(RICH[:2]), abs=0.1)
+    assert abs(total_dbc(RICH) - total_dbc(RICH[:3])) > 0.8
+    assert abs(total_dbc(RICH) - total_dbc(RICH[:2])) > 2.5
+
+
+def test_hd4_and_hd5_in_both_orders():
+    t = uneven_time(6.3)
+    v = rich_tone(t, RICH)
+    swapped = rich_tone(t, (-50.0, -60.0, -54.0, -52.0))
+
+    assert hd_dbc(t, v, F0, 4, order=4) == pytest.approx(-52.0, abs=0.1)
+    assert hd_dbc(t, v, F0, 4, order=5) == pytest.approx(-54.0, abs=0.1)
+    assert hd_dbc(t, swapped, F0, 4, order=4) == pytest.approx(-54.0, abs=0.1)
+    assert hd_dbc(t, swapped, F0, 4, order=5) == pytest.approx(-52.0, abs=0.1)
+    assert 20 * np.log10(harmonics(t, v, F0, 4)[1:] / harmonics(t, v, F0, 4)[0]) == pytest.approx(RICH, abs=0.1)
+
+
+def test_thd_of_half_hd5():
+    t = uneven_time(6.3)
+    halved = (-50.0, -60.0, -52.0, -60.0)
+
+    assert thd_dbc(t, rich_tone(t, halved), F0, 4) == pytest.approx(total_dbc(halved), abs=0.1)
+    assert abs(thd_dbc(t, rich_tone(t, halved), F0, 4) - total_dbc(RICH)) > 0.5
 
 
 @pytest.mark.parametrize("window", ["hann", "blackman-harris"])
@@ -250,6 +333,38 @@ def test_noise_non_finite_raises():
         integrate_density(freq, density, 1e4, 1e6)
 
 
+def test_differential_gain_known_case():
+    assert differential(0.5, -0.5, 0.05, -0.05) == pytest.approx(10.0)
+    assert differential(-0.5, 0.5, 0.05, -0.05) == pytest.approx(-10.0)
+    assert differential(0.5j, -0.5j, 0.05, -0.05) == pytest.approx(10j)
+
+
+def test_differential_gain_catches_one_pin_and_zero_input():
+    # referring to inp alone halves the drive, so the gain reads twice as high
+    assert differential(0.5, -0.5, 0.05, 0.0) == pytest.approx(20.0)
+    with pytest.raises(MeasurementError, match="exactly zero"):
+        differential(0.5, -0.5, 0.05, 0.05)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        differential(np.nan, -0.5, 0.05, -0.05)
+
+
+def test_referred_density():
+    assert referred(50e-9, 10.0) == pytest.approx(5e-9)
+    assert referred(50e-9, -10.0) == pytest.approx(5e-9)
+    assert referred(50e-9, 6j + 8) == pytest.approx(5e-9)
+    assert referred(50e-9, 20.0) == pytest.approx(2.5e-9)
+    assert referred(np.array([50e-9, 20e-9]), np.array([10.0, 5.0])) == pytest.approx([5e-9, 4e-9])
+
+
+def test_referred_density_rejects_bad_input():
+    with pytest.raises(MeasurementError, match="zero"):
+        referred(50e-9, 0.0)
+    with pytest.raises(MeasurementError, match="negative"):
+        referred(-50e-9, 10.0)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        referred(50e-9, np.inf)
+
+
 # worst-of picker
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -384,6 +499,172 @@ def test_thd_post_failure_prints_no_figure(tmp_path, options, simulated):
 
 def test_thd_post_needs_signoff_dir(simulated):
     result = run_post(None, "--raw", str(simulated / "tone.raw"))
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# device netlist and terminal stress
+
+NETLIST = """* two levels
+.subckt amp a y vdd vss params: gain=1
+xstage a mid vdd vss stage
+XMOUT y mid vss vss sg13_lv_nmos w = 1u
++ l=0.13u ng=1 $ output device
+xcap y vss cap_cmim w=5u l=5u
+.ends amp
+.subckt stage in out vdd gnd_local
+xmhi boost in out gnd_local sg13_lv_pmos w={2 * 1u} l=0.13u
+.ends
+"""
+DECK = """title line of the deck
+.include cells.spice
+xdut in out vdd 0 amp gain=2
+.control
+xnot a b c amp
+.endc
+"""
+
+
+def test_devices_with_flat_net_names():
+    devices = {device.path: device.nets for device in devices_under([NETLIST], DECK, "xdut")}
+
+    assert devices == {
+        "xdut.xstage.xmhi": {"d": "xdut.xstage.boost", "g": "in", "s": "xdut.mid", "b": "0"},
+        "xdut.xmout": {"d": "out", "g": "xdut.mid", "s": "0", "b": "0"},
+    }
+
+
+def test_netlist_errors_raise():
+    with pytest.raises(MeasurementError, match="no .ends"):
+        parse(".subckt amp a y\nxm y a 0 0 sg13_lv_nmos\n")
+    with pytest.raises(MeasurementError, match="closes subcircuit"):
+        parse(".subckt amp a y\n.ends stage\n")
+    with pytest.raises(MeasurementError, match="3 terminals"):
+        devices_under([".subckt amp a y\nxm y a 0 sg13_lv_nmos\n.ends\n"], "t\nxdut in out amp\n", "xdut")
+    with pytest.raises(MeasurementError, match="2 nodes"):
+        devices_under([NETLIST], "t\nxdut in out amp\n", "xdut")
+    with pytest.raises(MeasurementError, match="not an X instance"):
+        parse(".subckt amp a y\nm1 y a 0 0 nch\n.ends\n")
+    with pytest.raises(MeasurementError, match="0 top-level instances"):
+        devices_under([NETLIST], DECK, "xlna")
+    with pytest.raises(MeasurementError, match="defined twice"):
+        devices_under([NETLIST, NETLIST.replace("mid vss vss", "mid vdd vss")], DECK, "xdut")
+    with pytest.raises(MeasurementError, match="no MOS"):
+        devices_under([".subckt amp a y vdd vss\nxc a y cap_cmim\n.ends\n"], DECK, "xdut")
+
+
+def test_worst_pair_in_both_orders():
+    devices = devices_under([NETLIST], DECK, "xdut")
+    time = np.linspace(0, 1e-6, 5)
+    vectors = {"time": time, "v(in)": np.array([0.1, 0.5, 1.1, 0.5, 0.1]), "v(out)": np.full(5, 0.3),
+               "v(xdut.mid)": np.full(5, 0.6), "v(xdut.xstage.boost)": np.array([0.0, 0.2, 0.4, 1.3, 0.2])}
+
+    stress = worst_pair(devices, vectors)
+    assert (stress.device, stress.pair, stress.volts) == ("xdut.xstage.xmhi", "db", pytest.approx(1.3))
+    assert stress.time == pytest.approx(0.75e-6)
+
+    # the same record with the larger swing on the other device
+    vectors["v(out)"] = np.array([0.3, 0.3, 1.5, 0.3, 0.3])
+    stress = worst_pair(devices, vectors)
+    assert (stress.device, stress.volts) == ("xdut.xmout", pytest.approx(1.5))
+    assert stress.pair in ("ds", "db")
+
+
+def test_worst_pair_sees_negative_differences():
+    devices = devices_under([NETLIST], DECK, "xdut")
+    vectors = {"time": np.array([0.0, 1.0]), "v(in)": np.array([0.0, 0.0]), "v(out)": np.array([0.0, 0.0]),
+               "v(xdut.mid)": np.array([0.0, 0.0]), "v(xdut.xstage.boost)": np.array([0.2, -0.9])}
+
+    assert worst_pair(devices, vectors).volts == pytest.approx(0.9)
+
+
+def test_worst_pair_missing_net_raises():
+    devices = devices_under([NETLIST], DECK, "xdut")
+    vectors = {"time": np.array([0.0, 1.0]), "v(in)": np.zeros(2), "v(out)": np.zeros(2), "v(xdut.mid)": np.zeros(2)}
+
+    with pytest.raises(RawFileError, match="xdut.xstage.boost"):
+        worst_pair(devices, vectors)
+
+
+# noise, psrr and echo post scripts end to end
+
+def run_script(script, run_dir, *options):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if run_dir is not None:
+        env["SIGNOFF_DIR"] = str(run_dir)
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / script), *options],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=120,
+    )
+
+
+def test_noise_post_refers_to_pins_and_source(post_cases):
+    result = run_script("noise_post.py", post_cases / "noise")
+    assert result.returncode == 0, result.stderr
+
+    values = figures(result.stdout)
+    assert values["vn_2mhz_nv"] == pytest.approx(1.8208, rel=1e-3)
+    assert values["vn_source_2mhz_nv"] == pytest.approx(2.7312, rel=1e-3)
+    assert values["gain_pins_2mhz_db"] == pytest.approx(20.0, abs=1e-3)
+    assert values["gain_source_2mhz_db"] == pytest.approx(20 * np.log10(10 * 2 / 3), abs=1e-3)
+
+
+def test_psrr_post_known_case(post_cases):
+    result = run_script("psrr_post.py", post_cases / "psrr")
+    assert result.returncode == 0, result.stderr
+
+    values = figures(result.stdout)
+    assert values["psrr_1mhz_db"] == pytest.approx(80.0, abs=1e-3)
+    assert values["gain_dm_1mhz_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_echo_post_finds_the_nested_pair(post_cases):
+    result = run_script("echo_post.py", post_cases / "stress", "--instance", "xdut")
+    assert result.returncode == 0, result.stderr
+
+    values = figures("\n".join(line for line in result.stdout.splitlines() if not line.startswith("#")))
+    assert values["gate_stress_v"] == pytest.approx(1.4, abs=2e-3)
+    assert values["gate_stress_devices"] == 3
+    assert "xdut.xstage.xmhi d-b" in result.stdout
+
+
+@pytest.mark.parametrize("script,case,raw,options", [
+    ("noise_post.py", "noise", "noise.raw", []),
+    ("noise_post.py", "noise", "noise_ac.raw", []),
+    ("psrr_post.py", "psrr", "psrr_dm.raw", []),
+    ("psrr_post.py", "psrr", "psrr_supply.raw", []),
+    ("echo_post.py", "stress", "echo_nodes.raw", ["--instance", "xdut"]),
+])
+def test_post_scripts_fail_on_missing_garbled_or_stale_raw(tmp_path, post_cases, script, case, raw, options):
+    name = script.split("_")[0]
+
+    missing = copy_run(post_cases / case, tmp_path / "missing")
+    (missing / raw).unlink()
+    garbled = copy_run(post_cases / case, tmp_path / "garbled")
+    (garbled / raw).write_bytes((CASES / "garbled_raw.txt").read_bytes())
+    stale = copy_run(post_cases / case, tmp_path / "stale")
+    os.utime(stale / "run.sp", (os.stat(stale / raw).st_mtime + 10,) * 2)
+
+    for run_dir, reason in ((missing, "no such raw file"), (garbled, ""), (stale, "older than run.sp")):
+        result = run_script(script, run_dir, *options)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert f"{name}_post:" in result.stderr and reason in result.stderr
+
+
+def test_echo_post_fails_on_a_net_missing_from_the_raw(post_cases):
+    result = run_script("echo_post.py", post_cases / "stress", "--instance", "xdut", "--raw", "partial.raw")
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "xdut.mid" in result.stderr
+
+
+@pytest.mark.parametrize("script", ["noise_post.py", "psrr_post.py", "echo_post.py"])
+def test_post_scripts_need_signoff_dir(script):
+    result = run_script(script, None)
 
     assert result.returncode != 0
     assert result.stdout == ""

@@ -45,3 +45,16 @@ def integrate_density(freq, density, f_low, f_high):
     power = np.r_[density_at(freq, density, f_low), density[inner], density_at(freq, density, f_high)] ** 2
 
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f))))
+
+
+def referred(output_density, gain):
+    """Output noise density referred back through a gain: density / |gain|."""
+    output_density = np.asarray(output_density, dtype=float)
+    gain = np.abs(np.asarray(gain))
+    if not (np.all(np.isfinite(output_density)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("noise density or gain has non-finite values")
+    if np.any(output_density < 0):
+        raise MeasurementError("noise density is negative")
+    if np.any(gain == 0):
+        raise MeasurementError("gain is zero, noise cannot be referred through it")
+    return (output_density / gain)[()]

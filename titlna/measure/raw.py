@@ -8,17 +8,26 @@ from spicelib import RawRead
 from titlna.measure import RawFileError
 
 
-def read_raw(path, require=()):
+def read_raw(path, require=(), newer_than=None):
     """Return the vectors of the first plot in an ngspice raw file by lower-case name.
 
     The sweep axis is real (``time`` or ``frequency``), AC traces stay complex.
-    Every name in ``require`` must be present.
+    Every name in ``require`` must be present. With ``newer_than`` (the deck of
+    the run) the raw file must not be older than that file.
     """
     path = Path(path)
     if not path.is_file():
         raise RawFileError(f"{path}: no such raw file")
     if path.stat().st_size == 0:
         raise RawFileError(f"{path}: raw file is empty")
+
+    # run folders are reused, so a deck that wrote nothing would leave the last run's file
+    if newer_than is not None:
+        newer_than = Path(newer_than)
+        if not newer_than.is_file():
+            raise RawFileError(f"{newer_than}: no such file to date the raw file against")
+        if path.stat().st_mtime < newer_than.stat().st_mtime:
+            raise RawFileError(f"{path}: raw file is older than {newer_than.name}, left from an earlier run")
 
     # spicelib raises many exception types on a damaged file
     try:

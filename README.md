@@ -26,7 +26,9 @@ This is the first cut: every analog block is in transistors and the whole amplif
 | core | spice/core.spice | gp gn outp outn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the part that will be drawn |
 | lna | spice/lna.spice | inp inn outp outn iref vdd vss | top level |
 
-The pins may carry a transmit burst of at most 1.0 V peak differential (0.5 V peak on each pin against vss). The echo bench runs at that amplitude and the `gate_stress` row holds every terminal pair of the input devices below 1.32 V, the highest supply of the lv devices.
+The pins may carry a transmit burst of at most 1.0 V peak differential (0.5 V peak on each pin against vss). The echo bench runs at that amplitude and the `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices. Its post script finds the devices in the netlist of the run, so the row also covers an extracted core.
+
+The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (8.75 nV/rtHz at tt, 11.3 nV/rtHz at fast_hot).
 
 ## Results
 
@@ -70,6 +72,6 @@ make test           # unit tests, then signoff run on every configuration in sig
 
 `make plots`, `make op-table`, `make results` and `make gmid` remake the plots, the operating-point table, the results table and the gm/ID tables of `sizing/gmid.py`. While designing, `signoff sim signoff/titlna.toml BENCH --corner tt` runs one bench at one corner and leaves its deck and log under `build/signoff/`.
 
-The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, noise integration, a worst-of picker) reads ngspice raw files with spicelib. The thd bench uses it as its post script (`benches/thd_post.py`).
+The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
 CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`.
