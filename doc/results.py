@@ -1,21 +1,35 @@
 #!/usr/bin/env python3
-"""Results table of the README from the last `signoff run` (build/signoff/titlna/spec/values.csv)."""
+"""Results table of the README from the last `signoff run` of every configuration in signoff/."""
 import csv
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
-VALUES = Path("build/signoff/titlna/spec/values.csv")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from titlna.measure import MeasurementError  # noqa: E402
+from titlna.measure.corners import worst  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+CONFIGS = Path("signoff")
+RUNS = Path("build/signoff")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 
 
-def rows():
+def configurations():
+    found = sorted(path for path in CONFIGS.glob("*.toml") if not path.name.endswith(".limits.toml"))
+    if not found:
+        sys.exit(f"results: no configuration in {CONFIGS}")
+    return found
+
+
+def rows(config):
+    settings = tomllib.loads(config.read_text())
     specs = []
-    for path in ("signoff/titlna.limits.toml", "signoff/titlna.toml"):
-        specs += tomllib.loads(Path(path).read_text()).get("spec", [])
-    return specs
+    if "include" in settings:
+        specs += tomllib.loads(Path(settings["include"]).read_text()).get("spec", [])
+    return specs + settings.get("spec", [])
 
 
 def limit(spec):
@@ -27,45 +41,55 @@ def limit(spec):
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
-def figures():
-    if not VALUES.exists():
-        sys.exit(f"results: {VALUES} is missing; run `make signoff` first")
+def figures(config):
+    values = RUNS / config.stem / "spec" / "values.csv"
+    if not values.exists():
+        sys.exit(f"results: {values} is missing; run `make signoff` first")
     table = {}
-    with VALUES.open() as handle:
+    with values.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample ")[0]
+            corner = record["where"].split(" ")[0]
             if corner not in CORNERS:
-                sys.exit(f"results: unknown corner in {record}")
-            table.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (float(record["value"]), record["netlist"]))
+                sys.exit(f"results: unknown corner in {values}: {record}")
+            table.setdefault(record["row"], {}).setdefault(corner, {})[record["where"]] = (
+                float(record["value"]), record["netlist"])
     return table
 
 
-def worst(spec, values):
-    # the worst mismatch sample, on the side of the row's bound
-    return min(values) if "min" in spec else max(values)
+def worst_of(spec, values):
+    """The sample nearest the row's bound; a row with both bounds takes the side with less margin."""
+    if "min" in spec and "max" in spec:
+        low, high = worst(values, "min"), worst(values, "max")
+        return low if low[1] - spec["min"] < spec["max"] - high[1] else high
+    return worst(values, "min" if "min" in spec else "max")
 
 
 def render():
-    table = figures()
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | tag |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for spec in rows():
-        name = spec["name"]
-        measured = table.get(name, {})
-        cells, tags = [], set()
-        for corner in CORNERS:
-            if corner not in measured:
-                cells.append("–")
-                continue
-            values = [value for value, _ in measured[corner]]
-            tags |= {tag for _, tag in measured[corner]}
-            cell = f"{worst(spec, values):.4g}"
-            if len(values) > 1:
-                cell += f" (worst of {len(values)})"
-            cells.append(cell)
-        label = name + (" (stretch)" if spec.get("stretch") else "")
-        tag = ", ".join(sorted(tags)) or "not measured"
-        lines.append(f"| {label} | {limit(spec)} | " + " | ".join(cells) + f" | {tag} |")
+    lines = ["| configuration | row | limit | " + " | ".join(CORNERS) + " | tag |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for config in configurations():
+        table = figures(config)
+        for spec in rows(config):
+            name = spec["name"]
+            measured = table.get(name, {})
+            cells, tags = [], set()
+            for corner in CORNERS:
+                if corner not in measured:
+                    cells.append("–")
+                    continue
+                samples = measured[corner]
+                tags |= {tag for _, tag in samples.values()}
+                try:
+                    _, value = worst_of(spec, {where: value for where, (value, _) in samples.items()})
+                except MeasurementError as error:
+                    sys.exit(f"results: {config.stem} row {name} at {corner}: {error}")
+                cell = f"{value:.4g}"
+                if len(samples) > 1:
+                    cell += f" (worst of {len(samples)})"
+                cells.append(cell)
+            label = name + (" (stretch)" if spec.get("stretch") else "")
+            tag = ", ".join(sorted(tags)) or "not measured"
+            lines.append(f"| {config.stem} | {label} | {limit(spec)} | " + " | ".join(cells) + f" | {tag} |")
     return "\n".join(lines)
 
 
