@@ -1,4 +1,4 @@
-* titlna startup: power-up with a late reference, and release from held gates and outputs
+* titlna startup: power-up with a late reference and gate kicks, and release from held gates and outputs
 .include spice/core.spice
 .include benches/fixture.inc
 .param neigh_ac=0 rm_noisy=1
@@ -21,6 +21,10 @@ shop outp held ctl 0 swhold
 shon outn held ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e14
 
+* differential kicks into the gates, 5 uA for 2 us, during the ramp and after settling
+ikick gp gn pwl(0 0 5u 0 5.01u {kick} 7u {kick} 7.01u 0 150u 0 150.01u {kick} 152u {kick} 152.01u 0)
+.param kick=5u
+
 * transducer source
 vtx m3 inn dc 0
 
@@ -29,23 +33,32 @@ vtx m3 inn dc 0
 set num_threads=1
 save v(outp) v(outn) v(xcore.vtrip) v(vdd) v(grid)
 
-* start 1: supply ramp from zero, reference 20 us late
+* start 1: supply ramp from zero, reference 20 us late, kicked at 5 us and 150 us
 tran 20n 300u 0 50n uic
-let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
-meas tran efinal find err at=300u
-meas tran tlast when err=0.01 fall=last
+let cmerr = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
+let err = max(cmerr, abs(v(outp)-v(outn)))
+meas tran eramp find err at=149.9u
+meas tran tlast when err=0.01 fall=last from=0 to=149.9u
+meas tran ekick find err at=300u
+meas tran tkick when err=0.01 fall=last from=150u to=300u
 let t95 = 9.5e-6
 let settle_ramp_us = 300
-if efinal < 0.01
+if eramp < 0.01
   let settle_ramp_us = (tlast-t95)*1e6
 end
+let kick_recover_us = 300
+if ekick < 0.01
+  let kick_recover_us = (tkick-150e-6)*1e6
+end
 let lna = v(vdd)*(v(grid)-v(vdd))
-meas tran pavg avg lna from=280u to=300u
+meas tran pavg avg lna from=130u to=150u
 let power_mw = pavg*1e3
 echo "settle_ramp_us = $&settle_ramp_us"
+echo "kick_recover_us = $&kick_recover_us"
 
 * starts 2 and 3: gates and outputs held at 0.7 V, then at the supply
 alterparam ramp=0
+alterparam kick=0
 alterparam iref_start=10u
 alterparam hold=1
 reset
@@ -71,7 +84,7 @@ if efinal3 < 0.01
 end
 echo "settle_high_us = $&settle_high_us"
 
-let ocm_settle_us = max(tran1.settle_ramp_us, max(tran2.settle_mid_us, settle_high_us))
+let ocm_settle_us = max(max(tran1.settle_ramp_us, tran1.kick_recover_us), max(tran2.settle_mid_us, settle_high_us))
 echo "ocm_settle_us = $&ocm_settle_us"
 if tran1.pavg > 0
   echo "power_mw = $&tran1.power_mw"
