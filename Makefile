@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff echo plots op-table gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots op-table gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -22,12 +22,21 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn core into build/gds/core.gds, with IHP's PCells
+KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT_PCELLS) klayout -zz -r doc/layout_png.py
 
 # main job: the echo at tt, with its plot
 echo: setup

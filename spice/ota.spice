@@ -17,8 +17,8 @@ xmdp xp xp vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
 xmdn xn xn vss vss sg13_lv_nmos w=8.5u l=0.7u ng=4
 
 * cross-coupled pair, 38 uA each, r = 0.95; the output conductances at x keep the net conductance positive
-xmcp xp xn vss vss sg13_lv_nmos w=8.075u l=0.7u ng=4
-xmcn xn xp vss vss sg13_lv_nmos w=8.075u l=0.7u ng=4
+xmcp xp xn vss vss sg13_lv_nmos w=8.06u l=0.7u ng=4
+xmcn xn xp vss vss sg13_lv_nmos w=8.06u l=0.7u ng=4
 
 * output NMOS, K = 0.75 mirror of md, 30 uA; xn drives outp for negative feedback through Cf
 xmop outp xn vss vss sg13_lv_nmos w=6.375u l=0.7u ng=3

@@ -10,6 +10,6 @@ xmn vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
 
 * md and mcc, quarter size; mcc gate sits on x here as both sides rest at one voltage
 xmd vtrip vtrip vss vss sg13_lv_nmos w=2.125u l=0.7u ng=1
-xmc vtrip vtrip vss vss sg13_lv_nmos w=2.019u l=0.7u ng=1
+xmc vtrip vtrip vss vss sg13_lv_nmos w=2.015u l=0.7u ng=1
 
 .ends replica

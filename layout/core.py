@@ -1,0 +1,346 @@
+# core: ota, replica and cmfb drawn as one cell with IHP's PCells, written to build/gds/core.gds
+import os
+import pya
+
+# Device sizes: kind, finger width (um), length (um), fingers
+SIZES = {
+    # ota
+    "head": ("pmos", 29.6, 0.5, 24),
+    "input_p": ("pmos", 12.0, 0.3, 32),
+    "input_n": ("nmos", 2.125, 0.7, 4),
+    "diode": ("nmos", 2.125, 0.7, 4),
+    "cross": ("nmos", 2.015, 0.7, 4),
+    "output": ("nmos", 2.125, 0.7, 3),
+    "pullup": ("pmos", 4.0, 0.5, 4),
+    "cascode": ("pmos", 10.0, 0.3, 2),
+    "sink": ("nmos", 8.0, 4.0, 1),
+    # replica
+    "replica_head": ("pmos", 29.6, 0.5, 3),
+    "replica_p": ("pmos", 12.0, 0.3, 8),
+    "replica_n": ("nmos", 2.125, 0.7, 1),
+    "replica_diode": ("nmos", 2.125, 0.7, 1),
+    "replica_cross": ("nmos", 2.015, 0.7, 1),
+    # cmfb
+    "tail": ("pmos", 15.0, 0.5, 6),
+    "pair_sense": ("pmos", 11.25, 0.5, 4),
+    "pair_trip": ("pmos", 11.25, 0.5, 8),
+    "load_diode": ("nmos", 3.0, 1.0, 1),
+    "load_mirror": ("nmos", 3.0, 1.0, 2),
+    "cmc_sink": ("nmos", 3.0, 1.0, 1),
+    "cmc_diode": ("pmos", 4.0, 0.5, 1),
+}
+SENSE = {"w": 0.5, "segment": 50.0, "segments": 27, "pitch": 1.4}
+BYPASS = (10.0, 10.0)
+CMN_CAP = (45.0, 45.0)
+
+PORTS = "gp gn outp outn senp senn vbhead vbpc vbtail vdd vss".split()
+SPINE = PORTS + "head headr xp xn cmc cmn pcp pcn vtrip sense tail a1".split()
+SPINE_PITCH = 0.7
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("core")
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+          "topvia1": (125, 0), "tm1": (126, 0), "m4_label": (50, 25)}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+tracks = {}  # net: [(x0, x1, y)] in the top cell
+
+
+# drawing helpers
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via(cell, x, y, lower, upper):
+    """Stacked vias from metal `lower` to metal `upper`. Inner pads of a stack stand alone, so they
+    are drawn at 0.4 um to meet the minimum metal area."""
+    for metal in range(lower, upper + 1):
+        half = 0.2 if lower < metal < upper else 0.145
+        box(cell, f"m{metal}", x - half, y - half, x + half, y + half)
+    for metal in range(lower, upper):
+        box(cell, f"via{metal}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def pcell(cell, name, x, y, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    device = pcells[key]
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
+    return device
+
+
+def boxes(device, layer):
+    return sorted((s.dbbox() for s in device.each_shape(layout.layer(*LAYERS[layer]))), key=lambda b: b.left)
+
+
+def unit(size, fingers, gate, drain, source, tie=None):
+    return {"size": size, "ng": fingers, "g": gate, "d": drain, "s": source, "tie": tie}
+
+
+def dummy(size, rail, side):
+    return unit(size, 1, rail, rail, rail, side)
+
+
+# strapped row of fingers over its tap row
+
+def row(name, units, rail, taps=("below",), gap=0.9):
+    """Each unit is one PCell. Sources and drains on the rail drop to it in Metal1; the other
+    terminals rise in Metal2 to one Metal3 strap per net above the row. A float is extra space."""
+    cell = layout.create_cell(name)
+    kind = next(SIZES[one["size"]][0] for one in units if isinstance(one, dict))
+    x, rises, tops = 1.5, [], []
+    for one in units:
+        if not isinstance(one, dict):
+            x += one
+            continue
+        _, finger, length, _ = SIZES[one["size"]]
+        device = pcell(cell, kind, x, 0.0, model=f"sg13_lv_{kind}", w=f"{round(finger * one['ng'], 4):g}u",
+                       l=f"{length:g}u", ng=one["ng"])
+        active = max(boxes(device, "activ"), key=lambda b: b.area())
+        stripes = sorted({round(b.center().x, 3) + x for b in boxes(device, "m1") if b.height() > 0.5 * active.height()})
+        gates = [b for b in boxes(device, "poly")]
+        width = active.height()
+        tops.append(width)
+
+        # gate bar
+        left, right = gates[0].left + x, gates[-1].right + x
+        box(cell, "poly", left, width + 0.14, right, width + 0.54)
+        for g in gates:
+            centre = g.center().x + x
+            box(cell, "cont", centre - 0.08, width + 0.26, centre + 0.08, width + 0.42)
+        if one["tie"]:
+            edge = x - 0.6 if one["tie"] == "left" else x + active.right + 0.6
+            box(cell, "m1", min(left, edge), width + 0.195, max(right, edge), width + 0.485)
+            box(cell, "m1", edge, -0.75, edge + (0.3 if one["tie"] == "left" else -0.3), width + 0.485)
+        else:
+            spot = stripes[2] if one["s"] == rail and len(stripes) > 2 else x - 0.45
+            box(cell, "m1", min(left, spot - 0.145), width + 0.195, max(right, spot + 0.145), width + 0.485)
+            via(cell, spot, width + 0.34, 1, 2)
+            rises.append((spot, width + 0.34, one["g"]))
+
+        # source and drain straps
+        for index, stripe in enumerate(stripes):
+            net = one["s"] if index % 2 == 0 else one["d"]
+            if net == rail:
+                box(cell, "m1", stripe - 0.08, -0.75, stripe + 0.08, 0.1)
+            else:
+                via(cell, stripe, width - 0.25, 1, 2)
+                rises.append((stripe, width - 0.25, net))
+        x += active.right + gap
+    end = x - gap + 1.5
+
+    # tap rows, rail straps on Metal1 and Metal3
+    tap = "ntap1" if kind == "pmos" else "ptap1"
+    levels = [-1.6]
+    if "above" in taps:
+        levels.append(max(tops) + 1.1)
+    for level in levels:
+        pcell(cell, tap, 0.0, level, w=f"{end:g}u", l="1u")
+        box(cell, "m1", 0.0, level + 0.08, end, level + 0.92)
+        box(cell, "m3", 0.0, level + 0.25, end, level + 0.75)
+        for spot in (0.5, end - 0.5):
+            via(cell, spot, level + 0.5, 1, 3)
+    if kind == "pmos":
+        box(cell, "nwell", -0.31, -1.91, end + 0.31, levels[-1] + 1.31 if len(levels) > 1 else max(tops) + 0.31)
+
+    # one strap per net
+    straps = {}
+    base = (levels[-1] + 1.0 if len(levels) > 1 else max(tops) + 0.54) + 0.8
+    for _, _, net in rises:
+        if net not in straps:
+            straps[net] = base + 0.6 * len(straps)
+    for spot, y, net in rises:
+        box(cell, "m2", spot - 0.1, y, spot + 0.1, straps[net])
+        via(cell, spot, straps[net], 2, 3)
+    for net, y in straps.items():
+        box(cell, "m3", 0.0, y - 0.15, end, y + 0.15)
+    height = max(straps.values(), default=base) + 0.5
+    return {"cell": cell, "width": end, "height": height, "bottom": -2.0, "rail": rail,
+            "straps": list(straps.items()) + [(rail, level + 0.5) for level in levels]}
+
+
+def spine_x(net):
+    return SPINE_PITCH * (SPINE.index(net) + 1)
+
+
+RIGHT = SPINE_PITCH * (len(SPINE) + 1) + 2.0
+
+
+def place(built, y):
+    top.insert(pya.DCellInstArray(built["cell"].cell_index(), pya.DTrans(RIGHT, y)))
+    for net, level in built["straps"]:
+        tracks.setdefault(net, []).append((RIGHT, RIGHT + built["width"], y + level))
+    return y + built["height"] - built["bottom"] + 2.0
+
+
+# ota and replica
+
+def inverter_pair(name, order):
+    """Input PMOS, four units of 8 fingers a side, in one row of the common-centroid pattern."""
+    fingers = SIZES["input_p"][3] // 4
+    side = {"A": ("gp", "xp"), "B": ("gn", "xn")}
+    units = [dummy("input_p", "head", "left")]
+    units += [unit("input_p", fingers, side[letter][0], side[letter][1], "head") for letter in order]
+    return row(name, units + [dummy("input_p", "head", "right")], "head")
+
+
+def nmos_pair(name, order, sink):
+    side = {"A": ("gp", "xp"), "B": ("gn", "xn")}
+    units = [dummy("input_n", "vss", "left")]
+    units += [unit("input_n", SIZES["input_n"][3] // 4, side[letter][0], side[letter][1], "vss") for letter in order]
+    return row(name, units + [dummy("input_n", "vss", "right"), 2.0, sink], "vss")
+
+
+# md, mcc and output of both sides in one row, mirrored about its centre with the sides swapped
+half = ["diode_p", "cross_n", "output_p", "diode_n", "cross_p", "diode_p", "output_n", "cross_n", "diode_n",
+        "cross_p", "output_p"]
+swap = {"p": "n", "n": "p"}
+node_x = half + [kind[:-1] + swap[kind[-1]] for kind in reversed(half)]
+finger = {"diode_p": ("diode", "xp", "xp"), "diode_n": ("diode", "xn", "xn"),
+          "cross_p": ("cross", "xn", "xp"), "cross_n": ("cross", "xp", "xn"),
+          "output_p": ("output", "xn", "outp"), "output_n": ("output", "xp", "outn")}
+units = [dummy("diode", "vss", "left")] + [unit(finger[k][0], 1, finger[k][1], finger[k][2], "vss") for k in node_x]
+units += [dummy("diode", "vss", "right"), 2.0]
+units += [unit(size, 1, "vtrip", "vtrip", "vss") for size in ("replica_n", "replica_diode", "replica_cross")]
+ota_rows = [row("node_x", units, "vss")]
+
+ota_rows.append(nmos_pair("input_n_a", "ABBA", unit("sink", 1, "cmn", "outp", "vss")))
+ota_rows.append(nmos_pair("input_n_b", "BAAB", unit("sink", 1, "cmn", "outn", "vss")))
+ota_rows.append(inverter_pair("input_p_a", "ABBA"))
+ota_rows.append(inverter_pair("input_p_b", "BAAB"))
+ota_rows.append(row("replica_p", [unit("replica_p", SIZES["replica_p"][3], "vtrip", "vtrip", "headr")], "headr"))
+
+# head with the replica head's fingers among its own
+groups = SIZES["replica_head"][3] + 1
+units = []
+for index in range(groups):
+    units.append(unit("head", SIZES["head"][3] // groups, "vbhead", "head", "vdd"))
+    if index < groups - 1:
+        units.append(unit("replica_head", 1, "vbhead", "headr", "vdd"))
+ota_rows.append(row("head", units, "vdd", taps=("below", "above")))
+
+ota_rows.append(row("pullup", [
+    unit("pullup", SIZES["pullup"][3], "cmc", "pcp", "vdd"), unit("pullup", SIZES["pullup"][3], "cmc", "pcn", "vdd"),
+    unit("cascode", SIZES["cascode"][3], "vbpc", "outp", "pcp"), unit("cascode", SIZES["cascode"][3], "vbpc", "outn", "pcn"),
+], "vdd"))
+
+y = 0.0
+for built in ota_rows:
+    y = place(built, y)
+
+
+# cmfb
+
+cmfb_rows = [
+    row("cmfb_n", [unit("load_diode", 1, "a1", "a1", "vss"), unit("load_mirror", 2, "a1", "cmn", "vss"),
+                   unit("cmc_sink", 1, "a1", "cmc", "vss")], "vss"),
+    row("cmfb_pair", [unit("pair_trip", 4, "vtrip", "cmn", "tail"), unit("pair_sense", 4, "sense", "a1", "tail"),
+                      unit("pair_trip", 4, "vtrip", "cmn", "tail")], "tail"),
+    row("cmfb_p", [unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"), unit("cmc_diode", 1, "cmc", "cmc", "vdd")], "vdd"),
+]
+for built in cmfb_rows:
+    y = place(built, y)
+
+# sense resistors: series segments, rsp and rsn interleaved, a dummy at each edge
+count = 2 * SENSE["segments"] + 2
+length, pitch = SENSE["segment"], SENSE["pitch"]
+x0, y0 = RIGHT + 1.5, y + 6.0
+pcell(top, "ptap1", x0 - 1.5, y0 - 3.0, w=f"{pitch * count + 2.0:g}u", l="1u")
+box(top, "m1", x0 - 1.5, y0 - 2.92, x0 + pitch * count + 0.5, y0 - 2.08)
+tracks.setdefault("vss", []).append((x0 - 1.5, x0 + pitch * count + 0.5, y0 - 2.5))
+box(top, "m3", x0 - 1.5, y0 - 2.75, x0 + pitch * count + 0.5, y0 - 2.25)
+via(top, x0 - 1.0, y0 - 2.5, 1, 3)
+for index in range(count):
+    x = x0 + pitch * index
+    pcell(top, "rhigh", x, y0, w=f"{SENSE['w']:g}u", l=f"{length:g}u", b="0")
+    ends = {"top": y0 + length + 0.28, "bottom": y0 - 0.28}
+    if index in (0, count - 1):
+        out = x - 0.9 if index == 0 else x + 1.1
+        box(top, "m1", x + 0.02, y0 - 2.1, x + 0.48, y0 - 0.15)
+        box(top, "m1", x + 0.02, ends["top"], x + 0.48, y0 + length + 1.05)
+        box(top, "m1", min(x + 0.02, out), y0 + length + 0.75, max(x + 0.48, out + 0.3), y0 + length + 1.05)
+        box(top, "m1", out, y0 - 2.1, out + 0.3, y0 + length + 1.05)
+        continue
+    side, step = ("p", (index - 1) // 2) if index % 2 else ("n", (index - 2) // 2)
+    if step < SENSE["segments"] - 1:
+        end = "top" if step % 2 == 0 else "bottom"
+        far = x + 2 * pitch
+        if side == "p":
+            outer = y0 + length + 0.75 if end == "top" else y0 - 1.05
+            box(top, "m1", x + 0.02, ends[end], x + 0.48, outer + (0.3 if end == "top" else 0))
+            box(top, "m1", far + 0.02, ends[end], far + 0.48, outer + (0.3 if end == "top" else 0))
+            box(top, "m1", x + 0.02, outer, far + 0.48, outer + 0.3)
+        else:
+            via(top, x + 0.25, ends[end], 1, 2)
+            via(top, far + 0.25, ends[end], 1, 2)
+            box(top, "m2", x + 0.25, ends[end] - 0.145, far + 0.25, ends[end] + 0.145)
+    if step == 0:
+        net, level = ("senp", y0 - 3.6) if side == "p" else ("senn", y0 - 4.2)
+        via(top, x + 0.25, ends["bottom"], 1, 2)
+        box(top, "m2", x + 0.15, level, x + 0.35, ends["bottom"])
+        via(top, x + 0.25, level, 2, 3)
+    if step == SENSE["segments"] - 1:
+        via(top, x + 0.25, ends["top"], 1, 2)
+        box(top, "m2", x + 0.15, ends["top"], x + 0.35, y0 + length + 2.0)
+        via(top, x + 0.25, y0 + length + 2.0, 2, 3)
+array_right = x0 + pitch * count + 0.5
+for net, level in (("senp", y0 - 3.6), ("senn", y0 - 4.2)):
+    tracks.setdefault(net, []).append((x0 - 1.5, array_right + 20.0, level))
+    box(top, "m3", x0 - 1.5, level - 0.15, array_right + 20.0, level + 0.15)
+tracks.setdefault("sense", []).append((x0 - 1.5, array_right + 20.0, y0 + length + 2.0))
+box(top, "m3", x0 - 1.5, y0 + length + 1.85, array_right + 20.0, y0 + length + 2.15)
+
+
+# MIM capacitor: top plate to an M5 landing on its right, bottom plate through a tab on its left
+def mim(x, y, size, plate_level, bottom_level, reach=0.0):
+    width, height = size
+    pcell(top, "cmim", x, y, w=f"{width:g}u", l=f"{height:g}u")
+    landing = x + width + 2.2 + reach
+    box(top, "tm1", x + width - 1.0, y + 1.0, landing + 0.82, y + 2.64)
+    box(top, "m5", landing - 0.31, y + 1.51, landing + 0.31, y + 2.13)
+    box(top, "topvia1", landing - 0.21, y + 1.61, landing + 0.21, y + 2.03)
+    via(top, landing, y + 1.82, 4, 5)
+    box(top, "m4", landing - 0.15, min(y + 1.82, plate_level), landing + 0.15, max(y + 1.82, plate_level))
+    via(top, landing, plate_level, 3, 4)
+    box(top, "m5", x - 2.0, y - 0.6, x - 0.59, y + 0.6)
+    via(top, x - 1.3, y, 4, 5)
+    box(top, "m4", x - 1.45, min(y, bottom_level), x - 1.15, max(y, bottom_level))
+    via(top, x - 1.3, bottom_level, 3, 4)
+
+
+# bypass caps beside the sense resistors
+mim(array_right + 3.0, y0 + 4.0, BYPASS, y0 - 3.6, y0 + length + 2.0)
+mim(array_right + 3.0, y0 + 20.0, BYPASS, y0 - 4.2, y0 + length + 2.0, reach=2.0)
+
+# slow-path capacitor on cmn
+y1 = y0 + length + 6.0
+for net, level in (("cmn", y1 - 1.5), ("vss", y1 - 2.1)):
+    tracks.setdefault(net, []).append((RIGHT, RIGHT + CMN_CAP[0] + 8.0, level))
+    box(top, "m3", RIGHT, level - 0.15, RIGHT + CMN_CAP[0] + 8.0, level + 0.15)
+mim(RIGHT + 3.0, y1 + 1.0, CMN_CAP, y1 - 1.5, y1 - 2.1)
+
+
+# spine: one Metal4 line per net, joining its straps
+for net, pieces in tracks.items():
+    x = spine_x(net)
+    if len(pieces) < 2 and net not in PORTS:
+        continue
+    for x_left, x_right, level in pieces:
+        if x_right < x:
+            box(top, "m3", x_right, level - 0.15, x + 0.145, level + 0.15)
+        elif x_left > x:
+            box(top, "m3", x - 0.145, level - 0.15, x_left, level + 0.15)
+        via(top, x, level, 3, 4)
+    levels = [level for _, _, level in pieces]
+    box(top, "m4", x - 0.15, min(levels) - 0.145, x + 0.15, max(levels) + 0.5)
+    if net in PORTS:
+        top.shapes(LAYER["m4_label"]).insert(pya.DText(net, pya.DTrans(x, min(levels))))
+
+os.makedirs("build/gds", exist_ok=True)
+layout.write("build/gds/core.gds")
+print(f"core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
