@@ -35,7 +35,7 @@ CMN_CAP = (45.0, 45.0)
 
 PORTS = "gp gn outp outn senp senn vbhead vbpc vbtail vdd vss".split()
 SPINE = PORTS + "head headr xp xn cmc cmn pcp pcn vtrip sense tail a1".split()
-SPINE_PITCH = 0.7
+SPINE_PITCH = 0.6
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -171,7 +171,11 @@ def spine_x(net):
 RIGHT = SPINE_PITCH * (len(SPINE) + 1) + 2.0
 
 
+placed = []
+
+
 def place(built, y):
+    placed.append((y, built))
     top.insert(pya.DCellInstArray(built["cell"].cell_index(), pya.DTrans(RIGHT, y)))
     for net, level in built["straps"]:
         tracks.setdefault(net, []).append((RIGHT, RIGHT + built["width"], y + level))
@@ -317,12 +321,15 @@ def mim(x, y, size, plate_level, bottom_level, reach=0.0):
 mim(array_right + 3.0, y0 + 4.0, BYPASS, y0 - 3.6, y0 + length + 2.0)
 mim(array_right + 3.0, y0 + 20.0, BYPASS, y0 - 4.2, y0 + length + 2.0, reach=2.0)
 
-# slow-path capacitor on cmn
-y1 = y0 + length + 6.0
-for net, level in (("cmn", y1 - 1.5), ("vss", y1 - 2.1)):
-    tracks.setdefault(net, []).append((RIGHT, RIGHT + CMN_CAP[0] + 8.0, level))
-    box(top, "m3", RIGHT, level - 0.15, RIGHT + CMN_CAP[0] + 8.0, level + 0.15)
-mim(RIGHT + 3.0, y1 + 1.0, CMN_CAP, y1 - 1.5, y1 - 2.1)
+# slow-path capacitor on cmn, beside the narrow rows above node x; its straps run in the gap over node x
+base, first = placed[0]
+band = base + first["height"]
+y1 = band + 3.0
+x1 = RIGHT + 4.0 + max(built["width"] for level, built in placed[1:] if level - 2.0 < y1 + CMN_CAP[1] + 1.0)
+for net, level in (("cmn", band + 0.6), ("vss", band + 1.2)):
+    tracks.setdefault(net, []).append((RIGHT, x1 + CMN_CAP[0] + 4.0, level))
+    box(top, "m3", RIGHT, level - 0.15, x1 + CMN_CAP[0] + 4.0, level + 0.15)
+mim(x1, y1, CMN_CAP, band + 0.6, band + 1.2)
 
 
 # spine: one Metal4 line per net, joining its straps
