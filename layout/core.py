@@ -185,7 +185,7 @@ def place(built, y):
 # ota and replica
 
 def inverter_pair(name, order):
-    """Input PMOS, four units of 8 fingers a side, in one row of the common-centroid pattern."""
+    """Input PMOS, a quarter of each side's fingers in each unit, one row of the common-centroid pattern."""
     fingers = SIZES["input_p"][3] // 4
     side = {"A": ("gp", "xp"), "B": ("gn", "xn")}
     units = [dummy("input_p", "head", "left")]
@@ -201,20 +201,25 @@ def nmos_pair(name, order, sink):
 
 
 # md, mcc and output of both sides in one row, mirrored about its centre with the sides swapped
-half = ["diode_p", "cross_n", "output_p", "diode_n", "cross_p", "diode_p", "output_n", "cross_n", "diode_n",
-        "cross_p", "output_p"]
 swap = {"p": "n", "n": "p"}
+half, side, left = [], "p", {kind: SIZES[kind][3] for kind in ("diode", "cross", "output")}
+while any(left.values()):
+    for kind in left:
+        if left[kind]:
+            half.append(f"{kind}_{side}")
+            left[kind] -= 1
+            side = swap[side]
 node_x = half + [kind[:-1] + swap[kind[-1]] for kind in reversed(half)]
 finger = {"diode_p": ("diode", "xp", "xp"), "diode_n": ("diode", "xn", "xn"),
           "cross_p": ("cross", "xn", "xp"), "cross_n": ("cross", "xp", "xn"),
           "output_p": ("output", "xn", "outp"), "output_n": ("output", "xp", "outn")}
 units = [dummy("diode", "vss", "left")] + [unit(finger[k][0], 1, finger[k][1], finger[k][2], "vss") for k in node_x]
 units += [dummy("diode", "vss", "right"), 2.0]
-units += [unit(size, 1, "vtrip", "vtrip", "vss") for size in ("replica_n", "replica_diode", "replica_cross")]
+units += [unit(size, SIZES[size][3], "vtrip", "vtrip", "vss") for size in ("replica_n", "replica_diode", "replica_cross")]
 ota_rows = [row("node_x", units, "vss")]
 
-ota_rows.append(nmos_pair("input_n_a", "ABBA", unit("sink", 1, "cmn", "outp", "vss")))
-ota_rows.append(nmos_pair("input_n_b", "BAAB", unit("sink", 1, "cmn", "outn", "vss")))
+ota_rows.append(nmos_pair("input_n_a", "ABBA", unit("sink", SIZES["sink"][3], "cmn", "outp", "vss")))
+ota_rows.append(nmos_pair("input_n_b", "BAAB", unit("sink", SIZES["sink"][3], "cmn", "outn", "vss")))
 ota_rows.append(inverter_pair("input_p_a", "ABBA"))
 ota_rows.append(inverter_pair("input_p_b", "BAAB"))
 ota_rows.append(row("replica_p", [unit("replica_p", SIZES["replica_p"][3], "vtrip", "vtrip", "headr")], "headr"))
@@ -241,11 +246,15 @@ for built in ota_rows:
 # cmfb
 
 cmfb_rows = [
-    row("cmfb_n", [unit("load_diode", 1, "a1", "a1", "vss"), unit("load_mirror", 2, "a1", "cmn", "vss"),
-                   unit("cmc_sink", 1, "a1", "cmc", "vss")], "vss"),
-    row("cmfb_pair", [unit("pair_trip", 4, "vtrip", "cmn", "tail"), unit("pair_sense", 4, "sense", "a1", "tail"),
-                      unit("pair_trip", 4, "vtrip", "cmn", "tail")], "tail"),
-    row("cmfb_p", [unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"), unit("cmc_diode", 1, "cmc", "cmc", "vdd")], "vdd"),
+    row("cmfb_n", [unit("load_diode", SIZES["load_diode"][3], "a1", "a1", "vss"),
+                   unit("load_mirror", SIZES["load_mirror"][3], "a1", "cmn", "vss"),
+                   unit("cmc_sink", SIZES["cmc_sink"][3], "a1", "cmc", "vss")], "vss"),
+    # the trip side split around the sense side
+    row("cmfb_pair", [unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "cmn", "tail"),
+                      unit("pair_sense", SIZES["pair_sense"][3], "sense", "a1", "tail"),
+                      unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "cmn", "tail")], "tail"),
+    row("cmfb_p", [unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"),
+                   unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd")], "vdd"),
 ]
 for built in cmfb_rows:
     y = place(built, y)
