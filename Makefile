@@ -30,6 +30,7 @@ signoff: layout
 	done
 
 # drawn core into build/gds/core.gds, with IHP's PCells
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
