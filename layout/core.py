@@ -259,56 +259,6 @@ cmfb_rows = [
 for built in cmfb_rows:
     y = place(built, y)
 
-# sense resistors: series segments, rsp and rsn interleaved, a dummy at each edge
-count = 2 * SENSE["segments"] + 2
-length, pitch = SENSE["segment"], SENSE["pitch"]
-x0, y0 = RIGHT + 1.5, y + 6.0
-pcell(top, "ptap1", x0 - 1.5, y0 - 3.0, w=f"{pitch * count + 2.0:g}u", l="1u")
-box(top, "m1", x0 - 1.5, y0 - 2.92, x0 + pitch * count + 0.5, y0 - 2.08)
-tracks.setdefault("vss", []).append((x0 - 1.5, x0 + pitch * count + 0.5, y0 - 2.5))
-box(top, "m3", x0 - 1.5, y0 - 2.75, x0 + pitch * count + 0.5, y0 - 2.25)
-via(top, x0 - 1.0, y0 - 2.5, 1, 3)
-for index in range(count):
-    x = x0 + pitch * index
-    pcell(top, "rhigh", x, y0, w=f"{SENSE['w']:g}u", l=f"{length:g}u", b="0")
-    ends = {"top": y0 + length + 0.28, "bottom": y0 - 0.28}
-    if index in (0, count - 1):
-        out = x - 0.9 if index == 0 else x + 1.1
-        box(top, "m1", x + 0.02, y0 - 2.1, x + 0.48, y0 - 0.15)
-        box(top, "m1", x + 0.02, ends["top"], x + 0.48, y0 + length + 1.05)
-        box(top, "m1", min(x + 0.02, out), y0 + length + 0.75, max(x + 0.48, out + 0.3), y0 + length + 1.05)
-        box(top, "m1", out, y0 - 2.1, out + 0.3, y0 + length + 1.05)
-        continue
-    side, step = ("p", (index - 1) // 2) if index % 2 else ("n", (index - 2) // 2)
-    if step < SENSE["segments"] - 1:
-        end = "top" if step % 2 == 0 else "bottom"
-        far = x + 2 * pitch
-        if side == "p":
-            outer = y0 + length + 0.75 if end == "top" else y0 - 1.05
-            box(top, "m1", x + 0.02, ends[end], x + 0.48, outer + (0.3 if end == "top" else 0))
-            box(top, "m1", far + 0.02, ends[end], far + 0.48, outer + (0.3 if end == "top" else 0))
-            box(top, "m1", x + 0.02, outer, far + 0.48, outer + 0.3)
-        else:
-            via(top, x + 0.25, ends[end], 1, 2)
-            via(top, far + 0.25, ends[end], 1, 2)
-            box(top, "m2", x + 0.25, ends[end] - 0.145, far + 0.25, ends[end] + 0.145)
-    if step == 0:
-        net, level = ("senp", y0 - 3.6) if side == "p" else ("senn", y0 - 4.2)
-        via(top, x + 0.25, ends["bottom"], 1, 2)
-        box(top, "m2", x + 0.15, level, x + 0.35, ends["bottom"])
-        via(top, x + 0.25, level, 2, 3)
-    if step == SENSE["segments"] - 1:
-        via(top, x + 0.25, ends["top"], 1, 2)
-        box(top, "m2", x + 0.15, ends["top"], x + 0.35, y0 + length + 2.0)
-        via(top, x + 0.25, y0 + length + 2.0, 2, 3)
-array_right = x0 + pitch * count + 0.5
-for net, level in (("senp", y0 - 3.6), ("senn", y0 - 4.2)):
-    tracks.setdefault(net, []).append((x0 - 1.5, array_right + 20.0, level))
-    box(top, "m3", x0 - 1.5, level - 0.15, array_right + 20.0, level + 0.15)
-tracks.setdefault("sense", []).append((x0 - 1.5, array_right + 20.0, y0 + length + 2.0))
-box(top, "m3", x0 - 1.5, y0 + length + 1.85, array_right + 20.0, y0 + length + 2.15)
-
-
 # MIM capacitor: top plate to an M5 landing on its right, bottom plate through a tab on its left
 def mim(x, y, size, plate_level, bottom_level, reach=0.0):
     width, height = size
@@ -326,10 +276,6 @@ def mim(x, y, size, plate_level, bottom_level, reach=0.0):
     via(top, x - 1.3, bottom_level, 3, 4)
 
 
-# bypass caps beside the sense resistors
-mim(array_right + 3.0, y0 + 4.0, BYPASS, y0 - 3.6, y0 + length + 2.0)
-mim(array_right + 3.0, y0 + 20.0, BYPASS, y0 - 4.2, y0 + length + 2.0, reach=2.0)
-
 # slow-path capacitor on cmn, beside the narrow rows above node x; its straps run in the gap over node x
 base, first = placed[0]
 band = base + first["height"]
@@ -339,6 +285,75 @@ for net, level in (("cmn", band + 0.6), ("vss", band + 1.2)):
     tracks.setdefault(net, []).append((RIGHT, x1 + CMN_CAP[0] + 4.0, level))
     box(top, "m3", RIGHT, level - 0.15, x1 + CMN_CAP[0] + 4.0, level + 0.15)
 mim(x1, y1, CMN_CAP, band + 0.6, band + 1.2)
+
+
+
+# sense resistors: series segments, rsp and rsn interleaved, a dummy at each edge. They are drawn
+# upright in their own cell with Metal4 collectors below and above, then turned on their side
+sense = layout.create_cell("sense")
+count = 2 * SENSE["segments"] + 2
+length, pitch = SENSE["segment"], SENSE["pitch"]
+x0, x_end = 1.5, 1.5 + pitch * count + 0.5
+collector = {"vss": -2.5, "senp": -3.6, "senn": -4.2, "sense": length + 2.0}
+pcell(sense, "ptap1", 0.0, -3.0, w=f"{x_end + 0.5:g}u", l="1u")
+box(sense, "m1", 0.0, -2.92, x_end, -2.08)
+for spot in (0.5, x_end - 0.5):
+    via(sense, spot, -2.5, 1, 4)
+for level in collector.values():
+    box(sense, "m4", 0.0, level - 0.15, x_end, level + 0.15)
+for index in range(count):
+    x = x0 + pitch * index
+    pcell(sense, "rhigh", x, 0.0, w=f"{SENSE['w']:g}u", l=f"{length:g}u", b="0")
+    ends = {"top": length + 0.28, "bottom": -0.28}
+    if index in (0, count - 1):
+        out = x - 0.9 if index == 0 else x + 1.1
+        box(sense, "m1", x + 0.02, -2.1, x + 0.48, -0.15)
+        box(sense, "m1", x + 0.02, ends["top"], x + 0.48, length + 1.05)
+        box(sense, "m1", min(x + 0.02, out), length + 0.75, max(x + 0.48, out + 0.3), length + 1.05)
+        box(sense, "m1", out, -2.1, out + 0.3, length + 1.05)
+        continue
+    side, step = ("p", (index - 1) // 2) if index % 2 else ("n", (index - 2) // 2)
+    if step < SENSE["segments"] - 1:
+        end = "top" if step % 2 == 0 else "bottom"
+        far = x + 2 * pitch
+        if side == "p":
+            outer = length + 0.75 if end == "top" else -1.05
+            box(sense, "m1", x + 0.02, ends[end], x + 0.48, outer + (0.3 if end == "top" else 0))
+            box(sense, "m1", far + 0.02, ends[end], far + 0.48, outer + (0.3 if end == "top" else 0))
+            box(sense, "m1", x + 0.02, outer, far + 0.48, outer + 0.3)
+        else:
+            via(sense, x + 0.25, ends[end], 1, 2)
+            via(sense, far + 0.25, ends[end], 1, 2)
+            box(sense, "m2", x + 0.25, ends[end] - 0.145, far + 0.25, ends[end] + 0.145)
+    if step == 0:
+        level = collector["senp" if side == "p" else "senn"]
+        via(sense, x + 0.25, ends["bottom"], 1, 2)
+        box(sense, "m2", x + 0.15, level, x + 0.35, ends["bottom"])
+        via(sense, x + 0.25, level, 2, 4)
+    if step == SENSE["segments"] - 1:
+        via(sense, x + 0.25, ends["top"], 1, 2)
+        box(sense, "m2", x + 0.15, ends["top"], x + 0.35, collector["sense"])
+        via(sense, x + 0.25, collector["sense"], 2, 4)
+
+# the array beside the rows above the cmn cap, the bypass caps over it, straps above the top row
+y_array = y1 + CMN_CAP[1] + 3.6
+y_caps = y_array + x_end + 3.0
+straps = {net: max(y - 3.0, y_caps + BYPASS[1] + 2.0) + 0.6 * index
+          for index, net in enumerate(("senp", "senn", "sense", "vss"))}
+beside = max(built["width"] for level, built in placed if level - 2.0 < straps["vss"] and level + built["height"] > y_array - 2.0)
+x_array = RIGHT + beside + 3.0 + collector["sense"] + 0.2
+top.insert(pya.DCellInstArray(sense.cell_index(), pya.DTrans(1, False, x_array, y_array)))
+for net, level in collector.items():
+    x = x_array - level
+    box(top, "m4", x - 0.15, y_array + x_end - 0.5, x + 0.15, straps[net])
+    via(top, x, straps[net], 3, 4)
+for net, level in straps.items():
+    tracks.setdefault(net, []).append((RIGHT, x_array + 4.5, level))
+    box(top, "m3", RIGHT, level - 0.15, x_array + 4.5, level + 0.15)
+
+# bypass caps over the sense resistors
+mim(x_array - 48.0, y_caps, BYPASS, straps["senp"], straps["sense"])
+mim(x_array - 30.0, y_caps, BYPASS, straps["senn"], straps["sense"])
 
 
 # spine: one Metal4 line per net, joining its straps
