@@ -26,7 +26,7 @@ cmfb_pair          the trip side of the pair split around the sense side, n-well
 cmfb_p             tail and the cmc diode
 =================  ==========================================================================================
 
-The cmn capacitor (one 45 um cap_cmim, top plate on cmn) sits beside the narrow rows, and its straps run in the gap above node_x. The sense resistors are 27 series segments of 50 um on each side, rsp and rsn interleaved at a 1.4 um pitch with a dummy segment at each edge. rsp is chained in M1 and rsn in M2, so the two chains never cross on one layer. The bypass caps stand beside the resistors. Dummies have gate, source and drain on their rail, so LVS drops them as shorted devices.
+The cmn capacitor (one 45 um cap_cmim, top plate on cmn) sits beside the narrow rows, and its straps run in the gap above node_x. The sense resistors are 27 series segments of 50 um on each side, rsp and rsn interleaved at a 1.4 um pitch with a dummy segment at each edge. rsp is chained in M1 and rsn in M2, so the two chains never cross on one layer. The array is drawn upright in its own cell with M4 collectors for senp, senn, sense and vss, then turned on its side and placed above the cmn capacitor. Its straps run above the top row. The bypass caps stand beside the resistors, over the array. Dummies have gate, source and drain on their rail, so LVS drops them as shorted devices.
 
 The PCell rounds an mcc finger of 8.075 um / 4 to 2.015 um, so ``spice/ota.spice`` gives mcc w = 8.06u and ``spice/replica.spice`` gives its mcc w = 2.015u.
 
@@ -42,7 +42,7 @@ Checks
    signoff run signoff/core.toml --only drc,lvs,pex -v
    signoff run signoff/core.toml
 
-The last full run gave zero DRC errors, an LVS match (34 devices and 11 ports after merging) and 1159 fF of extracted wiring capacitance. The locked gain row on the extracted core:
+The last full run gave zero DRC errors, an LVS match (34 devices and 11 ports after merging) and 1226 fF of extracted wiring capacitance. The locked gain row on the extracted core:
 
 ==========  ================  =======
 corner      core_gain_2mhz    limit
@@ -51,7 +51,7 @@ tt          19.78 dB          19.5 to 20.5 dB
 slow_cold   19.84 dB
 slow_hot    19.75 dB
 fast_hot    19.60 dB
-fast_cold   19.78 dB
+fast_cold   19.79 dB
 ==========  ================  =======
 
 The same bench on the schematic (``signoff sim signoff/core.toml ac --schematic``) read 19.74 dB at tt and 19.56 dB at fast_hot, so the drawn core moves the gain by less than 0.05 dB. fast_hot is 0.40 dB below 20 dB, outside the ±0.25 dB that the architecture asks for at every corner, although the locked row holds.
@@ -61,4 +61,4 @@ The planted fault ``tests/faults/sense_end_open.patch`` leaves the rsn end off t
 Area
 ----
 
-The cell is 116 x 269 um, 31,300 um² (``core.area_um2``). The sense array (80 x 58 um) and the three capacitors take nearly a quarter of it and the spine an eighth, and the rows leave a wide empty band to the right of the head and the CMFB rows. Turning the sense array on its side into that band is the next step for area, and we estimate it would save about a fifth.
+The cell is 110 x 210 um, 23,100 um² (``core.area_um2``), against 9,000 um² estimated for the devices side by side. The sense array (58 x 80 um) and the three capacitors take nearly a third of it, and the spine on the left an eighth. The wiring is not packed: every row keeps its own straps and tap row, and rows of different widths leave empty space to their right.
