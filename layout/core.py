@@ -102,8 +102,9 @@ def row(name, units, rail, taps=("below",), gap=0.9):
         device = pcell(cell, kind, x, 0.0, model=f"sg13_lv_{kind}", w=f"{round(finger * one['ng'], 4):g}u",
                        l=f"{length:g}u", ng=one["ng"])
         active = max(boxes(device, "activ"), key=lambda b: b.area())
+        # the PCell draws some stripes twice
         stripes = sorted({round(b.center().x, 3) + x for b in boxes(device, "m1") if b.height() > 0.5 * active.height()})
-        gates = [b for b in boxes(device, "poly")]
+        gates = boxes(device, "poly")
         width = active.height()
         tops.append(width)
 
@@ -118,6 +119,7 @@ def row(name, units, rail, taps=("below",), gap=0.9):
             box(cell, "m1", min(left, edge), width + 0.195, max(right, edge), width + 0.485)
             box(cell, "m1", edge, -0.75, edge + (0.3 if one["tie"] == "left" else -0.3), width + 0.485)
         else:
+            # gate via over a source on the rail, where no Metal2 rises, else just left of the unit
             spot = stripes[2] if one["s"] == rail and len(stripes) > 2 else x - 0.45
             box(cell, "m1", min(left, spot - 0.145), width + 0.195, max(right, spot + 0.145), width + 0.485)
             via(cell, spot, width + 0.34, 1, 2)
