@@ -1,14 +1,14 @@
-# titlna: first-cut LNA at schematic level, judged by signoff
+# titlna: LNA blocks, drawn core and benches, judged by signoff
 
 VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python3
-CORNERS = tt slow_cold slow_hot fast_hot
+CORNERS = tt slow_cold slow_hot fast_hot fast_cold
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots op-table gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots op-table crossings margins gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -53,9 +53,23 @@ plots: setup
 op-table:
 	@rm -f build/op_table.txt
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/titlna.toml op --corner $$corner | head -1 >> build/op_table.txt || exit 1; \
+		signoff sim signoff/titlna.toml op --corner $$corner --schematic | head -1 >> build/op_table.txt || exit 1; \
 	done
 	$(PYTHON) doc/op_table.py build/op_table.txt > doc/op_table.rst
+
+# crossings and mismatch records, outside CI; a run that misses a row still writes its figures
+crossings: setup
+	-signoff run crossings/crossings.toml
+
+margins: crossings
+	-signoff run crossings/mismatch.toml
+	@rm -f build/stab_lines.txt build/cmstep_lines.txt
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/titlna.toml cmstep --corner $$corner | head -1 >> build/cmstep_lines.txt; \
+		signoff sim signoff/titlna.toml stab --corner $$corner | head -1 >> build/stab_lines.txt; \
+	done
+	signoff sim signoff/titlna.toml thd --corner fast_hot > build/thd_fast_hot.txt
+	$(PYTHON) doc/margins.py build/stab_lines.txt build/cmstep_lines.txt > doc/margins.rst
 
 # README results table from the last signoff run
 results:

@@ -13,7 +13,7 @@ vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xlna.xcore.vtrip)
 
 * source amplitude for 420 mVpp at the output of this corner
 ac lin 1 1e6 1e6
@@ -25,5 +25,11 @@ alter @vtx[sin] = [ 0 $&vpk 1e6 ]
 tran 2n 30u 21.5u
 let vod = v(outp)-v(outn)
 write thd.raw vod
+
+* CMFB offset of this sample, output common mode against the trip point
+let cmoff = (v(outp)+v(outn))/2-v(xlna.xcore.vtrip)
+meas tran cm_offset avg cmoff from=22u to=30u
+let cm_offset_mv = cm_offset*1e3
+echo "cm_offset_mv = $&cm_offset_mv"
 .endc
 .end
