@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure we met while bringing up the first cut, with its cause and the fix. Figures are from the schematic and name the bench and corner that showed them, all run with ``signoff sim signoff/titlna.toml BENCH --corner CORNER``.
+Each failure we met while bringing up the first cut and then giving it margin at five corners, with its cause and the fix. Figures are from the schematic and name the bench and corner that showed them, all run with ``signoff sim signoff/titlna.toml BENCH --corner CORNER``.
 
 Static gain error from low A0
 -----------------------------
@@ -43,12 +43,39 @@ Cp above budget
 
 The op bench reads Cp = 4.9 pF per side at tt (4.2 to 5.3 pF over the corners) against the 1 pF budget. Cgd of the 384 um input PMOS is multiplied by the gain to node x, which r = 0.95 makes large. β falls to about 1/16, the loop crossover to 28 MHz at tt, and the noise rises by the (Cin + Cf + Cp)/Cin factor. Noise is still 7.1 nV/rtHz at worst, and the bandwidth is 30 MHz at worst. A narrower input PMOS at a lower gm/ID would cut Cp but cost headroom at slow_cold, where the head has 0.157 V today.
 
-Output headroom at fast_hot
----------------------------
-
-The op bench reads vds - vdsat = 9 mV for the output NMOS at the negative peak at fast_hot, against the plan's 50 mV. vtrip is 0.323 V there. THD still meets at -50.2 dBc (thd bench, fast_hot), but this is the corner with the least margin and the item stays open.
-
 rhigh check
 -----------
 
 A single rhigh of w 0.5 um and l 710 um read 2.30 MOhm at 27 C, 2.68 MOhm at -40 C and 1.83 MOhm at 125 C (res_typ), about -2300 ppm/K as the kit states. Its noise current in ``.noise`` was 8.49e-14, 6.94e-14 and 1.10e-13 A/rtHz at those temperatures, which is 4kT/R to three digits, so Rf and the sense resistors do make thermal noise in the noise bench. Rf is 2.3 MOhm at tt rather than the planned 2.1 MOhm, which puts the high-pass corner at 67 kHz (ac bench, tt).
+
+Common-mode step overshoot from two CMFB paths
+----------------------------------------------
+
+The first CMFB drove the pull-ups through a fast path (pair into the cmc diode) and the sinks through a slow high-gain node (cmn, 3 pF). A 10 mV step of the CM reference (cmstep bench, which steps a source in series with the sense inputs) overshot 15.9 % at tt and 18.8 % at fast_cold, against the 60 deg printed by the stab bench. The loop phase stayed near -120 deg from 2 to 20 MHz. The slow path's gain met the fast path's at a few MHz, a pole-zero doublet close to the 16 to 22 MHz crossover. We moved the doublet down by a factor of about 30. The slow path is now a separate 1 uA OTA (PMOS pair at L 2, NMOS mirror at L 4) integrating on the 3 pF at cmn, so its transconductance is 8 to 11 uS instead of about 0.3 mS, and the fast path alone sets the crossover. The cmstep bench now reads at most 1.2 % overshoot and pm_cmfb reads 69.8 to 75.7 deg over the five corners (schematic).
+
+A first cmstep bench stepped a source in series with the OTA outputs and saw nothing, because the OTA output is a current source, so a series voltage changes no current in the loop. The step now sits in series with the CMFB sense inputs, which is a step of the reference.
+
+Offset of the slow CMFB path
+----------------------------
+
+With the 1 uA OTA the output common mode sat 2.8 mV (tt) to 3.5 mV (slow_hot) away from vtrip (op bench). The OTA's gain was only about 32, because its L 4 NMOS mirror has 0.2 uS of output conductance at 0.5 uA, and cmn rested 0.11 V above the mirror's gate. We made the sinks 48 um at L 4, so they run at the mirror's current density and cmn rests near the mirror's gate voltage. The offset is now 0.7 to 2.0 mV, and the sinks' larger gate adds to the integrating capacitance.
+
+Start-up held below vtrip by the pull-up range
+----------------------------------------------
+
+With the new CMFB the supply-ramp start settled in 67 us at slow_cold. While the gates climb back through Rf, the output NMOS runs above its resting current, the sinks are already off and the pull-ups sit at their largest current, so the outputs stay 16 mV below vtrip for about 50 us. We raised the resting pull-up from 44 to 54 uA (five fingers of the cmc diode) and with it the resting sink current, which the CMFB can take away. The ramp start now settles in 13 us at slow_cold before the kicks were added.
+
+Output headroom at fast_hot
+---------------------------
+
+The first cut kept 9 mV of vds - vdsat on the output NMOS at the negative peak at fast_hot (op bench), against the plan's 50 mV. vtrip was 0.323 V there. Every NMOS at node x carries its current at one density, so vtrip and the output vdsat move together, and only a higher density raises the margin: it lifts vtrip by 0.10 V at fast_hot and 0.07 V at slow_cold while vdsat rises by about half as much. Shorter md and output devices did not help, since their threshold falls at the hot corner. With 0.95 um fingers (gm/ID near 8.5 at tt) the margin is 52 mV at fast_hot. The cost is at slow_cold, where vtrip reaches 0.529 V and the head keeps 90 mV of vsd, just under the plan's 0.1 V. The head current falls from 209 to 196 uA there and PSRR from 68.8 to 61.6 dB (psrr bench, worst of 30 samples), both still far from their limits. THD at fast_hot moved from -50.2 to -68.0 dBc (thd bench).
+
+Gain centring
+-------------
+
+The gain at 2 MHz lies 0.2 to 0.45 dB below the cap ratio over the corners, set by the finite loop gain there. Rather than spend power on loop gain we centred the gain. We added a trim unit of about 0.46 pF (17.5 um square) to each Cin, so the ratio is about 10.46. The ac bench reads 19.90 (fast_hot) to 20.16 dB (slow_cold) at 2 MHz. Rf grew from 710 to 850 um, which lowers the high-pass corner to 102 kHz at fast_hot and lifts the band edge at 0.5 MHz there. The longer Rf slows the recovery from a gate kick to 71 us at slow_cold (startup bench), still inside the 100 us row.
+
+Fault that passed by a hair
+---------------------------
+
+With the new CMFB the planted fault cmfb_tail_halved gave 100.3 us at tt, a catch by 0.3 us, and at slow_cold the settle measure found no crossing, so the run gave no value. The startup bench now lists its crossing measures as may_fail and prints the record length (300 us) when the output never settles, so the fault misses the row by a wide margin at four of the five corners.

@@ -9,7 +9,8 @@ COLUMNS = [
     ("i_out_ua", "output NMOS uA"), ("i_pullup_ua", "pull-up uA"), ("i_sink_ua", "sink uA"),
     ("i_supply_ua", "supply uA"), ("vtrip_v", "vtrip V"), ("head_vsd_v", "head vsd V"),
     ("out_margin_v", "vds - vdsat at -0.1 V, V"), ("r_boost", "r"), ("gplus_ms", "G+ mS"),
-    ("gcmfb_ms", "G_cmfb mS"), ("gcmfb_over_gplus", "G_cmfb/G+"), ("cp_pf", "Cp pF"),
+    ("gcmfb_fast_ms", "G_cmfb fast path mS"), ("gcmfb_ms", "G_cmfb mS"),
+    ("gcmfb_over_gplus", "G_cmfb/G+"), ("cp_pf", "Cp pF"),
 ]
 
 
