@@ -7,34 +7,37 @@ SIZES = {
     # ota
     "head": ("pmos", 29.6, 0.5, 24),
     "input_p": ("pmos", 12.0, 0.3, 32),
-    "input_n": ("nmos", 2.125, 0.7, 4),
-    "diode": ("nmos", 2.125, 0.7, 4),
-    "cross": ("nmos", 2.015, 0.7, 4),
-    "output": ("nmos", 2.125, 0.7, 3),
-    "pullup": ("pmos", 4.0, 0.5, 4),
-    "cascode": ("pmos", 10.0, 0.3, 2),
-    "sink": ("nmos", 8.0, 4.0, 1),
+    "input_n": ("nmos", 0.95, 0.7, 4),
+    "diode": ("nmos", 0.95, 0.7, 4),
+    "cross": ("nmos", 0.9, 0.7, 4),
+    "output": ("nmos", 0.95, 0.7, 3),
+    "pullup": ("pmos", 4.0, 0.5, 5),
+    "cascode": ("pmos", 12.0, 0.3, 2),
+    "sink": ("nmos", 12.0, 4.0, 4),
     # replica
     "replica_head": ("pmos", 29.6, 0.5, 3),
     "replica_p": ("pmos", 12.0, 0.3, 8),
-    "replica_n": ("nmos", 2.125, 0.7, 1),
-    "replica_diode": ("nmos", 2.125, 0.7, 1),
-    "replica_cross": ("nmos", 2.015, 0.7, 1),
-    # cmfb
+    "replica_n": ("nmos", 0.95, 0.7, 1),
+    "replica_diode": ("nmos", 0.95, 0.7, 1),
+    "replica_cross": ("nmos", 0.9, 0.7, 1),
+    # cmfb fast path
     "tail": ("pmos", 15.0, 0.5, 6),
     "pair_sense": ("pmos", 11.25, 0.5, 4),
     "pair_trip": ("pmos", 11.25, 0.5, 8),
     "load_diode": ("nmos", 3.0, 1.0, 1),
-    "load_mirror": ("nmos", 3.0, 1.0, 2),
     "cmc_sink": ("nmos", 3.0, 1.0, 1),
     "cmc_diode": ("pmos", 4.0, 0.5, 1),
+    # cmfb slow path
+    "slow_tail": ("pmos", 3.0, 0.5, 1),
+    "slow_pair": ("pmos", 4.0, 2.0, 1),
+    "slow_mirror": ("nmos", 2.0, 4.0, 1),
 }
 SENSE = {"w": 0.5, "segment": 50.0, "segments": 27, "pitch": 1.4}
 BYPASS = (10.0, 10.0)
 CMN_CAP = (45.0, 45.0)
 
 PORTS = "gp gn outp outn senp senn vbhead vbpc vbtail vdd vss".split()
-SPINE = PORTS + "head headr xp xn cmc cmn pcp pcn vtrip sense tail a1".split()
+SPINE = PORTS + "head headr xp xn cmc cmn pcp pcn vtrip sense tail a1 tails b3".split()
 SPINE_PITCH = 0.6
 
 layout = pya.Layout()
@@ -249,14 +252,22 @@ for built in ota_rows:
 
 cmfb_rows = [
     row("cmfb_n", [unit("load_diode", SIZES["load_diode"][3], "a1", "a1", "vss"),
-                   unit("load_mirror", SIZES["load_mirror"][3], "a1", "cmn", "vss"),
-                   unit("cmc_sink", SIZES["cmc_sink"][3], "a1", "cmc", "vss")], "vss"),
+                   unit("cmc_sink", SIZES["cmc_sink"][3], "a1", "cmc", "vss"), 2.0,
+                   dummy("slow_mirror", "vss", "left"),
+                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "b3", "vss"),
+                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "cmn", "vss"),
+                   dummy("slow_mirror", "vss", "right")], "vss"),
     # the trip side split around the sense side
-    row("cmfb_pair", [unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "cmn", "tail"),
+    row("cmfb_pair", [unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail"),
                       unit("pair_sense", SIZES["pair_sense"][3], "sense", "a1", "tail"),
-                      unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "cmn", "tail")], "tail"),
+                      unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail")], "tail"),
+    row("slow_pair", [dummy("slow_pair", "tails", "left"),
+                      unit("slow_pair", SIZES["slow_pair"][3], "sense", "b3", "tails"),
+                      unit("slow_pair", SIZES["slow_pair"][3], "vtrip", "cmn", "tails"),
+                      dummy("slow_pair", "tails", "right")], "tails"),
     row("cmfb_p", [unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"),
-                   unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd")], "vdd"),
+                   unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd"),
+                   unit("slow_tail", SIZES["slow_tail"][3], "vbtail", "tails", "vdd")], "vdd"),
 ]
 for built in cmfb_rows:
     y = place(built, y)
