@@ -37,7 +37,6 @@ BYPASS = (10.0, 10.0)
 CMN_CAP = (45.0, 45.0)
 
 PORTS = "gp gn outp outn senp senn vbhead vbpc vbtail vdd vss".split()
-SPINE = PORTS + "head headr xp xn cmc cmn pcp pcn vtrip sense tail a1 tails b3".split()
 SPINE_PITCH = 0.6
 
 layout = pya.Layout()
@@ -49,7 +48,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
           "topvia1": (125, 0), "tm1": (126, 0), "m4_label": (50, 25)}
 LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
 pcells = {}
-tracks = {}  # net: [(x0, x1, y)] in the top cell
+tracks = {}  # net: [(x of the end nearest the spine, y, metal)] in the top cell
 
 
 # drawing helpers
@@ -169,22 +168,33 @@ def row(name, units, rail, taps=("below",), gap=0.9):
             "straps": list(straps.items()) + [(rail, level + 0.5) for level in levels]}
 
 
-def spine_x(net):
-    return SPINE_PITCH * (SPINE.index(net) + 1)
+RIGHT = 20.0
+placed = []  # (y, built) of the stack beside the spine
+metal5 = []  # levels of the Metal5 runs to the spine
 
 
-RIGHT = SPINE_PITCH * (len(SPINE) + 1) + 2.0
-
-
-placed = []
-
-
-def place(built, y):
-    placed.append((y, built))
-    top.insert(pya.DCellInstArray(built["cell"].cell_index(), pya.DTrans(RIGHT, y)))
-    for net, level in built["straps"]:
-        tracks.setdefault(net, []).append((RIGHT, RIGHT + built["width"], y + level))
+def place(built, y, x=RIGHT):
+    """A row in the stack beside the spine reaches it in Metal3. A row further right climbs to Metal5 at
+    its left end instead, because its straps would cross those of the stack."""
+    top.insert(pya.DCellInstArray(built["cell"].cell_index(), pya.DTrans(x, y)))
+    if x == RIGHT:
+        placed.append((y, built))
+        for net, level in built["straps"]:
+            tracks.setdefault(net, []).append((x, y + level, "m3"))
+    else:
+        # alternate the via columns so that the Metal4 pads of neighbouring straps keep their space
+        for index, (net, level) in enumerate(sorted(built["straps"], key=lambda strap: strap[1])):
+            spot = x - (0.6 if index % 2 == 0 else 1.3)
+            box(top, "m3", spot, y + level - 0.15, x + 0.5, y + level + 0.15)
+            via(top, spot, y + level, 3, 5)
+            tracks.setdefault(net, []).append((spot, y + level, "m5"))
+            metal5.append(y + level)
     return y + built["height"] - built["bottom"] + 2.0
+
+
+def beside(low, high):
+    """Width of the stack between two heights."""
+    return max(built["width"] for level, built in placed if level - 2.0 < high and level + built["height"] > low)
 
 
 # ota and replica
@@ -221,13 +231,13 @@ finger = {"diode_p": ("diode", "xp", "xp"), "diode_n": ("diode", "xn", "xn"),
 units = [dummy("diode", "vss", "left")] + [unit(finger[k][0], 1, finger[k][1], finger[k][2], "vss") for k in node_x]
 units += [dummy("diode", "vss", "right"), 2.0]
 units += [unit(size, SIZES[size][3], "vtrip", "vtrip", "vss") for size in ("replica_n", "replica_diode", "replica_cross")]
-ota_rows = [row("node_x", units, "vss")]
+stack = [row("node_x", units, "vss")]
 
-ota_rows.append(nmos_pair("input_n_a", "ABBA", unit("sink", SIZES["sink"][3], "cmn", "outp", "vss")))
-ota_rows.append(nmos_pair("input_n_b", "BAAB", unit("sink", SIZES["sink"][3], "cmn", "outn", "vss")))
-ota_rows.append(inverter_pair("input_p_a", "ABBA"))
-ota_rows.append(inverter_pair("input_p_b", "BAAB"))
-ota_rows.append(row("replica_p", [unit("replica_p", SIZES["replica_p"][3], "vtrip", "vtrip", "headr")], "headr"))
+stack.append(nmos_pair("input_n_a", "ABBA", unit("sink", SIZES["sink"][3], "cmn", "outp", "vss")))
+stack.append(nmos_pair("input_n_b", "BAAB", unit("sink", SIZES["sink"][3], "cmn", "outn", "vss")))
+stack.append(inverter_pair("input_p_a", "ABBA"))
+stack.append(inverter_pair("input_p_b", "BAAB"))
+stack.append(row("replica_p", [unit("replica_p", SIZES["replica_p"][3], "vtrip", "vtrip", "headr")], "headr"))
 
 # head with the replica head's fingers among its own
 groups = SIZES["replica_head"][3] + 1
@@ -236,69 +246,51 @@ for index in range(groups):
     units.append(unit("head", SIZES["head"][3] // groups, "vbhead", "head", "vdd"))
     if index < groups - 1:
         units.append(unit("replica_head", 1, "vbhead", "headr", "vdd"))
-ota_rows.append(row("head", units, "vdd", taps=("below", "above")))
+stack.append(row("head", units, "vdd", taps=("below", "above")))
 
-ota_rows.append(row("pullup", [
-    unit("pullup", SIZES["pullup"][3], "cmc", "pcp", "vdd"), unit("pullup", SIZES["pullup"][3], "cmc", "pcn", "vdd"),
+# pull-ups on either side of their cmc diode, cascodes, then the cmfb tails
+stack.append(row("pullup", [
+    unit("pullup", SIZES["pullup"][3], "cmc", "pcp", "vdd"), unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd"),
+    unit("pullup", SIZES["pullup"][3], "cmc", "pcn", "vdd"),
     unit("cascode", SIZES["cascode"][3], "vbpc", "outp", "pcp"), unit("cascode", SIZES["cascode"][3], "vbpc", "outn", "pcn"),
+    2.0, unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"),
+    unit("slow_tail", SIZES["slow_tail"][3], "vbtail", "tails", "vdd"),
 ], "vdd"))
 
 y = 0.0
-for built in ota_rows:
+for built in stack:
     y = place(built, y)
+y_stack = y
 
 
-# cmfb
-
-cmfb_rows = [
-    row("cmfb_n", [unit("load_diode", SIZES["load_diode"][3], "a1", "a1", "vss"),
-                   unit("cmc_sink", SIZES["cmc_sink"][3], "a1", "cmc", "vss"), 2.0,
-                   dummy("slow_mirror", "vss", "left"),
-                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "b3", "vss"),
-                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "cmn", "vss"),
-                   dummy("slow_mirror", "vss", "right")], "vss"),
-    # the trip side split around the sense side
-    row("cmfb_pair", [unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail"),
-                      unit("pair_sense", SIZES["pair_sense"][3], "sense", "a1", "tail"),
-                      unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail")], "tail"),
-    row("slow_pair", [dummy("slow_pair", "tails", "left"),
-                      unit("slow_pair", SIZES["slow_pair"][3], "sense", "b3", "tails"),
-                      unit("slow_pair", SIZES["slow_pair"][3], "vtrip", "cmn", "tails"),
-                      dummy("slow_pair", "tails", "right")], "tails"),
-    row("cmfb_p", [unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"),
-                   unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd"),
-                   unit("slow_tail", SIZES["slow_tail"][3], "vbtail", "tails", "vdd")], "vdd"),
-]
-for built in cmfb_rows:
-    y = place(built, y)
-
-# MIM capacitor: top plate to an M5 landing on its right, bottom plate through a tab on its left
-def mim(x, y, size, plate_level, bottom_level, reach=0.0):
+# MIM capacitor: top plate to a Metal5 landing on its right, bottom plate through a tab on its left.
+# Both end on Metal3 straps, or on Metal5 ones with metal=5
+def mim(x, y, size, plate_level, bottom_level, metal=3):
     width, height = size
     pcell(top, "cmim", x, y, w=f"{width:g}u", l=f"{height:g}u")
-    landing = x + width + 2.2 + reach
+    landing = x + width + 2.2
     box(top, "tm1", x + width - 1.0, y + 1.0, landing + 0.82, y + 2.64)
     box(top, "m5", landing - 0.31, y + 1.51, landing + 0.31, y + 2.13)
     box(top, "topvia1", landing - 0.21, y + 1.61, landing + 0.21, y + 2.03)
     via(top, landing, y + 1.82, 4, 5)
     box(top, "m4", landing - 0.15, min(y + 1.82, plate_level), landing + 0.15, max(y + 1.82, plate_level))
-    via(top, landing, plate_level, 3, 4)
+    via(top, landing, plate_level, min(metal, 4), max(metal, 4))
     box(top, "m5", x - 2.0, y - 0.6, x - 0.59, y + 0.6)
     via(top, x - 1.3, y, 4, 5)
     box(top, "m4", x - 1.45, min(y, bottom_level), x - 1.15, max(y, bottom_level))
-    via(top, x - 1.3, bottom_level, 3, 4)
+    via(top, x - 1.3, bottom_level, min(metal, 4), max(metal, 4))
+    return landing, x - 1.3
 
 
 # slow-path capacitor on cmn, beside the narrow rows above node x; its straps run in the gap over node x
 base, first = placed[0]
 band = base + first["height"]
 y1 = band + 3.0
-x1 = RIGHT + 4.0 + max(built["width"] for level, built in placed[1:] if level - 2.0 < y1 + CMN_CAP[1] + 1.0)
+x1 = RIGHT + 4.0 + beside(y1 - 1.0, y1 + CMN_CAP[1] + 1.0)
 for net, level in (("cmn", band + 0.6), ("vss", band + 1.2)):
-    tracks.setdefault(net, []).append((RIGHT, x1 + CMN_CAP[0] + 4.0, level))
+    tracks.setdefault(net, []).append((RIGHT, level, "m3"))
     box(top, "m3", RIGHT, level - 0.15, x1 + CMN_CAP[0] + 4.0, level + 0.15)
 mim(x1, y1, CMN_CAP, band + 0.6, band + 1.2)
-
 
 
 # sense resistors: series segments, rsp and rsn interleaved, a dummy at each edge. They are drawn
@@ -348,43 +340,82 @@ for index in range(count):
         box(sense, "m2", x + 0.15, ends["top"], x + 0.35, collector["sense"])
         via(sense, x + 0.25, collector["sense"], 2, 4)
 
-# the array beside the rows above the cmn cap, the bypass caps over it, straps above the top row
+
+# the array beside the stack above the cmn cap, the bypass caps over it, and Metal5 straps over those
 y_array = y1 + CMN_CAP[1] + 3.6
 y_caps = y_array + x_end + 3.0
-straps = {net: max(y - 3.0, y_caps + BYPASS[1] + 2.0) + 0.6 * index
-          for index, net in enumerate(("senp", "senn", "sense", "vss"))}
-beside = max(built["width"] for level, built in placed if level - 2.0 < straps["vss"] and level + built["height"] > y_array - 2.0)
-x_array = RIGHT + beside + 3.0 + collector["sense"] + 0.2
+straps = {net: y_caps + BYPASS[1] + 2.0 + 0.6 * index for index, net in enumerate(("senp", "senn", "sense", "vss"))}
+x_array = RIGHT + beside(y_array - 2.0, straps["vss"]) + 3.0 + collector["sense"] + 0.2
 top.insert(pya.DCellInstArray(sense.cell_index(), pya.DTrans(1, False, x_array, y_array)))
+ends = {}
 for net, level in collector.items():
     x = x_array - level
     box(top, "m4", x - 0.15, y_array + x_end - 0.5, x + 0.15, straps[net])
-    via(top, x, straps[net], 3, 4)
-for net, level in straps.items():
-    tracks.setdefault(net, []).append((RIGHT, x_array + 4.5, level))
-    box(top, "m3", RIGHT, level - 0.15, x_array + 4.5, level + 0.15)
+    via(top, x, straps[net], 4, 5)
+    ends[net] = [x]
 
 # bypass caps over the sense resistors
-mim(x_array - 48.0, y_caps, BYPASS, straps["senp"], straps["sense"])
-mim(x_array - 30.0, y_caps, BYPASS, straps["senn"], straps["sense"])
+for x, net in ((x_array - 48.0, "senp"), (x_array - 30.0, "senn")):
+    landing, tab = mim(x, y_caps, BYPASS, straps[net], straps["sense"], metal=5)
+    ends[net].append(landing)
+    ends["sense"].append(tab)
+for net, level in straps.items():
+    box(top, "m5", min(ends[net]) - 0.145, level - 0.15, max(ends[net]) + 0.145, level + 0.15)
+    tracks.setdefault(net, []).append((min(ends[net]), level, "m5"))
+    metal5.append(level)
 
 
-# spine: one Metal4 line per net, joining its straps
-for net, pieces in tracks.items():
-    x = spine_x(net)
-    if len(pieces) < 2 and net not in PORTS:
-        continue
-    for x_left, x_right, level in pieces:
-        if x_right < x:
-            box(top, "m3", x_right, level - 0.15, x + 0.145, level + 0.15)
-        elif x_left > x:
-            box(top, "m3", x - 0.145, level - 0.15, x_left, level + 0.15)
-        via(top, x, level, 3, 4)
-    levels = [level for _, _, level in pieces]
-    box(top, "m4", x - 0.15, min(levels) - 0.145, x + 0.15, max(levels) + 0.5)
+# cmfb rows over the straps, the pair beside the slow pair and cmfb_n. Each row is lifted until its
+# Metal5 runs keep their pitch to all others, as they all reach the spine side by side
+def lift(built, y):
+    while any(abs(y + level - other) < 0.6 for _, level in built["straps"] for other in metal5):
+        y += 0.1
+    return y
+
+
+cmfb_n = row("cmfb_n", [unit("load_diode", SIZES["load_diode"][3], "a1", "a1", "vss"),
+                   unit("cmc_sink", SIZES["cmc_sink"][3], "a1", "cmc", "vss"), 2.0,
+                   dummy("slow_mirror", "vss", "left"),
+                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "b3", "vss"),
+                   unit("slow_mirror", SIZES["slow_mirror"][3], "b3", "cmn", "vss"),
+                   dummy("slow_mirror", "vss", "right")], "vss")
+pair = row("cmfb_pair", [unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail"),
+                         unit("pair_sense", SIZES["pair_sense"][3], "sense", "a1", "tail"),
+                         unit("pair_trip", SIZES["pair_trip"][3] // 2, "vtrip", "vss", "tail")], "tail")
+slow = row("slow_pair", [dummy("slow_pair", "tails", "left"),
+                         unit("slow_pair", SIZES["slow_pair"][3], "sense", "b3", "tails"),
+                         unit("slow_pair", SIZES["slow_pair"][3], "vtrip", "cmn", "tails"),
+                         dummy("slow_pair", "tails", "right")], "tails")
+y_pair = straps["vss"] + 2.1
+x = RIGHT + beside(y_pair - 2.0, y_pair + pair["height"]) + 4.5
+place(pair, lift(pair, y_pair), x)
+x += pair["width"] + 3.0
+y = place(slow, lift(slow, y_pair), x)
+place(cmfb_n, lift(cmfb_n, y), x)
+
+
+# spine: one Metal4 line per net, joining its straps; nets that never overlap in height share a line
+spans = {net: (min(level for _, level, _ in pieces), max(level for _, level, _ in pieces))
+         for net, pieces in tracks.items() if len(pieces) > 1 or net in PORTS}
+lines, column = [], {}
+for net in sorted(spans, key=lambda net: spans[net][0]):
+    free = [index for index, high in enumerate(lines) if high + 1.5 < spans[net][0]]
+    column[net] = free[0] if free else len(lines)
+    if not free:
+        lines.append(0.0)
+    lines[column[net]] = spans[net][1]
+for net, (low, high) in spans.items():
+    x = RIGHT - 2.0 - SPINE_PITCH * (column[net] + 1)
+    for near, level, metal in tracks[net]:
+        box(top, metal, x - 0.145, level - 0.15, near, level + 0.15)
+        via(top, x, level, *((3, 4) if metal == "m3" else (4, 5)))
+    box(top, "m4", x - 0.15, low - 0.145, x + 0.15, high + 0.5)
     if net in PORTS:
-        top.shapes(LAYER["m4_label"]).insert(pya.DText(net, pya.DTrans(x, min(levels))))
+        top.shapes(LAYER["m4_label"]).insert(pya.DText(net, pya.DTrans(x, low)))
+
+levels = sorted(metal5)
+assert all(upper - lower > 0.59 for lower, upper in zip(levels, levels[1:])), "Metal5 runs too close"
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/core.gds")
-print(f"core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+print(f"core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, stack {y_stack:.1f} um, spine {len(lines)} lines")
