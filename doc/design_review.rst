@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who saw only the requirements and the plan and worked concrete cases by hand. A second reading of the plan and the specification added the case R2-1. The table keeps each finding in our words, the fix the design carries and the run that covers it today. All figures are from the schematic. "Op table" means ``make op-table``, recorded in ``doc/op_table.rst``, and "signoff run" means ``signoff run signoff/titlna.toml``, whose per-corner figures are in the README.
+The plan was reviewed once before any design work, by reviewers who saw only the requirements and the plan and worked concrete cases by hand (DR1 to DR6). A second reading of the plan and the specification added the case R2-1. The first cut was then reviewed by measurement at its limits, at the crossings and over mismatch (FC1 to FC10), which added the corner fast_cold. The table keeps each finding in our words, the fix the design carries and the run that covers it today.
+
+"signoff run" means ``signoff run signoff/titlna.toml`` at the five corners, with the core simulated from its Magic extraction (C only) and bias, fbnet and inbias from their schematics; its per-corner figures are in the README. "Op table" means ``make op-table`` (``doc/op_table.rst``) and "margins" means ``make margins`` (``doc/margins.rst``). The op table is a schematic run, because the extracted core has no device names to probe.
 
 .. list-table::
    :header-rows: 1
@@ -15,35 +17,85 @@ The plan was reviewed once before any design work, by reviewers who saw only the
    * - DR1
      - The output common mode has a positive loop through Rf at DC and Cf at high frequency (outputs up, gates up, input NMOS takes more, md and the output NMOS less, outputs up again). With a weak CMFB the balance point is unstable, and a pull-up-only CMFB cannot pull the outputs down once the gates sit high.
      - blocks every row
-     - 20 pF cap_cmim on each pin; NMOS at node x at gm/ID 11; CMFB with a high-gain path (pair into a mirror, cmn drives the sinks) and a fast path (pair into the cmc diode, four times into the pull-ups); sinks of W/L 2 that outpull the largest pull-up.
-     - stab bench at all corners, Tian injection in series with both OTA outputs, DM and CM: pm_cmfb 59.7 to 63.7 deg, pm_signal 67.4 to 75.2 deg. Op table: G_cmfb/G+ from 20.9 (fast_hot) to 28.6 (tt). Planted fault ``cmfb_tail_halved`` fails the startup row at every corner (signoff run, faults check passed).
+     - 20 pF cap_cmim on each pin; CMFB with a fast path (pair into the cmc diode, five times into the pull-ups) and a slow 1 uA OTA on cmn that drives the sinks, so the CMFB moves the outputs both ways.
+     - stab bench at every corner, Tian injection at the core's boundary in series with both OTA outputs, DM and CM (signoff run): pm_cmfb 64.0 to 74.3 deg, pm_signal 65.1 to 74.0 deg. Op table: G_cmfb/G+ from 76 (slow_hot) to 113 (fast_cold). The planted fault ``cmfb_tail_halved`` (schematic and layout) fails the startup row (signoff run, faults check).
    * - DR2
      - At fast_hot vtrip falls and the output NMOS, gate at vtrip and drain 0.1 V lower on the negative peak, leaves saturation, raising HD3.
      - blocks thd_1mhz
-     - NMOS at node x at gm/ID 11 at L 0.7, input PMOS in weak inversion (gm/ID 22 at L 0.3, well at the head).
-     - thd at every corner (signoff run): -50.2 dBc at fast_hot, -76.8 to -90.1 dBc elsewhere. Op table: vtrip 0.323 V at fast_hot, inside the 0.30 V floor, but vds - vdsat at the negative peak is 9 mV there against the 50 mV budget, so this finding is open (pending ``out_headroom_fast_hot``). The ff, 1.08 V, 125 C crossing and the worst-offset sample have not been run (pending ``crossings``, ``thd_worst_offset``).
+     - NMOS at node x at a high density (0.95 um fingers at L 0.7, gm/ID near 8.5 at tt), input PMOS in weak inversion (gm/ID 22 at L 0.3, well at the head).
+     - signoff run: thd_1mhz -66.6 dBc at fast_hot, -64.9 dBc worst of 30 samples there. Op table: vtrip 0.42 V and vds - vdsat 52 mV at the negative peak at fast_hot. Margins: -65.9 dBc at ff, 1.08 V, 125 C, and -69.7 dBc on the sample with the largest CMFB offset (4.4 mV), schematic and extracted runs named there.
    * - DR3
      - The gates reach vtrip only through Rf, with a time constant of tens of microseconds at slow_cold; with a weak CMFB the output common mode follows the gate error and misses the 100 us window.
      - blocks startup
-     - CMFB range and strength as in DR1, with a resting sink current large enough that the high-gain path still holds the outputs while the gates are far off.
-     - startup bench, three starts at every corner (signoff run): worst 63.7 us at slow_cold from the supply ramp; release from 0.7 V and from the supply settles in at most 38.3 us.
+     - CMFB range and strength as in DR1, with resting pull-up and sink currents large enough that the CMFB still holds the outputs while the gates are far off.
+     - startup bench, three starts and two kicks at every corner (signoff run): worst 75.9 us at slow_cold.
    * - DR4
      - Cp does not follow from a wide weak-inversion input PMOS: its Cgd is multiplied by the gain to node x.
      - costs margin
      - 1 pF capacitor units, input PMOS at L 0.3 to keep its width down.
-     - op bench prints Cp from the gate current at 2 MHz: 4.2 to 5.3 pF per side, against the 1 pF budget, because r = 0.95 raises the gain to x. Noise (4.5 to 7.1 nV/rtHz) and gain (19.56 to 19.81 dB) still meet at every corner. Open as a budget miss, recorded in the design notes.
+     - op table: Cp 4.9 to 6.3 pF per side, against the 1 pF budget, because r = 0.95 raises the gain to x. Noise (4.6 to 7.4 nV/rtHz) and gain (19.91 to 20.16 dB) still meet at every corner (signoff run). A budget miss, recorded in the design notes.
    * - DR5
      - The currents at node x did not add up, and a long md put the node-x pole too close to the loop crossover.
      - costs margin
-     - 120 uA per input PMOS against 41 + 40 + 38 uA in input NMOS, md and mcc (same fingers in OTA and replica); md and the output NMOS at L 0.7.
-     - op table: balance at x within 0.02 uA at every corner. stab: pm_signal at least 67.4 deg at every corner.
+     - 117 uA per input PMOS against 40 + 40 + 38 uA in input NMOS, md and mcc at tt (same fingers in OTA and replica); md and the output NMOS at L 0.7.
+     - op table: balance at x within 0.02 uA at every corner. signoff run: pm_signal at least 65.1 deg at every corner.
    * - DR6
      - Load and resistor lines were low: bypass and rhigh ends on each output, sense resistors that shrink at slow_hot, and one Rf counted of two.
      - cosmetic
      - sense resistors 4.4 MOhm at tt; every bench loads each output with 2 pF cap_cmim beside the real Cf, bypass and rhigh models.
-     - ac and noise at slow_hot (signoff run): 30.2 MHz and 7.04 nV/rtHz.
+     - ac and noise at slow_hot (signoff run): 23.6 MHz and 7.2 nV/rtHz.
    * - R2-1
      - The echo burst had no stated size. A harmless burst passes the echo row, while a real transmit burst lifts the gates through Cin with nothing to clamp them, and ngspice models no oxide breakdown.
      - blocks main
-     - The pins accept at most 1.0 V peak differential (0.5 V per pin). The echo bench drives exactly that amplitude and prints gate_stress_v, the largest voltage across any terminal pair of the input devices. The project row ``gate_stress`` holds it at 1.32 V, the highest supply of the lv devices. No protection is needed at that amplitude.
-     - echo bench at every corner (signoff run): gate_stress 0.75 to 0.86 V, echo gain 19.55 to 19.80 dB.
+     - The pins accept at most 1.0 V peak differential (0.5 V per pin). The echo bench drives exactly that amplitude and prints gate_stress_v, the largest voltage across any terminal pair of any device (FC8). The project row ``gate_stress`` holds it at 1.32 V, the highest supply of the lv devices. No protection is needed at that amplitude.
+     - echo bench at every corner (signoff run): gate_stress 1.04 to 1.29 V, echo gain 19.90 to 20.16 dB.
+   * - FC1
+     - At ff, 1.32 V, -40 C with passives bcs the CM loop read 55.3 deg, and 12 of 30 mismatch samples fell below 55 deg.
+     - blocks pm_cmfb
+     - fast_cold is a corner of every run. The CMFB keeps one fast path (pair into the cmc diode and the pull-ups) and moves its DC gain into a separate 1 uA OTA integrating on cmn, so the doublet no longer costs phase at the crossover.
+     - signoff run: pm_cmfb 64.0 (fast_cold) to 74.3 deg, and 63.0 to 65.5 deg over 30 samples at fast_cold (project row pm_cmfb_mismatch).
+   * - FC2
+     - A CM reference step overshot about twice what the printed margin implies, from the pole-zero doublet of the fast and slow CMFB paths acting in parallel.
+     - costs margin
+     - The slow path's transconductance fell from about 0.3 mS to 8 to 11 uS, which puts the doublet about 30 times lower, well under the 13 to 25 MHz crossover.
+     - cmstep bench, a 10 mV step in series with the sense inputs, at every corner (signoff run, project rows cm_overshoot and cm_settle): overshoot at most 3.2 %, settling to 1 % within 0.88 us.
+   * - FC3
+     - gain_2mhz was 19.56 dB at fast_hot with 19.5 dB in reach of mismatch and extraction, and 19.33 dB at 0.5 MHz there.
+     - blocks gain_2mhz once extracted
+     - A trim unit of about 0.46 pF on each Cin centres the gain, and Rf grew from 710 to 850 um, which lowers the high-pass corner to 102 kHz at fast_hot.
+     - signoff run: gain_2mhz 19.91 to 20.16 dB; project rows gain_band and gain_band_peak hold 19.76 to 20.17 dB from 0.5 to 5 MHz. Margins: 100 samples at fast_hot and slow_cold, sigma 0.016 dB.
+   * - FC4
+     - THD at fast_hot reached -48.8 dBc over 30 samples, with 1.3 mV of output headroom in one sample.
+     - costs margin
+     - The NMOS at node x run at a higher density (0.95 um fingers), which lifts vtrip at fast_hot to 0.42 V.
+     - op table: vds - vdsat at the negative peak 52 mV at fast_hot. signoff run: thd_1mhz -66.6 dBc at fast_hot and -64.9 dBc worst of 30 samples (project row thd_mismatch). The price is 90 mV of head vsd at slow_cold (design notes).
+   * - FC5
+     - Every start was symmetric, so a latch of the cross-coupled pair could never show.
+     - hides a failure mode
+     - The startup bench kicks the gates differentially (5 uA for 2 us) during the ramp and after settling, and its figure counts the differential output as well as the common mode.
+     - signoff run: startup at most 75.9 us (slow_cold), kick recovery included.
+   * - FC6
+     - PSRR and noise were arithmetic inside the decks, so a factor of 2 or a missing A_dm passed unnoticed.
+     - hides a wrong figure
+     - The psrr, noise and echo benches write raw files, and their post scripts compute every judged figure with titlna.measure.
+     - unit tests (make unit); the post scripts in every signoff run.
+   * - FC7
+     - The noise row did not say where it was referred.
+     - ambiguous figure
+     - The row is referred to the input pins, as the gain row is, and the density referred to the transducer's source is printed beside it.
+     - noise bench: 5.70 nV/rtHz at the pins and 9.13 nV/rtHz at the source at tt.
+   * - FC8
+     - gate_stress covered only the input devices and missed a cascode drain-to-bulk pair at 1.28 V.
+     - incomplete figure
+     - The echo post script reads every MOS device of the run's netlist (the extracted core included) and takes the largest voltage across any terminal pair.
+     - signoff run: gate_stress at most 1.29 V (fast_cold), limit 1.32 V.
+   * - FC9
+     - The stab, startup and op benches built their own top level from ota, cmfb and replica, so they would never see the drawn core.
+     - blocks the extracted sign-off
+     - core has senp and senn apart from outp and outn, lna ties them, and every bench instantiates core or lna.
+     - signoff run on the extracted core at every corner.
+   * - FC10
+     - The distortion tests carried only HD2 and HD3.
+     - hides a wrong figure
+     - A test tone carries HD4 and HD5 of known size, in both orders.
+     - unit tests (make unit).

@@ -56,6 +56,24 @@ def figures(config):
     return table
 
 
+def extracted_cells(config):
+    """Cells that the run simulated from an extraction, by the header signoff writes in each netlist."""
+    folder = RUNS / config.stem / "netlists"
+    if not folder.is_dir():
+        sys.exit(f"results: {folder} is missing; run `make signoff` first")
+    return sorted(path.stem for path in folder.glob("*.spice")
+                  if not path.stem.endswith(".schematic") and "extracted" in path.read_text().split("\n", 1)[0])
+
+
+def tag_of(netlist, extracted):
+    # values.csv names the weakest netlist of a run; a run with schematic blocks beside an extracted core says schematic
+    if netlist == "layout":
+        return "extracted"
+    if netlist == "schematic" and extracted:
+        return f"{', '.join(extracted)} extracted, rest schematic"
+    return netlist
+
+
 def worst_of(spec, values):
     """The sample nearest the row's bound; a row with both bounds takes the side with less margin."""
     if "min" in spec and "max" in spec:
@@ -69,6 +87,7 @@ def render():
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for config in configurations():
         table = figures(config)
+        extracted = extracted_cells(config)
         for spec in rows(config):
             name = spec["name"]
             measured = table.get(name, {})
@@ -78,7 +97,7 @@ def render():
                     cells.append("–")
                     continue
                 samples = measured[corner]
-                tags |= {tag for _, tag in samples.values()}
+                tags |= {tag_of(tag, extracted) for _, tag in samples.values()}
                 try:
                     _, value = worst_of(spec, {where: value for where, (value, _) in samples.items()})
                 except MeasurementError as error:
