@@ -2,7 +2,6 @@
 """Largest voltage across any terminal pair of any MOS device in the IP during the echo run."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.netlist import devices_under  # noqa: E402
+from titlna.measure.post import run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 from titlna.measure.stress import worst_pair  # noqa: E402
 
@@ -31,11 +31,9 @@ def main():
     parser.add_argument("--instance", default="xlna", help="top-level instance that holds the IP")
     args = parser.parse_args()
 
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        sys.exit("echo_post: SIGNOFF_DIR is not set")
+    folder = run_folder("echo_post")
     try:
-        devices, stress = measure(Path(run_dir), args.raw, args.instance)
+        devices, stress = measure(folder, args.raw, args.instance)
     except MeasurementError as error:
         sys.exit(f"echo_post: {error}")
 

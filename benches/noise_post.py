@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.gain import differential  # noqa: E402
 from titlna.measure.noise import density_at, referred  # noqa: E402
 from titlna.measure.psrr import at_frequency  # noqa: E402
+from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 FREQUENCY = 2e6
@@ -36,10 +35,7 @@ def measure(ac_raw, noise_raw, frequency, deck):
         "gain_pins_2mhz_db": 20 * math.log10(abs(pins)),
         "gain_source_2mhz_db": 20 * math.log10(abs(source)),
     }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise MeasurementError(f"non-finite {', '.join(bad)}")
-    return figures
+    return finite(figures)
 
 
 def main():
@@ -48,17 +44,8 @@ def main():
     parser.add_argument("--noise-raw", default="noise.raw", help="noise raw file, relative to SIGNOFF_DIR")
     args = parser.parse_args()
 
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        sys.exit("noise_post: SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    try:
-        figures = measure(run_dir / args.ac_raw, run_dir / args.noise_raw, FREQUENCY, run_dir / "run.sp")
-    except MeasurementError as error:
-        sys.exit(f"noise_post: {error}")
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    folder = run_folder("noise_post")
+    report("noise_post", lambda: measure(folder / args.ac_raw, folder / args.noise_raw, FREQUENCY, folder / "run.sp"))
 
 
 if __name__ == "__main__":

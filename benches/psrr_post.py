@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.gain import differential  # noqa: E402
 from titlna.measure.psrr import at_frequency, psrr_db  # noqa: E402
+from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 FREQUENCY = 1e6
@@ -30,10 +29,7 @@ def measure(dm_raw, supply_raw, frequency, deck):
                                 at_frequency(freq, supply["v(outn)"], frequency), np.abs(gain)),
         "gain_dm_1mhz_db": 20 * math.log10(abs(gain)),
     }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise MeasurementError(f"non-finite {', '.join(bad)}")
-    return figures
+    return finite(figures)
 
 
 def main():
@@ -42,17 +38,8 @@ def main():
     parser.add_argument("--supply-raw", default="psrr_supply.raw", help="raw file of the supply run, relative to SIGNOFF_DIR")
     args = parser.parse_args()
 
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        sys.exit("psrr_post: SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    try:
-        figures = measure(run_dir / args.dm_raw, run_dir / args.supply_raw, FREQUENCY, run_dir / "run.sp")
-    except MeasurementError as error:
-        sys.exit(f"psrr_post: {error}")
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    folder = run_folder("psrr_post")
+    report("psrr_post", lambda: measure(folder / args.dm_raw, folder / args.supply_raw, FREQUENCY, folder / "run.sp"))
 
 
 if __name__ == "__main__":

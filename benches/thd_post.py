@@ -2,15 +2,13 @@
 """Harmonic distortion of the thd bench output, from the raw file the deck writes."""
 
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.distortion import harmonics, hd_dbc, thd_dbc  # noqa: E402
+from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 
@@ -23,10 +21,7 @@ def measure(raw, vector, f0, cycles):
         "hd3_dbc": hd_dbc(*record, order=3),
         "vout_pp_v": 2 * harmonics(*record, count=1)[0],
     }
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        raise MeasurementError(f"non-finite {', '.join(bad)}")
-    return figures
+    return finite(figures)
 
 
 def main():
@@ -37,16 +32,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=4, help="periods at the end of the record to analyse")
     args = parser.parse_args()
 
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        sys.exit("thd_post: SIGNOFF_DIR is not set")
-    try:
-        figures = measure(Path(run_dir) / args.raw, args.vector, args.f0, args.cycles)
-    except MeasurementError as error:
-        sys.exit(f"thd_post: {error}")
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    folder = run_folder("thd_post")
+    report("thd_post", lambda: measure(folder / args.raw, args.vector, args.f0, args.cycles))
 
 
 if __name__ == "__main__":

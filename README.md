@@ -1,8 +1,8 @@
 # titlna
 
-titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two 10 pF input capacitors, an inverter-based current-mirror OTA holds its gates at virtual ground, and 1 pF feedback capacitors set a gain of 10 (20 dB). rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 67 kHz (ac bench, tt, schematic), so the amplifier recovers quickly after each transmit burst.
+titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 56 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst.
 
-This is the first cut: every analog block is in transistors and the whole amplifier works at all four corners on the schematic. Nothing is drawn yet, and the Python model and the datasheet are still to come (see `signoff/pending`).
+Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn by a klayout.db script, DRC and LVS clean, and every row below is simulated with the core extracted at five corners. The Python model and the datasheet are still to come (see `signoff/pending`).
 
 ```
  transducer ─┬─ inp ──┤Cin├──┬── gp ──►┌─────────────┐ outp ─┬──► ADC (2 pF)
@@ -17,22 +17,28 @@ This is the first cut: every analog block is in transistors and the whole amplif
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, output NMOS at K = 0.75, cascoded pull-ups on cmc and small sinks on cmn |
-| cmfb | spice/cmfb.spice | outp outn vtrip cmc cmn vbtail vdd vss | 4 MOhm rhigh sense with bypass, PMOS pair against vtrip, a fast path to the pull-ups and a high-gain path to the sinks |
+| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, output NMOS at K = 0.75, cascoded pull-ups on cmc and sinks on cmn |
+| cmfb | spice/cmfb.spice | senp senn vtrip cmc cmn vbtail vdd vss | 4.4 MOhm rhigh sense with bypass, a 1:2 PMOS pair against vtrip driving the pull-ups through the cmc diode (the fast path), and a 1 uA OTA integrating on cmn that drives the sinks (the slow path) |
 | replica | spice/replica.spice | vtrip vbhead vdd vss | a quarter of one input half with its gate on its own node x, which sets vtrip |
 | bias | spice/bias.spice | iref vbhead vbpc vbtail vdd vss | self-cascoded NMOS mirrors from the 10 uA reference |
-| fbnet | spice/fbnet.spice | inp inn gp gn outp outn vss | Cin ten 1 pF cap_cmim units, Cf one unit, Rf rhigh 2.3 MOhm |
+| fbnet | spice/fbnet.spice | inp inn gp gn outp outn vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 2.75 MOhm |
 | inbias | spice/inbias.spice | inp inn vss | 20 kOhm rppd and 20 pF cap_cmim from each pin to vss |
-| core | spice/core.spice | gp gn outp outn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the part that will be drawn |
-| lna | spice/lna.spice | inp inn outp outn iref vdd vss | top level |
+| core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
+| lna | spice/lna.spice | inp inn outp outn iref vdd vss | top level, with senp and senn tied to outp and outn |
 
-The pins may carry a transmit burst of at most 1.0 V peak differential (0.5 V peak on each pin against vss). The echo bench runs at that amplitude and the `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices. Its post script finds the devices in the netlist of the run, so the row also covers an extracted core.
+The pins may carry a transmit burst of at most 1.0 V peak differential (0.5 V peak on each pin against vss). The echo bench runs at that amplitude and the `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices. Its post script finds the devices in the netlist of the run, so the row covers the extracted core.
 
-The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (8.75 nV/rtHz at tt, 11.3 nV/rtHz at fast_hot).
+The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (9.13 nV/rtHz at tt against 5.70 nV/rtHz at the pins, extracted core).
+
+## Layout
+
+`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 102.6 x 176.7 um, 18,131 um² (`core.area_um2`, reported, not binding). `doc/layout.rst` describes the arrangement.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout), made by `signoff run signoff/titlna.toml` on the benches in `benches/`. PSRR shows the worst of 30 fixed-seed mismatch samples per corner. The table is generated by `make results` (doc/results.py) from that run's `build/signoff/titlna/spec/values.csv`.
+The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
 
 <!-- results begin -->
 | row | limit | tt | slow_cold | slow_hot | fast_hot | tag |
@@ -55,7 +61,7 @@ Every figure below is from the schematic (junction areas and estimated wire load
 | gate_stress | ≤ 1.32 V | 0.81 | 0.8643 | 0.8291 | 0.7526 | schematic |
 <!-- results end -->
 
-The model row waits for the Python model. `doc/op_table.rst` has the operating point at each corner (`make op-table`), and `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
+The model row waits for the Python model. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`), and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
 
 ![echo at tt](doc/echo_tt.png)
 
@@ -63,14 +69,14 @@ The model row waits for the Python model. `doc/op_table.rst` has the operating p
 
 ## Running it
 
-The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice and signoff must be on the machine. signoff is the project's sign-off tool and is required: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The kit (ihp-sg13g2 under `$PDK_ROOT`), ngspice, KLayout and signoff must be on the machine. signoff is the project's sign-off tool and is required: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
 
 ```
 make echo           # sets up build/venv (numpy, spicelib, pytest, matplotlib), runs the echo bench at tt, plots doc/echo_tt.png
-make test           # unit tests, then signoff run on every configuration in signoff/
+make test           # unit tests, the layout, then signoff run on every configuration in signoff/
 ```
 
-`make plots`, `make op-table`, `make results` and `make gmid` remake the plots, the operating-point table, the results table and the gm/ID tables of `sizing/gmid.py`. While designing, `signoff sim signoff/titlna.toml BENCH --corner tt` runs one bench at one corner and leaves its deck and log under `build/signoff/`.
+`make layout`, `make layout-png`, `make plots`, `make op-table`, `make margins` (with `make crossings`), `make results` and `make gmid` remake the GDS, the layout picture, the plots, the operating-point table, the margin record, the results table and the gm/ID tables of `sizing/gmid.py`. The crossings and mismatch configurations live in `crossings/`, outside the CI loop over `signoff/`. While designing, `signoff sim signoff/titlna.toml BENCH --corner tt` runs one bench at one corner and leaves its deck and log under `build/signoff/`; `--schematic` runs the core from its schematic, which the op bench needs for its device probes.
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
