@@ -23,7 +23,7 @@ The plan was reviewed once before any design work, by reviewers who saw only the
      - At fast_hot vtrip falls and the output NMOS, gate at vtrip and drain 0.1 V lower on the negative peak, leaves saturation, raising HD3.
      - blocks thd_1mhz
      - NMOS at node x at a high density (0.95 um fingers at L 0.7, gm/ID near 8.5 at tt), input PMOS in weak inversion (gm/ID 22 at L 0.3, well at the head).
-     - signoff run: thd_1mhz -66.6 dBc at fast_hot, -64.9 dBc worst of 30 samples there. Op table: vtrip 0.42 V and vds - vdsat 52 mV at the negative peak at fast_hot. Margins: -65.9 dBc at ff, 1.08 V, 125 C, and -69.7 dBc on the sample with the largest CMFB offset (4.4 mV), schematic and extracted runs named there.
+     - signoff run: thd_1mhz -66.6 dBc at fast_hot, -64.9 dBc worst of 30 samples there. Op table: vtrip 0.42 V and vds - vdsat 52 mV at the negative peak at fast_hot. Margins (core extracted): -65.2 dBc at ff, 1.08 V, 125 C, and -67.3 dBc on the sample with the largest CMFB offset (3.8 mV) of 30 at fast_hot.
    * - DR3
      - The gates reach vtrip only through Rf, with a time constant of tens of microseconds at slow_cold; with a weak CMFB the output common mode follows the gate error and misses the 100 us window.
      - blocks startup

@@ -8,7 +8,9 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from results import extracted_cells, tag_of  # noqa: E402
 from titlna.measure.corners import worst  # noqa: E402
 
 RUNS = Path("build/signoff")
@@ -23,10 +25,11 @@ def values(name):
     path = RUNS / name / "spec" / "values.csv"
     if not path.exists():
         fail(f"{path} is missing")
+    extracted = extracted_cells(name)
     table = defaultdict(dict)
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            table[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
+            table[record["row"]][record["where"]] = (float(record["value"]), tag_of(record["netlist"], extracted))
     if not table:
         fail(f"{path} holds no figure")
     return table

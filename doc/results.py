@@ -56,9 +56,9 @@ def figures(config):
     return table
 
 
-def extracted_cells(config):
+def extracted_cells(run):
     """Cells that the run simulated from an extraction, by the header signoff writes in each netlist."""
-    folder = RUNS / config.stem / "netlists"
+    folder = RUNS / run / "netlists"
     if not folder.is_dir():
         sys.exit(f"results: {folder} is missing; run `make signoff` first")
     return sorted(path.stem for path in folder.glob("*.spice")
@@ -87,7 +87,7 @@ def render():
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for config in configurations():
         table = figures(config)
-        extracted = extracted_cells(config)
+        extracted = extracted_cells(config.stem)
         for spec in rows(config):
             name = spec["name"]
             measured = table.get(name, {})
