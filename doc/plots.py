@@ -25,7 +25,7 @@ def echo():
     output.set_ylabel("output mV")
     output.set_xlabel("time (us)")
     output.axvspan(26.5, 29.5, color="0.9")
-    figure.suptitle("echo bench, tt, schematic: 1 V burst, 2 mV echo 20 us later", fontsize=9)
+    figure.suptitle("echo bench, tt, core extracted: 1 V burst, 2 mV echo 20 us later", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/echo_tt.png")
 
@@ -38,7 +38,7 @@ def ac():
     axis.set_ylabel("gain dB")
     axis.set_ylim(0, 25)
     axis.grid(True, which="both", lw=0.3)
-    figure.suptitle("ac bench, tt, schematic: pins to output", fontsize=9)
+    figure.suptitle("ac bench, tt, core extracted: pins to output", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/ac_tt.png")
 
