@@ -63,13 +63,15 @@ crossings: setup
 
 margins: crossings
 	-signoff run crossings/mismatch.toml
-	@rm -f build/stab_lines.txt build/cmstep_lines.txt
+	@rm -rf build/margins; mkdir -p build/margins
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/titlna.toml cmstep --corner $$corner | head -1 >> build/cmstep_lines.txt; \
-		signoff sim signoff/titlna.toml stab --corner $$corner | head -1 >> build/stab_lines.txt; \
+		for bench in ac cmstep stab; do \
+			signoff sim signoff/titlna.toml $$bench --corner $$corner --schematic | head -1 >> build/margins/$${bench}_schematic.txt; \
+			signoff sim signoff/titlna.toml $$bench --corner $$corner | head -1 >> build/margins/$${bench}_extracted.txt; \
+		done; \
 	done
-	signoff sim signoff/titlna.toml thd --corner fast_hot > build/thd_fast_hot.txt
-	$(PYTHON) doc/margins.py build/stab_lines.txt build/cmstep_lines.txt > doc/margins.rst
+	signoff sim signoff/titlna.toml thd --corner fast_hot > build/margins/thd_fast_hot.txt
+	$(PYTHON) doc/margins.py build/margins > doc/margins.rst
 
 # README results table from the last signoff run
 results:
