@@ -1,5 +1,8 @@
 * titlna ac: closed-loop gain and band edges
 .include spice/core.spice
+.include spice/bias.spice
+.include spice/fbnet.spice
+.include spice/inbias.spice
 .include spice/lna.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}

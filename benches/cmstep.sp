@@ -7,9 +7,7 @@ iref vdd irefpin dc 10u
 
 * the amplifier with its CMFB sense reached through the step sources
 xcore gp gn outp outn senp senn vbhead vbpc vbtail vdd 0 core
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
+.include benches/periphery.inc
 
 * a 10 mV step in series with both sense inputs, 5 ns edge at 2 us, acts as a step of the CM reference
 vsp senp outp pwl(0 0 2u 0 2.005u 10m)

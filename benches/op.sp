@@ -6,9 +6,7 @@ vsup sup 0 dc {vdd}
 iref vdd irefpin dc 10u
 * core with probes in its gate leads
 xcore gpo gno outp outn outp outn vbhead vbpc vbtail vdd 0 core
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
+.include benches/periphery.inc
 
 * gate current probes
 vgp gp gpo dc 0

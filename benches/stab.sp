@@ -8,9 +8,7 @@ iref vdd irefpin dc 10u
 
 * core opened at its boundary: the OTA drives xp and xn, the loop side (sense, Rf, Cf, load) is outp and outn
 xcore gp gn xp xn outp outn vbhead vbpc vbtail vdd 0 core
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
+.include benches/periphery.inc
 
 * injection in series with both OTA outputs
 vip xp outp dc 0 ac {vdm+vcm}

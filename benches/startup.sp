@@ -8,9 +8,7 @@ iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
 
 * the amplifier with its core ports in reach of the hold switches
 xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd 0 core
-xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn gp gn outp outn 0 fbnet
-xinbias inp inn 0 inbias
+.include benches/periphery.inc
 
 * hold switches, released at 1 us
 vhold held 0 dc {0.7+held_high*(vdd-0.7)}

@@ -42,7 +42,7 @@ Every finger of the current netlists is a multiple of 5 nm (0.95 um for the inpu
 Checks
 ------
 
-``signoff/core.toml`` (kind analog, with the locked ``signoff/core.limits.toml``) lists core alone. Its schematic is ``spice/core.spice`` with the ota, cmfb and replica files. The ac bench, ``benches/core_ac.sp``, is the ac bench of the whole LNA with bias, fbnet and inbias included from their schematics, so only the core is extracted.
+``signoff/core.toml`` (kind analog, with the locked ``signoff/core.limits.toml``) lists core alone. Its schematic is ``spice/core.spice`` with the ota, cmfb and replica files. The ac bench, ``benches/ac.sp``, is the ac bench of the whole LNA; it includes bias, fbnet and inbias from their schematics itself, so only the core is extracted.
 
 .. code-block:: sh
 

@@ -1,10 +1,10 @@
 * ota: inverter-based current-mirror OTA with cross-coupled gain boost
 .subckt ota gp gn outp outn cmc cmn vbhead vbpc vdd vss
 
-* head, 240 uA, gm/ID 20 at L 0.5 so vdsat stays near 0.1 V at slow_cold; 24 fingers of the bias diode
+* head, 235 uA at tt, gm/ID 20 at L 0.5 so vdsat stays near 0.1 V at slow_cold; 24 fingers of the bias diode
 xmh head vbhead vdd vdd sg13_lv_pmos w=710.4u l=0.5u ng=24
 
-* input PMOS, 120 uA each, gm/ID 22 at L 0.3: weak inversion keeps vsg low, short L keeps Cgd small
+* input PMOS, 117 uA each at tt, gm/ID 22 at L 0.3: weak inversion keeps vsg low, short L keeps Cgd small
 xmpp xp gp head head sg13_lv_pmos w=384u l=0.3u ng=32
 xmpn xn gn head head sg13_lv_pmos w=384u l=0.3u ng=32
 
@@ -25,7 +25,8 @@ xmcn xn xp vss vss sg13_lv_nmos w=3.6u l=0.7u ng=4
 xmop outp xn vss vss sg13_lv_nmos w=2.85u l=0.7u ng=3
 xmon outn xp vss vss sg13_lv_nmos w=2.85u l=0.7u ng=3
 
-* pull-up, 54 uA each (5 fingers of the cmc diode), gm/ID 10 at L 0.5, cascode at L 0.3
+* pull-up, 54 uA each (5 fingers of the cmc diode), gm/ID 10 at L 0.5
+* cascode, 24 um at L 0.3 near gm/ID 16, widened with the pull-up to hold its vsg and the pull-up's headroom
 * The resting sink current is what the CMFB can take away when the output NMOS runs high at start-up.
 xmup pcp cmc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5
 xmun pcn cmc vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5

@@ -1,37 +1,0 @@
-* titlna core ac: closed-loop gain with the drawn core, bias, fbnet and inbias from their schematics
-.include spice/bias.spice
-.include spice/fbnet.spice
-.include spice/inbias.spice
-.include spice/lna.spice
-.include benches/fixture.inc
-vsup sup 0 dc {vdd}
-.param neigh_ac=0 rm_noisy=1
-iref vdd irefpin dc 10u
-xlna inp inn outp outn irefpin vdd 0 lna
-
-* transducer source
-vtx m3 inn dc 0 ac 1
-
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
-ac dec 40 1k 200Meg
-let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
-meas ac g2m find gain at=2e6
-let edge = g2m - 3
-meas ac f_low when gain=edge rise=1
-meas ac f_high when gain=edge fall=last
-if g2m > 0
-  if f_low > 0
-    if f_high > 2e6
-      echo "gain_2mhz_db = $&g2m"
-      let f_high_mhz = f_high/1e6
-      let f_low_khz = f_low/1e3
-      echo "f_high_mhz = $&f_high_mhz"
-      echo "f_low_khz = $&f_low_khz"
-    end
-  end
-end
-.endc
-.end

@@ -32,7 +32,7 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 ## Layout
 
-`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 102.6 x 176.7 um, 18,131 um² (`core.area_um2`, reported, not binding). `doc/layout.rst` describes the arrangement.
+`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 102.6 x 176.7 um, 18,131 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). `doc/layout.rst` describes the arrangement.
 
 ![core layout](doc/core_layout.png)
 
