@@ -62,3 +62,60 @@ def read_raw(path, require=(), newer_than=None):
     if missing:
         raise RawFileError(f"{path}: no vector {', '.join(missing)} (has {', '.join(vectors)})")
     return vectors
+
+
+def read_ascii_vectors(path, newer_than=None):
+    """Name and real values of every vector of an ascii ngspice raw file, in file order.
+
+    Unlike read_raw, names may repeat (the kit's devices give some noise sources one
+    name twice) and may hold spaces. The first vector is the sweep axis.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path}: no such raw file")
+    if newer_than is not None and path.stat().st_mtime < Path(newer_than).stat().st_mtime:
+        raise RawFileError(f"{path}: raw file is older than {Path(newer_than).name}, left from an earlier run")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError as error:
+        raise RawFileError(f"{path}: not an ascii raw file ({error})") from error
+
+    def header(key):
+        for line in lines:
+            if line.startswith(key):
+                return line[len(key):].strip()
+        raise RawFileError(f"{path}: no '{key}' line")
+
+    if "complex" in header("Flags:"):
+        raise RawFileError(f"{path}: complex data, a real plot is needed")
+    try:
+        count = int(header("No. Variables:"))
+        points = int(header("No. Points:"))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except ValueError as error:
+        raise RawFileError(f"{path}: garbled header ({error})") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.strip("\t").split("\t")
+        if len(fields) != 3 or not fields[0].strip().isdigit():
+            raise RawFileError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1].lower())
+    if len(names) != count or start + count != values_at:
+        raise RawFileError(f"{path}: {len(names)} variable lines for {count} variables")
+
+    numbers = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError as error:
+            raise RawFileError(f"{path}: garbled value line {line!r}") from error
+    if len(numbers) != count * points or points == 0:
+        raise RawFileError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    data = np.array(numbers).reshape(points, count).T
+    if not np.all(np.isfinite(data)):
+        raise RawFileError(f"{path}: non-finite values")
+    return [(name, data[i]) for i, name in enumerate(names)]
