@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots op-table crossings margins gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots models op-table crossings margins gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -48,6 +48,14 @@ plots: setup
 	signoff sim signoff/titlna.toml echo --corner tt
 	signoff sim signoff/titlna.toml ac --corner tt
 	$(PYTHON) doc/plots.py echo ac
+
+# the model fitted at each corner, with its block runs, into build/models/CORNER
+models: setup layout
+	@rm -rf build/models; mkdir -p build/models
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/titlna.toml model --corner $$corner > build/models/$$corner.txt || exit 1; \
+		cp -r build/signoff/titlna.sim.model/spec/model/$$corner build/models/$$corner || exit 1; \
+	done
 
 # recorded tables, outside CI
 op-table:
