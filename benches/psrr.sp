@@ -16,6 +16,11 @@ vtx m3 inn dc 0 ac {tx_ac}
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd)
 
+* output offset of this sample; the DC gain is unity, so it is also the input offset
+op
+let offset_mv = (v(outp)-v(outn))*1e3
+echo "offset_mv = $&offset_mv"
+
 * differential gain, then the neighbour's current into the grid
 ac lin 3 0.9e6 1.1e6
 write psrr_dm.raw v(outp) v(outn) v(inp) v(inn)
