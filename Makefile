@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots models op-table crossings margins gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots models datasheet op-table crossings margins gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -80,6 +80,11 @@ margins: crossings
 	done
 	signoff sim signoff/titlna.toml thd --corner fast_hot > build/margins/thd_fast_hot.txt
 	$(PYTHON) doc/margins.py build/margins > doc/margins.rst
+
+# datasheet and its plots from the last signoff run and the long records
+datasheet: setup
+	$(PYTHON) doc/datasheet_plots.py
+	$(PYTHON) doc/datasheet.py
 
 # README results table from the last signoff run
 results:

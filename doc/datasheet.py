@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.rst from the last `signoff run` of signoff/titlna.toml and signoff/core.toml.
+
+The prose lives here; every figure is read from the runs' folders, so `make datasheet` after
+`make signoff` remakes the whole sheet.
+"""
+import csv
+import json
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from titlna.model import ModelError, supply  # noqa: E402
+from titlna.model.lna import Lna  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+RUNS = Path("build/signoff")
+SPEC = RUNS / "titlna" / "spec"
+RUN = "`signoff run signoff/titlna.toml`"
+TAG = "extracted core"
+RECORDS = Path("build/records")
+
+
+def fail(message):
+    sys.exit(f"datasheet: {message}")
+
+
+def printed(path, required=()):
+    """The `name = value` lines of a log."""
+    if not path.is_file():
+        fail(f"{path} is missing; run `make signoff` first")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                fail(f"{path}: {match[1]} is not a number ({match[2]})")
+    missing = [name for name in required if name not in found]
+    if missing:
+        fail(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def samples(bench, corner, log, name):
+    folders = sorted(SPEC.glob(f"{bench}/{corner}_sample_*"))
+    if not folders:
+        fail(f"no mismatch samples of {bench} at {corner} in {SPEC}")
+    return [printed(path / log, (name,))[name] for path in folders]
+
+
+def limits():
+    config = tomllib.loads(Path("signoff/titlna.toml").read_text())
+    specs = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+    return {spec["name"]: spec for spec in specs}
+
+
+def row_values():
+    path = SPEC / "values.csv"
+    if not path.is_file():
+        fail(f"{path} is missing; run `make signoff` first")
+    table = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            table.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return table
+
+
+def models():
+    try:
+        return {corner: Lna.load(SPEC / "model" / corner / "model.json") for corner in CORNERS}
+    except ModelError as error:
+        fail(str(error))
+
+
+def corners():
+    config = tomllib.loads(Path("signoff/titlna.toml").read_text())
+    found = tomllib.loads(Path(config["include"]).read_text()).get("corner", [])
+    rows = [[c["name"], c["process"], c["vdd"], c["temp"], c.get("res", "typ"), c.get("cap", "typ")] for c in found]
+    return table(["corner", "MOS", "vdd V", "temperature C", "resistors", "capacitors"], rows)
+
+
+def bound(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    return " and ".join(parts)
+
+
+def table(header, rows):
+    """An rst grid table."""
+    cells = [[str(cell) for cell in row] for row in [header, *rows]]
+    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
+    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
+    lines = [rule]
+    for index, row in enumerate(cells):
+        lines.append("| " + " | ".join(cell.ljust(w) for cell, w in zip(row, widths)) + " |")
+        lines.append(rule.replace("-", "=") if index == 0 else rule)
+    return "\n".join(lines) + "\n"
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+# conditions of each row, as a datasheet states them
+CONDITIONS = {
+    "main_tt": "echo 2 mV after a 1.0 V burst, tt",
+    "main": "echo 2 mV after a 1.0 V burst",
+    "gain_2mhz": "2 MHz, pins to output",
+    "gain_band": "lowest, 0.5 to 5 MHz",
+    "gain_band_peak": "highest, 0.5 to 5 MHz",
+    "bw_high": "-3 dB from the 2 MHz gain, 2 pF load",
+    "bw_low": "-3 dB from the 2 MHz gain",
+    "noise_2mhz": "2 MHz, referred to the pins, transducer quiet",
+    "thd_1mhz": "1 MHz, 400 mVpp differential output",
+    "thd_mismatch": "as thd_1mhz, 30 mismatch samples, fast_hot",
+    "psrr_1mhz": "1 MHz ripple through the shared grid, worst of 30 samples a corner",
+    "pm_signal": "differential loop",
+    "pm_cmfb": "common-mode loop",
+    "pm_cmfb_mismatch": "30 mismatch samples, fast_cold",
+    "startup": "output common mode settled after the supply ramp",
+    "cm_overshoot": "10 mV step of the CM reference",
+    "cm_settle": "to 1 %, 10 mV step of the CM reference",
+    "power": "idle, tt, 1.2 V, 27 C",
+    "gate_stress": "largest terminal-pair voltage of any MOS, 1.0 V burst",
+    "model_gain": "model against transistors, 2 MHz",
+}
+
+
+def characteristics(specs, values):
+    rows = []
+    for name, spec in specs.items():
+        if name not in values:
+            fail(f"row {name} has no value in {SPEC / 'values.csv'}")
+        found = values[name]
+        numbers = [value for _, value in found]
+        typical = [value for where, value in found if where.split(" ")[0] == "tt"]
+        typ = number(statistics.median(typical)) if typical else "–"
+        count = len(found)
+        corners = sorted({w.split(" ")[0] for w, _ in found}, key=CORNERS.index)
+        where = ", ".join(corners) if len(corners) < len(CORNERS) else "5 corners"
+        if count > len(corners):
+            where += f", {count} samples"
+        tag = "model against extracted" if name == "model_gain" else TAG
+        label = name + (" (stretch)" if spec.get("stretch") else "")
+        rows.append([label, CONDITIONS.get(name.replace("_stretch", ""), spec.get("about", "")),
+                     number(min(numbers)), typ, number(max(numbers)), spec.get("unit", ""), bound(spec), where, tag])
+    return table(["row", "conditions", "min", "typ", "max", "unit", "limit", "over", "tag"], rows)
+
+
+def offsets():
+    rows, everything = [], []
+    for corner in CORNERS:
+        values = samples("psrr", corner, "run.log", "offset_mv")
+        everything += values
+        rows.append([corner, len(values), number(statistics.mean(values), 3), number(statistics.stdev(values), 3),
+                     number(max(abs(v) for v in values), 3)])
+    rows.append(["all", len(everything), number(statistics.mean(everything), 3),
+                 number(statistics.stdev(everything), 3), number(max(abs(v) for v in everything), 3)])
+    return table(["corner", "samples", "mean mV", "sigma mV", "largest mV"], rows), statistics.stdev(everything)
+
+
+def model_table(lnas):
+    rows = []
+    for corner in CORNERS:
+        figures = printed(SPEC / "model" / corner / "command.log",
+                          ("gain_error_db", "model_gain_2mhz_db", "transistor_gain_2mhz_db", "model_f_low_khz",
+                           "transistor_f_low_khz", "model_f_high_mhz", "transistor_f_high_mhz",
+                           "model_vn_2mhz_nv", "noise_vn_2mhz_nv"))
+        rows.append([corner, number(figures["model_gain_2mhz_db"]), number(figures["transistor_gain_2mhz_db"]),
+                     number(figures["gain_error_db"], 2),
+                     f"{figures['model_f_low_khz']:.1f} / {figures['transistor_f_low_khz']:.1f}",
+                     f"{figures['model_f_high_mhz']:.1f} / {figures['transistor_f_high_mhz']:.1f}",
+                     f"{figures['model_vn_2mhz_nv']:.2f} / {figures['noise_vn_2mhz_nv']:.2f}"])
+    return table(["corner", "model gain dB", "transistor gain dB", "difference dB", "f_low kHz model / tr.",
+                  "f_high MHz model / tr.", "noise nV/rtHz model / .noise"], rows)
+
+
+def parameters(lnas):
+    rows = []
+    for corner, lna in lnas.items():
+        rows.append([corner, f"{lna.cin * 1e12:.3f}", f"{lna.cf * 1e12:.3f}", f"{lna.cp * 1e12:.2f}",
+                     f"{lna.rf / 1e6:.2f}", f"{20 * math.log10(lna.a0):.1f}", f"{lna.f1 / 1e6:.2f}",
+                     f"{lna.f2 / 1e6:.1f}", f"{20 * math.log10(abs(lna.loop_gain(2e6))):.1f}"])
+    return table(["corner", "Cin pF", "Cf pF", "Cp pF", "Rf MOhm", "A0 dB", "f1 MHz", "f2 MHz",
+                  "loop gain at 2 MHz dB"], rows)
+
+
+def gain_budget(lnas):
+    rows = []
+    spread = {}
+    for corner in CORNERS:
+        values = samples("psrr", corner, "post.log", "gain_dm_1mhz_db")
+        spread[corner] = statistics.stdev(values)
+    for corner, lna in lnas.items():
+        parts = lna.gain_budget()
+        rows.append([corner] + [f"{parts[key]:+.3f}" for key in
+                                ("cap ratio Cin/Cf", "high-pass of Rf and Cf", "finite loop gain", "gate parasitic Cp",
+                                 "total")] + [f"{spread[corner]:.4f}"])
+    return table(["corner", "cap ratio dB", "Rf high-pass dB", "finite loop gain dB", "Cp dB", "total dB",
+                  "mismatch sigma dB"], rows)
+
+
+def noise_budget(lnas):
+    groups = list(next(iter(lnas.values())).shares)
+    rows = []
+    for group in groups:
+        shares = [100 * lna.shares[group] for lna in lnas.values()]
+        if max(shares) < 0.05:
+            continue
+        rows.append([group] + [f"{share:.1f}" for share in shares])
+    rest = [100 * sum(share for group, share in lna.shares.items()
+                      if max(100 * other.shares[group] for other in lnas.values()) < 0.05)
+            for lna in lnas.values()]
+    rows.append(["all others"] + [f"{share:.2f}" for share in rest])
+    rows.append(["density nV/rtHz (model fit)"] + [f"{lna.noise(2e6) * 1e9:.2f}" for lna in lnas.values()])
+    return table(["group, % of noise power at 2 MHz", *CORNERS], rows)
+
+
+def distortion_budget(lnas):
+    rows = []
+    for corner, lna in lnas.items():
+        nominal = printed(SPEC / "thd" / corner / "post.log", ("thd_dbc", "hd2_dbc", "hd3_dbc"))
+        row = [corner, f"{lna.hd_dbc(0.2, 2):.1f}", f"{nominal['hd2_dbc']:.1f}", f"{lna.hd_dbc(0.2, 3):.1f}",
+               f"{nominal['hd3_dbc']:.1f}"]
+        found = sorted(SPEC.glob(f"thd/{corner}_sample_*"))
+        if found:
+            hd2 = [printed(path / "post.log", ("hd2_dbc",))["hd2_dbc"] for path in found]
+            row.append(f"{max(hd2):.1f} (worst of {len(hd2)})")
+        else:
+            row.append("not run at this corner")
+        rows.append(row)
+    return table(["corner", "HD2 model dBc", "HD2 thd bench dBc", "HD3 model dBc", "HD3 thd bench dBc",
+                  "HD2 over mismatch dBc"], rows)
+
+
+def supply_budget(lnas, values):
+    rows = []
+    for corner, lna in lnas.items():
+        psrr = samples("psrr", corner, "post.log", "psrr_1mhz_db")
+        a_dm = abs(complex(lna.gain(1e6)))
+        mean, sigma = supply.spread(a_dm, psrr)
+        rows.append([corner, f"{lna.psrr(1e6):.1f}", f"{mean * 1e3:.3f}", f"{sigma * 1e3:.3f}",
+                     f"{supply.worst_psrr(a_dm, mean, sigma):.1f}", f"{statistics.median(psrr):.1f}",
+                     f"{min(psrr):.1f}"])
+    return table(["corner", "no mismatch dB", "coupling mean mV/V", "coupling sigma mV/V", "mean + 3 sigma dB",
+                  "median of samples dB", "worst sample dB"], rows)
+
+
+def area():
+    report = RUNS / "core" / "report.json"
+    if not report.is_file():
+        fail(f"{report} is missing; run `make signoff` first")
+    figures = json.loads(report.read_text()).get("figures", {})
+    if "core.area_um2" not in figures:
+        fail(f"{report} has no core.area_um2")
+    return figures["core.area_um2"]
+
+
+def records():
+    """Headline figures of the long records, from the summaries their scripts leave in build/records."""
+    found = {}
+    for name in ("echo_records", "dynamic_range"):
+        path = RECORDS / f"{name}.json"
+        if not path.is_file():
+            fail(f"{path} is missing; run `make echo-records dynamic-range` first")
+        found[name] = json.loads(path.read_text())
+    return found
+
+
+def render():
+    specs = limits()
+    values = row_values()
+    lnas = models()
+    offset_table, offset_sigma = offsets()
+    tt = lnas["tt"]
+    f_low, f_high = tt.band_edges()
+    text = f"""..
+   Generated by doc/datasheet.py from {RUN} and `signoff run signoff/core.toml`
+   (`make datasheet`); edit the script, not this file.
+
+titlna datasheet
+================
+
+titlna is a fully differential receive low-noise amplifier for a 2 MHz ultrasonic
+time-of-flight flow meter, on IHP SG13G2 with sg13_lv devices only. It takes the
+transducer's signal at two pins, gives 20 dB of gain from 0.5 to 5 MHz into the next ADC's
+2 pF sampling load on each output, and shares the chip's 1.2 V supply with its digital logic.
+Its gain is set by capacitors. The transducer drives two input capacitors Cin of about
+10.5 pF into the gates of an inverter-based current-mirror OTA with cross-coupled gain
+boost, and 1 pF feedback capacitors Cf return the outputs to the gates. An rhigh resistor
+Rf across each Cf gives the DC path and a high-pass corner near {f_low / 1e3:.0f} kHz
+(model, tt), so the amplifier comes back quickly after each transmit burst. A CMFB holds
+the output common mode at the trip point of a replica input inverter, which also sets the
+gates' DC level through Rf. The OTA, CMFB and replica form the drawn core.
+
+Every figure below comes from {RUN} with the core simulated from its Magic extraction
+(wiring capacitance) and the bias, feedback network and pin bias from their schematics,
+tagged "{TAG}", unless it is marked as the model's. The model is the Python model of
+titlna.model, fitted at each corner from block runs on the same netlists (the model bench).
+
+Block diagram
+-------------
+
+::
+
+   transducer -+- inp --|Cin|--+-- gp -->+--------------+ outp -+--> ADC (2 pF)
+   (BVD model) |        inbias |  +|Cf|+ | ota          |       |
+               +- inn --|Cin|--+--|Rf  |-| inverters,   | outn -+--> ADC (2 pF)
+                               +-- gn -->| head, boost  |<-- cmc, cmn -- cmfb <-- vtrip <-- replica
+                                         +--------------+
+     iref 10 uA --> bias --> vbhead, vbpc, vbtail
+
+Pins
+----
+
+{table(["pin", "direction", "description"], [
+    ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 20 kOhm and 20 pF each (inbias)"],
+    ["outp, outn", "output", "differential output, common mode at the replica's trip point (about 0.5 V)"],
+    ["iref", "input", "10 uA reference current into the bias generator"],
+    ["vdd", "supply", "1.2 V shared with the digital logic"],
+    ["vss", "ground", "substrate and ground"],
+])}
+Operating conditions
+--------------------
+
+{table(["parameter", "min", "typ", "max", "unit"], [
+    ["supply vdd", "1.08", "1.2", "1.32", "V"],
+    ["temperature", "-40", "27", "125", "C"],
+    ["reference current iref", "", "10", "", "uA"],
+    ["burst at the pins, differential peak", "", "", "1.0", "V"],
+    ["load on each output (cap_cmim)", "", "2", "", "pF"],
+])}
+{corners()}
+A burst of 1.0 V peak differential is the largest the pins may carry. At that amplitude no
+MOS device in the amplifier sees more than the gate_stress figure below.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners and, for rows with mismatch samples,
+over every sample. Typical is the tt value (the median of its samples where it has them).
+Each row is the specification's or the project's, with its limit.
+
+{characteristics(specs, values)}
+Input offset
+~~~~~~~~~~~~
+
+There is no offset trim. The DC gain from the gates to the outputs is unity through Rf, so
+the output offset equals the input offset. It is read from the operating point of each of
+the 30 fixed-seed mismatch samples of the psrr bench at each corner ({RUN}, {TAG}).
+
+{offset_table}
+Plots
+-----
+
+.. image:: gain_corners.png
+
+.. image:: noise_density.png
+
+.. image:: psrr_frequency.png
+
+.. image:: thd_amplitude.png
+
+.. image:: echo_tt.png
+
+.. image:: core_layout.png
+
+The gain, noise and PSRR plots are made by doc/datasheet_plots.py from {RUN}. The THD
+against amplitude plot comes from the dynamic-range record and the echo plot from the
+echo bench at tt (doc/plots.py). The layout is the drawn core (doc/layout_png.py).
+
+Model
+-----
+
+The model is fitted at each corner from the model bench's block runs, on the netlists
+that signoff simulates. The OTA's gain A(s) and the gate capacitance Cp are read inside
+the closed loop through 0 V probes at the core's gates, and A(s) is fitted with two poles
+from 0.1 to 20 MHz. Cin, Cf and Rf come from an AC run of the feedback network, the noise
+from a .noise run with every device's share, the supply coupling from the psrr run swept in
+frequency, and HD2 and HD3 from tones at 400 and 800 mVpp. The closed-loop gain is
+
+.. math::
+
+   H(s) = \\frac{{-A(s)\\, s C_{{in}}}}{{s (C_{{in}} + C_p) + (s C_f + 1/R_f)(1 + A(s))}}
+
+{parameters(lnas)}
+The model's gain at 2 MHz is compared in the same run with the transistor ac deck
+(row model_gain, at most 0.3 dB). The band edges and the noise at 2 MHz are printed beside.
+
+{model_table(lnas)}
+Error budget
+------------
+
+Gain error
+~~~~~~~~~~
+
+The gain error at 2 MHz against 20 dB, split by the model into its causes. The cap ratio
+is set on purpose 0.39 dB high (ten units and a trim unit against one), because the finite
+loop gain and Cp take about as much back. The mismatch sigma is that of the gain at 1 MHz
+over the 30 samples of the psrr bench at each corner ({RUN}, {TAG}).
+
+{gain_budget(lnas)}
+Noise
+~~~~~
+
+Each group's share of the output noise power at 2 MHz, from the model bench's .noise run
+(model fit on the last line). The input devices dominate, as they should, followed by the
+devices at node x.
+
+{noise_budget(lnas)}
+Distortion
+~~~~~~~~~~
+
+At 400 mVpp differential output and 1 MHz. HD2 comes from asymmetry, so it is small
+without mismatch and grows over the mismatch samples. HD3 comes from the output stage's
+headroom and is largest at fast_hot, where the output NMOS has the least vds margin.
+
+{distortion_budget(lnas)}
+Supply coupling
+~~~~~~~~~~~~~~~
+
+A symmetric circuit turns no supply ripple into a differential output, so the PSRR without
+mismatch (the model bench's psrr run, which still has the drawn core's own asymmetry) is
+far above the mismatch samples, which set the figure. Each sample's coupling, the size of
+its supply-to-differential transfer A_dm 10^(-PSRR/20), is taken from its PSRR, and the
+table gives its mean and sigma
+over the 30 samples and the PSRR of a sample 3 sigma above the mean. The limit is 40 dB.
+
+{supply_budget(lnas, values)}
+Area
+----
+
+The drawn core measures {area():,.0f} um² (`signoff run signoff/core.toml`, core.area_um2).
+The feedback network, pin bias and bias generator are not drawn yet. Area is reported,
+never binding.
+"""
+    return text
+
+
+def main():
+    Path("doc/datasheet.rst").write_text(render())
+
+
+if __name__ == "__main__":
+    main()
