@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots models datasheet op-table crossings margins gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots models model-fault datasheet op-table crossings margins gmid results clean
 
 setup: $(VENV)/bin/activate
 
@@ -80,6 +80,15 @@ margins: crossings
 	done
 	signoff sim signoff/titlna.toml thd --corner fast_hot > build/margins/thd_fast_hot.txt
 	$(PYTHON) doc/margins.py build/margins > doc/margins.rst
+
+# the model bench at tt on a copy of the committed tree with the planted Cin fault
+model-fault: models
+	@rm -rf build/fault_copy build/records/model_fault_tt.txt; mkdir -p build/fault_copy/build/gds build/records
+	git archive HEAD | tar -x -C build/fault_copy
+	cp -r $(VENV) build/fault_copy/build/
+	cd build/fault_copy && patch -p1 < tests/faults/cin_unit_missing.patch && $(MAKE) -s layout
+	cd build/fault_copy && signoff sim signoff/titlna.toml model --corner tt > ../records/model_fault_tt.txt
+	$(PYTHON) records/model_fault.py
 
 # datasheet and its plots from the last signoff run and the long records
 datasheet: setup
