@@ -79,3 +79,16 @@ Fault that passed by a hair
 ---------------------------
 
 With the new CMFB the planted fault cmfb_tail_halved gave 100.3 us at tt, a catch by 0.3 us, and at slow_cold the settle measure found no crossing, so the run gave no value. The startup bench now lists its crossing measures as may_fail and prints the record length (300 us) when the output never settles, so the fault misses the row by a wide margin at four of the five corners.
+
+Model bench
+-----------
+
+These were met while building the model bench (``signoff sim signoff/titlna.toml model --corner tt``).
+
+The first run of the tone deck fitted HD2 and HD3 from an 800 mVpp record whose output was 12 mV. The deck set the second amplitude with ``alter`` and then called ``reset``, which puts the source back to the amplitude written in the deck. The deck now resets first and alters after.
+
+The noise block run failed its own check that the ac and noise sweeps agree. ngspice steps the two decade sweeps a little apart (1258.99 Hz against 1258.93 Hz at the second point), so the gain is now interpolated at the noise sweep's points.
+
+The noise raw file with every device's share could not be read, because the kit's PSP devices give two noise sources the same name (``..._flicker`` twice). The deck writes that plot as ascii, and ``titlna.measure.raw.read_ascii_vectors`` reads repeated names. A source's total is the vector whose name no other vector extends, and the totals add up to the output noise within 0.1 %, which the reader checks at 2 MHz.
+
+With ``cell = "core"`` the command bench's netlist held only the core, so the blocks that stay schematic were missing. The bench lists all four cells.
