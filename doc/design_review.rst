@@ -99,3 +99,35 @@ The plan was reviewed once before any design work, by reviewers who saw only the
      - hides a wrong figure
      - A test tone carries HD4 and HD5 of known size, in both orders.
      - unit tests (make unit).
+
+The model was then read against the transistors of the same runs (M1 to M4). "Model bench" means ``signoff sim signoff/titlna.toml model --corner CORNER`` or the model row of the signoff run, both with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - M1
+     - A model fitted on a different netlist or corner than the transistors it is compared with would agree by luck.
+     - hides a wrong figure
+     - The model bench runs its block decks and the transistor ac deck through signoff's own header and netlist in one run folder, and every block result is dated against its deck.
+     - model bench: gain_error_db 0.012 to 0.025 dB over the five corners (limit 0.3 dB).
+   * - M2
+     - The two-pole A(s) fitted from 0.1 to 20 MHz misses the third pole and the gate admittance's real part above the band.
+     - figure off outside the band
+     - None in the model. The model's f_high is printed beside the transistors' and the datasheet states both.
+     - model bench: f_high 21.8 to 40.2 MHz (model) against 23.6 to 44.9 MHz (transistors), 7 to 11 % low.
+   * - M3
+     - A cubic fitted at 400 and 800 mVpp cannot clip, so its THD above 800 mVpp is an extrapolation.
+     - figure off outside the fit
+     - THD against amplitude is also swept on transistors up to clipping, and the record states where the two part.
+     - the dynamic-range record (``make dynamic-range``).
+   * - M4
+     - A model whose Cin came from a table would not move under a slip in the feedback network.
+     - hides a fault
+     - Cin, Cf and Rf are read from an AC run of the feedback network at the corner. The planted fault cin_unit_missing drops one Cin unit a side.
+     - ``make model-fault``: the model's Cin and gain follow the fault (doc/model_fault.rst), and signoff catches it on gain_2mhz.
