@@ -57,6 +57,11 @@ models: setup layout
 		cp -r build/signoff/titlna.sim.model/spec/model/$$corner build/models/$$corner || exit 1; \
 	done
 
+# echo records: the echo bench and the time-domain model at each corner, the 1 ms train at tt on transistors
+.PHONY: echo-records
+echo-records: models
+	$(PYTHON) records/echo_records.py
+
 # recorded tables, outside CI
 op-table:
 	@rm -f build/op_table.txt

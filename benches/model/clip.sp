@@ -1,0 +1,34 @@
+* titlna model block run: the differential output swing during the largest stated burst
+.include spice/core.spice
+.include spice/lna.spice
+.include benches/fixture.inc
+vsup sup 0 dc {vdd}
+.param neigh_ac=0 rm_noisy=1
+.param burst_amp=0
+iref vdd irefpin dc 10u
+xlna inp inn outp outn irefpin vdd 0 lna
+
+* transducer source, a 2 MHz carrier under the burst's envelope with 0.25 us edges
+vac m3 m4 dc 0 ac 1
+btx m4 inn v = burst_amp*v(burst)*sin(2*pi*2e6*time)
+vburst burst 0 pwl(0 0 0.25u 1 4.75u 1 5u 0)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn) v(inp) v(inn) v(burst)
+
+* source amplitude for 1.0 V peak differential at the pins
+ac lin 1 2e6 2e6
+let pins = mag(v(inp)-v(inn))
+let ab = 1.0/pins
+echo "pins_per_source_v = $&pins"
+alterparam burst_amp = $&ab
+reset
+tran 5n 5u 0 5n
+let vod = v(outp)-v(outn)
+let vid = v(inp)-v(inn)
+write clip.raw vod vid v(burst)
+.endc
+.end

@@ -1,0 +1,669 @@
+#!/usr/bin/env python3
+"""Echo records (doc/echo_records.rst, doc/echo_train_tt.png): the echo bench and the time-domain model at each corner, and the 1 ms echo train."""
+
+import argparse
+import dataclasses
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from titlna.measure import MeasurementError  # noqa: E402
+from titlna.measure.raw import read_raw  # noqa: E402
+from titlna.model import ModelError, transient  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+TRAIN_CORNER = "tt"
+CONFIG = "signoff/titlna.toml"
+LIMITS = ROOT / "signoff" / "titlna.limits.toml"
+ECHO_DECK = ROOT / "benches" / "echo.sp"
+TRAIN_DECK = ROOT / "benches" / "echo_train.sp"
+DOC = ROOT / "doc" / "echo_records.rst"
+PLOT = ROOT / "doc" / "echo_train_tt.png"
+COMMAND = "make echo-records"
+
+# recovery levels: the 2 mV echo at the pins and its output at the nominal 20 dB
+ECHO_PINS = 2e-3
+RECOVERY_OUTPUT = 10 * ECHO_PINS
+OVERLOAD_BAND = RECOVERY_OUTPUT / 10
+
+# the recovery figures are level crossings of a 2 MHz tone, so they agree to within a carrier period
+RECOVERY_AGREEMENT = 0.5e-6
+# the deck's own demodulation must give the record's gain
+DECK_AGREEMENT_DB = 0.01
+
+
+class RecordError(Exception):
+    pass
+
+
+def spec_row(name):
+    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
+        if row["name"] == name:
+            return row
+    raise RecordError(f"{LIMITS.name} has no row {name}")
+
+
+# transistor runs
+
+@dataclasses.dataclass
+class TransistorRun:
+    bench: str
+    corner: str
+    folder: Path
+    raw: Path
+    printed: dict
+    tag: str
+    finished: str
+    seconds: float | None
+    figures: list = dataclasses.field(default_factory=list)
+    record: tuple = ()
+
+
+def netlist_tag(cells):
+    """How the run simulated its cells, from the comment line that heads each cell in its netlist."""
+    text = Path(cells).read_text()
+    extracted = re.findall(r"^\* (\w+), extracted\b", text, re.MULTILINE)
+    if not extracted:
+        return "schematic"
+    return f"{', '.join(extracted)} extracted, rest schematic"
+
+
+def printed_figures(log):
+    figures = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", Path(log).read_text(), re.MULTILINE):
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            continue
+    return figures
+
+
+def start_sim(bench, corner, out):
+    out.mkdir(parents=True, exist_ok=True)
+    handle = (out / f"{bench}_sim.txt").open("w")
+    started = time.monotonic()
+    process = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+                               stdout=handle, stderr=subprocess.STDOUT, text=True)
+    return process, handle, started
+
+
+def finish_sim(bench, corner, out, process, handle, started, raw):
+    code = process.wait()
+    handle.close()
+    seconds = time.monotonic() - started
+    if code != 0:
+        tail = (out / f"{bench}_sim.txt").read_text().strip().splitlines()[-3:]
+        raise RecordError(f"signoff sim {bench} --corner {corner} exited {code}: {' / '.join(tail)}")
+    return collect(bench, corner, out, raw, seconds)
+
+
+def collect(bench, corner, out, raw, seconds=None):
+    """Copy what the record needs out of the run folder, which the next sim of the bench empties."""
+    folder = ROOT / "build" / "signoff" / f"titlna.sim.{bench}" / "spec" / bench / corner
+    if seconds is not None:
+        for name in (raw, "run.log", "run.sp", "cells.spice"):
+            if not (folder / name).is_file():
+                raise RecordError(f"{folder / name}: no such file after signoff sim {bench} --corner {corner}")
+            if name == raw and (folder / name).stat().st_mtime < (folder / "run.sp").stat().st_mtime:
+                raise RecordError(f"{folder / name} is older than its deck")
+            shutil.copy2(folder / name, out / (name if name == raw else f"{bench}_{name}"))
+        (out / f"{bench}_seconds.txt").write_text(f"{seconds:.1f}\n")
+    elif (out / f"{bench}_seconds.txt").is_file():
+        seconds = float((out / f"{bench}_seconds.txt").read_text())
+    copied = out / raw
+    for path in (copied, out / f"{bench}_run.log", out / f"{bench}_cells.spice"):
+        if not path.is_file():
+            raise RecordError(f"{path}: no such file")
+    finished = datetime.fromtimestamp(copied.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return TransistorRun(bench, corner, out, copied, printed_figures(out / f"{bench}_run.log"),
+                         netlist_tag(out / f"{bench}_cells.spice"), finished, seconds)
+
+
+def read_record(run):
+    try:
+        raw = read_raw(run.raw, require=("time", "vod", "vid"))
+    except MeasurementError as error:
+        raise RecordError(str(error)) from error
+    return raw["time"], raw["vid"], raw["vod"]
+
+
+# figures of one burst and its echo
+
+@dataclasses.dataclass
+class Figures:
+    gain_db: float
+    recovery: float | None     # s after the burst's end, None when not below the level by the echo
+    ring: float | None
+    overload: float | None = None
+
+
+def burst_figures(t, vid, vod, burst, echo, carrier, linear=None):
+    figures = Figures(
+        gain_db=transient.echo_gain_db(t, vid, vod, echo, carrier),
+        recovery=transient.settling(t, vod, burst.end, echo.start, RECOVERY_OUTPUT),
+        ring=transient.settling(t, vid, burst.end, echo.start, ECHO_PINS),
+    )
+    if linear is not None:
+        figures.overload = transient.settling(t, vod - linear, burst.end, echo.start, OVERLOAD_BAND)
+    return figures
+
+
+def record_figures(stimulus, record, linear=None):
+    t, vid, vod = record
+    return [burst_figures(t, vid, vod, burst, echo, stimulus.carrier, linear)
+            for burst, echo in zip(stimulus.bursts(), stimulus.echoes())]
+
+
+def waveform_differences(model_record, transistor_record, burst, echo, recovery):
+    """Largest |vod| difference, model less extracted, in the burst, its ring-down, the quiet stretch and the echo."""
+    tm, _, vm = model_record
+    tx, _, vx = transistor_record
+    difference = np.abs(vm - np.interp(tm, tx, vx))
+    settled = echo.start if recovery is None else burst.end + recovery
+    windows = ((burst.start, burst.end), (burst.end, settled), (settled, echo.start), (echo.start, echo.end))
+    found = []
+    for start, stop in windows:
+        inside = (tm >= start) & (tm <= stop)
+        found.append(float(np.max(difference[inside])) if np.count_nonzero(inside) else None)
+    return found
+
+
+def slew(record, start, stop, span=10e-9):
+    """Largest slope of vod over 10 ns, in V/s."""
+    t, _, v = record
+    grid = np.arange(start, stop, 1e-9)
+    values = np.interp(grid, t, v)
+    steps = int(round(span / 1e-9))
+    return float(np.max(np.abs(values[steps:] - values[:-steps])) / span)
+
+
+def mv(value):
+    if value is None:
+        return "–"
+    return f"{value * 1e3:.0f}" if value >= 0.1 else f"{value * 1e3:.3g}"
+
+
+# model records
+
+@dataclasses.dataclass
+class ModelCorner:
+    path: transient.ReceivePath
+    echo: list
+    train: list
+    echo_pin_peak: float
+    train_seconds: float
+    echo_record: tuple
+    train_record: tuple
+    pins_extracted: float
+
+
+def model_corner(corner, models, runs, echo_stimulus, train_stimulus):
+    path = transient.load(models / corner, runs / corner / "blocks", ROOT)
+    linear = dataclasses.replace(path, clip=None)
+    t, vid, vod, _ = path.simulate(echo_stimulus)
+    echo_record = (t, vid, vod)
+    echo = record_figures(echo_stimulus, echo_record, linear.simulate(echo_stimulus)[2])
+    first = echo_stimulus.bursts()[0]
+    pin_peak = float(np.max(vid[(t >= first.start) & (t <= first.end)]))
+    started = time.monotonic()
+    train_record = path.simulate(train_stimulus)
+    seconds = time.monotonic() - started
+    t, vid, vod, _ = train_record
+    train = record_figures(train_stimulus, (t, vid, vod), linear.simulate(train_stimulus)[2])
+    printed = printed_figures(runs / corner / "blocks" / "clip.log")
+    if "pins_per_source_v" not in printed:
+        raise ModelError(f"the clip block run at {corner} printed no pins_per_source_v")
+    return ModelCorner(path, echo, train, pin_peak, seconds, echo_record, (t, vid, vod), printed["pins_per_source_v"])
+
+
+# record text
+
+def us(value):
+    return "not by the echo" if value is None else f"{value * 1e6:.2f}"
+
+
+def signed(value, digits=3):
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
+def difference_us(model, extracted):
+    if model is None or extracted is None:
+        return "–"
+    return f"{round((model - extracted) * 1e6, 2) + 0.0:+.2f}"
+
+
+def table(headers, rows):
+    cells = [headers] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[k]) for row in cells) for k in range(len(headers))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(headers, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return "\n".join(lines + [rule])
+
+
+def heading(text, underline):
+    return f"{text}\n{underline * len(text)}"
+
+
+WINDOWS = ["in the burst mV", "to the recovery mV", "recovery to echo mV", "in the echo mV"]
+DIFFERENCES = (
+    "The waveforms differ most inside the burst. There the model's output switches between its limits as fast "
+    "as the closed loop allows, while the transistors' output slews more slowly and approaches each rail "
+    "gradually, so the two differ by up to a volt near each crossing. The model has no slew limit and no soft "
+    "knee. Both outputs leave the clip as the pins ring down, and the recoveries above agree. The table gives "
+    "the largest slope of each output in the burst (over 10 ns) and the largest |vod| difference (model less "
+    "extracted, in mV) in the burst, from its end to the extracted record's recovery, from there to the echo's "
+    "start, and in the echo."
+)
+
+
+def compression_note(lna, echoes, figures):
+    """The extracted gain over the echo levels, against the compression of the model's fitted cubic."""
+    gains = [f.gain_db for f in figures]
+    largest = max(range(len(echoes)), key=lambda k: echoes[k].level)
+    reference = [f.gain_db for e, f in zip(echoes, figures) if math.isclose(e.level, ECHO_PINS)]
+    a1, _, a3 = lna.hd
+    level = echoes[largest].level
+    predicted = 20 * math.log10(1 + 0.75 * a3 / a1 * level ** 2)
+    return (f"On transistors the echo gain holds to within {max(gains) - min(gains):.3f} dB over the train's "
+            f"{20 * math.log10(max(e.level for e in echoes) / min(e.level for e in echoes)):.0f} dB of echo level. "
+            f"The {level * 1e3:g} mV echo reads {gains[largest] - float(np.mean(reference)):+.4f} dB against the "
+            f"{ECHO_PINS * 1e3:g} mV ones, of the order of the compression that the model's fitted cubic gives at that "
+            f"level (0.75 a3 / a1 X^2, {predicted:+.4f} dB). The time-domain model leaves the cubic out, so its "
+            f"gain does not move with the level.")
+
+
+def lna_part_note(echo_runs, carrier):
+    parts = [run.figures[0].recovery - run.figures[0].ring for run in echo_runs.values()
+             if run.figures[0].recovery is not None and run.figures[0].ring is not None]
+    text = "The LNA's part is the recovery less the ring-down."
+    if parts:
+        text += f" On transistors it is at most {max(parts) * 1e6:.2f} us"
+        text += (", no more than half a carrier period, that is one more half-cycle of the ringing output above "
+                 "the level." if max(parts) <= 0.5 / carrier else ".")
+    return text
+
+
+def high_pass_tau(lna):
+    return lna.rf * (lna.cf + (lna.cin + lna.cp) / (1 + lna.a0))
+
+
+def write_record(model, echo_runs, train_run, train_figures, failures, echo_stimulus, train_stimulus, plotted):
+    main = spec_row("main")
+    model_gain = spec_row("model_gain")
+    fixture = next(iter(model.values())).path.transducer if model else None
+    taus = [high_pass_tau(m.path.lna) for m in model.values()]
+    parts = [
+        heading("Echo records", "="),
+        f"Generated by ``{COMMAND}`` (records/echo_records.py) from the runs named in each section. Do not edit by hand.",
+    ]
+
+    # the model
+    transducer = ("the Butterworth-Van Dyke model of the bench fixture"
+                  + (f" (C0 {fixture.c0 * 1e12:g} pF across the pins, Rm {fixture.rm:g} ohm, Lm {fixture.lm * 1e6:g} uH "
+                     f"and Cm {fixture.cm * 1e12:g} pF in series with the source)" if fixture else ""))
+    parts += [
+        f"The time-domain model (titlna.model.transient) follows the receive path at one corner from the "
+        f"transducer to the outputs. The transducer is {transducer}. Each pin is loaded by the rppd and the "
+        f"20 pF of inbias and by Cin into its gate node. At the gates, Kirchhoff's current law holds Cin, Cf, Rf "
+        f"and Cp, and the OTA is the two-pole A(s) that the model bench fitted. The output holds at the "
+        f"differential swing limits. While it is held and the drive pushes further, its integrator stops, so "
+        f"nothing winds up and the output leaves the limit as soon as the drive turns. The record is integrated "
+        f"with the trapezoidal rule at a fixed 5 ns step, which is stable with the OTA's second pole near 30 MHz.",
+        f"Every parameter comes from a run at the corner. Cin, Cf, Rf, Cp, A0, f1 and f2 are read from the "
+        f"model.json that ``signoff sim {CONFIG} model --corner CORNER`` left in build/models/CORNER "
+        f"(``make models``). Rb and Cb come from the pins block run (benches/model/pins.sp, an ac sweep of "
+        f"inbias), and the swing limits from the clip block run (benches/model/clip.sp, the extremes of the "
+        f"output while the envelope of a 1.0 V burst is flat). Both run on the header and netlists of that model "
+        f"run, with the core extracted. The source is calibrated for its stated amplitude at the pins at 2 MHz "
+        f"by the model's own small-signal solution, as the decks do with an ac point. The model reads its "
+        f"stimulus from the deck itself, so it sees the same stimulus as the transistors.",
+        table(["corner", "Cin pF", "Cf pF", "Rf MOhm", "Cp pF", "A0 dB", "f1 MHz", "f2 MHz", "Rb kOhm", "Cb pF",
+               "clip low V", "clip high V", "high-pass tau us", "pins per V model", "pins per V extracted"],
+              [[corner, f"{m.path.lna.cin * 1e12:.3f}", f"{m.path.lna.cf * 1e12:.4f}", f"{m.path.lna.rf / 1e6:.3f}",
+                f"{m.path.lna.cp * 1e12:.3f}", f"{20 * math.log10(m.path.lna.a0):.1f}",
+                f"{m.path.lna.f1 / 1e6:.3f}", f"{m.path.lna.f2 / 1e6:.2f}", f"{m.path.pins.rb / 1e3:.2f}",
+                f"{m.path.pins.cb * 1e12:.2f}", f"{m.path.clip.low:+.3f}", f"{m.path.clip.high:+.3f}",
+                f"{high_pass_tau(m.path.lna) * 1e6:.2f}", f"{abs(m.path.pin_transfer()):.4f}",
+                f"{m.pins_extracted:.4f}"]
+               for corner, m in model.items()]),
+        "The high-pass time constant is Rf (Cf + (Cin + Cp) / (1 + A0)), the closed loop's pole near DC. The pins "
+        "per volt of source are the 2 MHz transfer from the transducer's source to the pins, from the model's "
+        "state equations and from the ac point of the clip block run on transistors, which checks the model's "
+        "input network.",
+    ]
+
+    # figures
+    ring_tau = 2 * fixture.lm / fixture.rm if fixture else math.nan
+    parts += [
+        heading("Figures", "-"),
+        "The echo gain is the ratio of the differential output to the differential pin voltage at 2 MHz, by "
+        "synchronous demodulation over six periods from 1.5 us after the echo's start, as in the echo bench. It "
+        "rejects the slow tail that the burst leaves behind.",
+        f"The recovery is the time from the burst's end (its envelope back at zero) until the differential output "
+        f"stays below {RECOVERY_OUTPUT * 1e3:.0f} mV, the output of a {ECHO_PINS * 1e3:.0f} mV echo at the "
+        f"nominal 20 dB, up to the start of the burst's echo. The output holds a ringing 2 MHz tone, so the figure "
+        f"is a level crossing, and two records agree to within a carrier period ({RECOVERY_AGREEMENT * 1e6:.1f} us).",
+        f"Much of what follows a burst is the transducer's own ring-down (Qm 8, an envelope time constant "
+        f"2 Lm / Rm of {ring_tau * 1e6:.2f} us). It is measured on the pins in the same way, as the time until "
+        f"the differential pin voltage stays below {ECHO_PINS * 1e3:.0f} mV. An ideal linear amplifier would "
+        f"recover when the pins do, so the recovery less the ring-down is what the LNA's overload adds.",
+        f"The model can also run without its clip on the same stimulus, which gives the small-signal response. The "
+        f"overload tail (model only) is the time from the burst's end until the model's output stays within "
+        f"{OVERLOAD_BAND * 1e3:.0f} mV of that response. It is the charge that the clipped stretch leaves on Cf, "
+        f"which decays with the high-pass time constant ({min(taus) * 1e6:.1f} to {max(taus) * 1e6:.1f} us over "
+        f"the corners). The echo gain rejects this tail, but the ADC sees it.",
+        f"The model is taken as checked where its echo gain is within {model_gain['max']:g} dB of the "
+        f"transistors' (the limit of the model_gain row) and its recovery within "
+        f"{RECOVERY_AGREEMENT * 1e6:.1f} us. Every echo gain is held to the main row ({main['min']:g} to "
+        f"{main['max']:g} dB), and a burst after which the output has not recovered by the start of its echo is "
+        f"a failure.",
+    ]
+
+    # echo bench
+    burst, echo = echo_stimulus.bursts()[0], echo_stimulus.echoes()[0]
+    tags = sorted({run.tag for run in echo_runs.values()})
+    parts += [
+        heading("Echo bench at the corners", "-"),
+        f"The echo bench (benches/echo.sp) puts a {burst.level:.1f} V peak differential burst at the pins from "
+        f"{burst.start * 1e6:g} to {burst.end * 1e6:g} us and a {echo.level * 1e3:g} mV echo from "
+        f"{echo.start * 1e6:g} us, in a {echo_stimulus.stop * 1e6:g} us record. The extracted figures come from "
+        f"``signoff sim {CONFIG} echo --corner CORNER`` ({', '.join(tags) or 'not run'}), the model figures from "
+        f"the time-domain model at the same corner on the same stimulus.",
+    ]
+    gains, recoveries = [], []
+    for corner, m in model.items():
+        mine = m.echo[0]
+        run = echo_runs.get(corner)
+        theirs = run.figures[0] if run else None
+        gains.append([corner, f"{mine.gain_db:.3f}", f"{theirs.gain_db:.3f}" if theirs else "not run",
+                      signed(mine.gain_db - theirs.gain_db) if theirs else "–",
+                      f"{m.echo_pin_peak:.3f}", f"{run.printed['burst_pin_v']:.3f}" if run else "not run"])
+        recoveries.append([corner, us(mine.recovery), us(theirs.recovery) if theirs else "not run",
+                           difference_us(mine.recovery, theirs.recovery) if theirs else "–",
+                           us(mine.ring), us(theirs.ring) if theirs else "not run",
+                           difference_us(mine.recovery, mine.ring),
+                           difference_us(theirs.recovery, theirs.ring) if theirs else "–", us(mine.overload)])
+    parts += [
+        table(["corner", "echo gain model dB", "echo gain extracted dB", "difference dB", "burst peak model V",
+               "burst peak extracted V"], gains),
+        "The burst peak is the largest differential pin voltage during the burst. It exceeds 1.0 V because the "
+        "calibration holds for the steady state and the transducer's resonance overshoots as it builds up. The "
+        "model's peak is about 0.5 % below the transistors' although the 2 MHz transfer to the pins agrees to "
+        "four digits, so the difference arises while the output is clipped. Then the gates swing and the core's "
+        "gate capacitance leaves its small-signal value, which the model holds fixed. That is the likely cause, "
+        "not one isolated by a run.",
+        table(["corner", "recovery model us", "recovery extracted us", "difference us", "ring-down model us",
+               "ring-down extracted us", "LNA's part model us", "LNA's part extracted us", "overload tail model us"],
+              recoveries),
+        lna_part_note(echo_runs, echo_stimulus.carrier),
+        DIFFERENCES,
+        table(["corner", "slew model V/us", "slew extracted V/us"] + WINDOWS,
+              [[corner, f"{slew(m.echo_record, burst.start, burst.end) / 1e6:.0f}",
+                f"{slew(echo_runs[corner].record, burst.start, burst.end) / 1e6:.0f}"]
+               + [mv(value) for value in waveform_differences(m.echo_record, echo_runs[corner].record, burst,
+                                                               echo, echo_runs[corner].figures[0].recovery)]
+               for corner, m in model.items() if corner in echo_runs]),
+    ]
+
+    # echo trains with the model
+    bursts, echoes = train_stimulus.bursts(), train_stimulus.echoes()
+    parts += [
+        heading("Echo trains with the model", "-"),
+        f"The echo train (benches/echo_train.sp) holds {len(bursts)} bursts of {bursts[0].level:.1f} V peak "
+        f"differential at the pins, each {(bursts[0].end - bursts[0].start) * 1e6:g} us long and "
+        f"{(bursts[1].start - bursts[0].start) * 1e6:g} us apart, over {train_stimulus.stop * 1e3:g} ms. Each burst "
+        f"is followed by an echo of its own delay and size, so the record shows the recovery against the time to "
+        f"the echo and the gain over 40 dB of echo level. The first burst and its echo are those of the echo bench.",
+        table(["burst", "burst start us", "echo start us", "echo after the burst's end us", "echo at the pins mV"],
+              [[k + 1, f"{b.start * 1e6:g}", f"{e.start * 1e6:g}", f"{(e.start - b.end) * 1e6:g}",
+                f"{e.level * 1e3:g}"] for k, (b, e) in enumerate(zip(bursts, echoes))]),
+        f"The model figures at each corner come from the model run of this script on the train's stimulus. A 1 ms "
+        f"record takes {max(m.train_seconds for m in model.values()):.1f} s or less on one core.",
+    ]
+    for name, key, fmt in (("Echo gain in dB (model)", "gain_db", lambda v: f"{v:.3f}"),
+                           ("Recovery in us (model)", "recovery", us),
+                           ("Overload tail in us (model)", "overload", us)):
+        parts += [f"**{name}**",
+                  table(["burst"] + list(model), [[k + 1] + [fmt(getattr(m.train[k], key)) for m in model.values()]
+                                                  for k in range(len(bursts))])]
+
+    spreads = {corner: [max(getattr(f, key) for f in m.train) - min(getattr(f, key) for f in m.train)
+                        for key in ("gain_db", "recovery")]
+               for corner, m in model.items() if all(f.recovery is not None for f in m.train)}
+    if spreads:
+        parts += [f"At every corner the model's figures repeat from burst to burst, the echo gain to within "
+                  f"{max(s[0] for s in spreads.values()):.3f} dB and the recovery to within "
+                  f"{max(max(s[1] for s in spreads.values()) * 1e6, 0.01):.2f} us. Each burst's tail has decayed long before "
+                  f"the next burst, and the model is linear outside its clip, so neither the echo's delay nor its "
+                  f"level moves its gain."]
+
+    # train on transistors
+    parts += [heading(f"Echo train on transistors at {TRAIN_CORNER}", "-")]
+    if train_run is None or TRAIN_CORNER not in model:
+        parts += [f"The comparison on the train at {TRAIN_CORNER} was not made (see Failures)."]
+    else:
+        took = f", which took {train_run.seconds / 60:.0f} minutes" if train_run.seconds else ""
+        parts += [
+            f"One transistor record of the whole train at {TRAIN_CORNER} checks the model on a long record: "
+            f"``signoff sim {CONFIG} echo_train --corner {TRAIN_CORNER}`` ({train_run.tag}), finished "
+            f"{train_run.finished}{took}. The deck prints each echo's gain by its own demodulation "
+            f"(echo_gain_db_N), which agrees with this record's to within {DECK_AGREEMENT_DB:g} dB. The model "
+            f"figures are from the model at {TRAIN_CORNER} on the same stimulus.",
+        ]
+        gains, recoveries = [], []
+        for k, (mine, theirs) in enumerate(zip(model[TRAIN_CORNER].train, train_figures), start=1):
+            gains.append([k, f"{echoes[k - 1].level * 1e3:g}", f"{mine.gain_db:.3f}", f"{theirs.gain_db:.3f}",
+                          signed(mine.gain_db - theirs.gain_db)])
+            recoveries.append([k, f"{(echoes[k - 1].start - bursts[k - 1].end) * 1e6:g}", us(mine.recovery),
+                               us(theirs.recovery), difference_us(mine.recovery, theirs.recovery),
+                               us(mine.ring), us(theirs.ring)])
+        differences = [[k + 1] + [mv(value) for value in waveform_differences(
+            model[TRAIN_CORNER].train_record, train_run.record, b, e, figures.recovery)]
+            for k, (b, e, figures) in enumerate(zip(bursts, echoes, train_figures))]
+        parts += [
+            table(["burst", "echo mV", "echo gain model dB", "echo gain extracted dB", "difference dB"], gains),
+            table(["burst", "echo after us", "recovery model us", "recovery extracted us", "difference us",
+                   "ring-down model us", "ring-down extracted us"], recoveries),
+            compression_note(model[TRAIN_CORNER].path.lna, echoes, train_figures),
+            "The largest differences of the two output waveforms, in mV, in the same windows as for the echo bench:",
+            table(["burst"] + WINDOWS, differences),
+        ]
+        if plotted:
+            parts += [f"The plot shows the differential output of both records over the whole train and, zoomed, "
+                      f"around burst {plotted} and its echo.",
+                      f".. image:: {PLOT.name}\n   :alt: echo train at {TRAIN_CORNER}, model and extracted"]
+
+    parts += [heading("Failures", "-")]
+    if failures:
+        parts += ["\n".join(f"- {failure}" for failure in failures)]
+    else:
+        parts += ["None. Every run above ran and was read, every echo gain is within the main row, every burst "
+                  "recovered before its echo, and the model agrees with the transistors within the tolerances "
+                  "stated under Figures."]
+    DOC.write_text("\n\n".join(parts) + "\n")
+
+
+# plot
+
+def write_plot(model_record, transistor_record, stimulus, index):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    tm, _, vm = model_record
+    tx, _, vx = transistor_record
+    burst, echo = stimulus.bursts()[index], stimulus.echoes()[index]
+    figure, (whole, zoom, apart) = plt.subplots(3, 1, figsize=(8, 8), dpi=80,
+                                                gridspec_kw={"height_ratios": [1.1, 1.1, 0.8]})
+    extracted = f"extracted (echo_train bench, {TRAIN_CORNER})"
+    modelled = f"model ({TRAIN_CORNER})"
+
+    whole.plot(tx * 1e3, vx, lw=0.4, color="tab:blue", label=extracted)
+    whole.plot(tm * 1e3, vm, lw=0.4, color="tab:orange", alpha=0.6, label=modelled)
+    whole.set_xlim(0, stimulus.stop * 1e3)
+    whole.set_ylim(-1.6, 1.6)
+    whole.set_xlabel("time (ms)")
+    whole.set_ylabel("vod (V)")
+    whole.set_title(f"Echo train at {TRAIN_CORNER}, 1.0 V bursts at the pins and echoes of 0.2 to 20 mV")
+    whole.legend(loc="upper center", ncol=2, fontsize=8, frameon=False)
+
+    start, stop = burst.start - 1e-6, echo.end + 2e-6
+    for t, v, color, name in ((tx, vx, "tab:blue", extracted), (tm, vm, "tab:orange", modelled)):
+        inside = (t >= start) & (t <= stop)
+        zoom.plot(t[inside] * 1e6, v[inside] * 1e3, lw=0.6, color=color, label=name)
+    zoom.axhspan(-RECOVERY_OUTPUT * 1e3, RECOVERY_OUTPUT * 1e3, color="0.9", zorder=0,
+                 label=f"±{RECOVERY_OUTPUT * 1e3:.0f} mV recovery level")
+    level = 2.5 * max(echo.level * 10, RECOVERY_OUTPUT)
+    zoom.set_xlim(start * 1e6, stop * 1e6)
+    zoom.set_ylim(-level * 1e3, level * 1e3)
+    zoom.set_ylabel("vod (mV)")
+    zoom.set_title(f"Burst {index + 1} and its {echo.level * 1e3:g} mV echo (the clipped burst runs off the scale)")
+    zoom.legend(loc="upper right", fontsize=8)
+
+    # largest difference in each carrier period
+    period = 1 / stimulus.carrier
+    edges = np.arange(start, stop + period / 2, period)
+    difference = np.abs(vm - np.interp(tm, tx, vx))
+    bins = np.digitize(tm, edges) - 1
+    worst = [np.max(difference[bins == k]) if np.any(bins == k) else np.nan for k in range(edges.size - 1)]
+    apart.step(edges[:-1] * 1e6, np.maximum(worst, 1e-6) * 1e3, where="post", color="tab:red", lw=0.8,
+               label="|model - extracted|, largest in each period")
+    apart.axhline(OVERLOAD_BAND * 1e3, color="0.5", lw=0.6, ls="--", label=f"{OVERLOAD_BAND * 1e3:.0f} mV")
+    apart.set_yscale("log")
+    apart.set_xlim(start * 1e6, stop * 1e6)
+    apart.set_xlabel("time (us)")
+    apart.set_ylabel("difference (mV)")
+    apart.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOT)
+    plt.close(figure)
+
+
+# main
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--models", type=Path, default=ROOT / "build" / "models",
+                        help="the model bench's run folders, one per corner (make models)")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "echo_records",
+                        help="where the block runs and the copies of the transistor records go")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the transistor records already copied to --runs instead of running them again")
+    parser.add_argument("--plot-burst", type=int, default=4, help="burst of the train to zoom on, from 1")
+    args = parser.parse_args()
+
+    failures = []
+    try:
+        echo_stimulus = transient.Stimulus.from_deck(ECHO_DECK)
+        train_stimulus = transient.Stimulus.from_deck(TRAIN_DECK)
+        main_row = spec_row("main")
+        model_gain = spec_row("model_gain")
+    except (ModelError, RecordError) as error:
+        sys.exit(f"echo_records: {error}")
+    missing = [corner for corner in CORNERS if not (args.models / corner / "model.json").is_file()]
+    if missing:
+        sys.exit(f"echo_records: no model run for {', '.join(missing)} in {args.models}; run `make models`")
+
+    # the long transistor train runs beside everything else, one ngspice each
+    train_out = args.runs / TRAIN_CORNER
+    train_sim = None
+    if not args.reuse:
+        shutil.rmtree(args.runs, ignore_errors=True)
+        train_sim = start_sim("echo_train", TRAIN_CORNER, train_out)
+
+    model, echo_runs = {}, {}
+    for corner in CORNERS:
+        out = args.runs / corner
+        try:
+            model[corner] = model_corner(corner, args.models, args.runs, echo_stimulus, train_stimulus)
+        except ModelError as error:
+            failures.append(f"model at {corner}: {error}")
+        try:
+            if args.reuse:
+                run = collect("echo", corner, out, "echo.raw")
+            else:
+                run = finish_sim("echo", corner, out, *start_sim("echo", corner, out), "echo.raw")
+            run.record = read_record(run)
+            run.figures = record_figures(echo_stimulus, run.record)
+            echo_runs[corner] = run
+        except (RecordError, ModelError) as error:
+            failures.append(f"echo bench at {corner}: {error}")
+        print(f"echo_records: {corner} done", flush=True)
+
+    train_run, train_figures, transistor_train = None, None, None
+    try:
+        if args.reuse:
+            train_run = collect("echo_train", TRAIN_CORNER, train_out, "echo_train.raw")
+        else:
+            train_run = finish_sim("echo_train", TRAIN_CORNER, train_out, *train_sim, "echo_train.raw")
+        transistor_train = train_run.record = read_record(train_run)
+        train_figures = record_figures(train_stimulus, transistor_train)
+        for k, figures in enumerate(train_figures, start=1):
+            printed = train_run.printed.get(f"echo_gain_db_{k}")
+            if printed is None:
+                raise RecordError(f"the echo_train deck printed no echo_gain_db_{k}")
+            if abs(printed - figures.gain_db) > DECK_AGREEMENT_DB:
+                raise RecordError(f"echo {k}: the deck's gain {printed:.4f} dB and the record's "
+                                  f"{figures.gain_db:.4f} dB differ")
+    except (RecordError, ModelError) as error:
+        failures.append(f"echo train at {TRAIN_CORNER} on transistors: {error}")
+        train_run = None
+
+    # misses
+    def judge(where, figures, extracted=None):
+        for k, (f, x) in enumerate(zip(figures, extracted or [None] * len(figures)), start=1):
+            burst = f"{where}, burst {k}" if len(figures) > 1 else where
+            if not main_row["min"] <= f.gain_db <= main_row["max"]:
+                failures.append(f"{burst}: echo gain {f.gain_db:.3f} dB is outside the main row")
+            if f.recovery is None:
+                failures.append(f"{burst}: the output has not recovered below {RECOVERY_OUTPUT * 1e3:.0f} mV "
+                                f"by the start of the echo")
+            if x is None:
+                continue
+            if abs(f.gain_db - x.gain_db) > model_gain["max"]:
+                failures.append(f"{burst}: the model's echo gain is {f.gain_db - x.gain_db:+.3f} dB off the "
+                                f"transistors'")
+            if f.recovery is not None and x.recovery is not None and abs(f.recovery - x.recovery) > RECOVERY_AGREEMENT:
+                failures.append(f"{burst}: the model's recovery is {(f.recovery - x.recovery) * 1e6:+.2f} us off "
+                                f"the transistors'")
+
+    for corner, run in echo_runs.items():
+        judge(f"echo bench at {corner} (extracted)", run.figures)
+    for corner, m in model.items():
+        run = echo_runs.get(corner)
+        judge(f"echo bench at {corner} (model)", m.echo, run.figures if run else None)
+        judge(f"echo train at {corner} (model)", m.train,
+              train_figures if corner == TRAIN_CORNER and train_figures else None)
+    if train_figures:
+        judge(f"echo train at {TRAIN_CORNER} (extracted)", train_figures)
+
+    plotted = None
+    if transistor_train is not None and TRAIN_CORNER in model:
+        write_plot(model[TRAIN_CORNER].train_record, transistor_train, train_stimulus, args.plot_burst - 1)
+        plotted = args.plot_burst
+    else:
+        PLOT.unlink(missing_ok=True)
+        failures.append(f"{PLOT.name} was not made, for want of the train on transistors or the model at {TRAIN_CORNER}")
+
+    write_record(model, echo_runs, train_run, train_figures, failures, echo_stimulus, train_stimulus, plotted)
+    print(f"echo_records: wrote {DOC.relative_to(ROOT)}" + (f" and {PLOT.relative_to(ROOT)}" if plotted else ""))
+    if failures:
+        for failure in failures:
+            print(f"echo_records: FAIL {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
