@@ -3,6 +3,7 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import re
 import shutil
@@ -30,6 +31,7 @@ ECHO_DECK = ROOT / "benches" / "echo.sp"
 TRAIN_DECK = ROOT / "benches" / "echo_train.sp"
 DOC = ROOT / "doc" / "echo_records.rst"
 PLOT = ROOT / "doc" / "echo_train_tt.png"
+SUMMARY = ROOT / "build" / "records" / "echo_records.json"
 COMMAND = "make echo-records"
 
 # recovery levels: the 2 mV echo at the pins and its output at the nominal 20 dB
@@ -553,6 +555,24 @@ def write_plot(model_record, transistor_record, stimulus, index):
 
 # main
 
+def write_summary(model, echo_runs, train_figures, failures):
+    """Headline figures for the datasheet, in build/records/echo_records.json."""
+    def burst(figures):
+        return [dataclasses.asdict(f) for f in figures]
+
+    summary = {
+        "command": "make echo-records",
+        "corners": {corner: {"model_echo": burst(m.echo), "model_train": burst(m.train),
+                             "extracted_echo": burst(echo_runs[corner].figures) if corner in echo_runs else None}
+                    for corner, m in model.items()},
+        "train_corner": TRAIN_CORNER,
+        "extracted_train": burst(train_figures) if train_figures else None,
+        "failures": failures,
+    }
+    SUMMARY.parent.mkdir(parents=True, exist_ok=True)
+    SUMMARY.write_text(json.dumps(summary, indent=1) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--models", type=Path, default=ROOT / "build" / "models",
@@ -658,6 +678,7 @@ def main():
         failures.append(f"{PLOT.name} was not made, for want of the train on transistors or the model at {TRAIN_CORNER}")
 
     write_record(model, echo_runs, train_run, train_figures, failures, echo_stimulus, train_stimulus, plotted)
+    write_summary(model, echo_runs, train_figures, failures)
     print(f"echo_records: wrote {DOC.relative_to(ROOT)}" + (f" and {PLOT.relative_to(ROOT)}" if plotted else ""))
     if failures:
         for failure in failures:
