@@ -92,3 +92,16 @@ The noise block run failed its own check that the ac and noise sweeps agree. ngs
 The noise raw file with every device's share could not be read, because the kit's PSP devices give two noise sources the same name (``..._flicker`` twice). The deck writes that plot as ascii, and ``titlna.measure.raw.read_ascii_vectors`` reads repeated names. A source's total is the vector whose name no other vector extends, and the totals add up to the output noise within 0.1 %, which the reader checks at 2 MHz.
 
 With ``cell = "core"`` the command bench's netlist held only the core, so the blocks that stay schematic were missing. The bench lists all four cells.
+
+Time-domain model
+-----------------
+
+These were met while building the echo records (``make echo-records``, doc/echo_records.rst).
+
+Inside the burst the model's output jumps between its clip levels at 125 to 155 V/us, while the extracted output slews at 32 to 51 V/us and creeps toward each rail. The waveforms differ by up to 1.4 V in the burst and its ring-down, but by 2.8 mV at most after the recovery and 0.26 mV in the echo. The model is a hard-clipped linear A(s) with no slew limit and no soft knee in the output stage. Echo gain and recovery agree, so we left it. A slew limit from the clip run's slope and a soft knee would be the fix if in-burst waveforms are ever needed.
+
+The model's burst peak at the pins is 0.5 % below the transistors' (1.041 against 1.046 V at tt), although the 2 MHz transfer to the pins agrees to four digits. The gap arises while the output is clipped. The likely cause is the core's gate capacitance changing as the gates swing, which the model holds fixed. No run has isolated it.
+
+At a 5 ns step the trapezoidal rule shifts the transducer's Qm 8 resonance by (ωh)²/12, and the pins read 0.24 % high (0.02 dB). We accepted it. A 2.5 ns step cuts it to 0.06 %, and a unit test covers both steps.
+
+The clip deck wrote ``let envelope = v(burst)`` to its raw file as ``v(envelope)``, so the reader failed, as it should. The deck now writes ``v(burst)``. ngspice also cannot put a loop index inside a printed name, so the train deck prints ``echo_gain_db_N`` with the index last.
