@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots models op-table crossings margins gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots models op-table crossings margins gmid results dynamic-range clean
 
 setup: $(VENV)/bin/activate
 
@@ -80,6 +80,10 @@ margins: crossings
 	done
 	signoff sim signoff/titlna.toml thd --corner fast_hot > build/margins/thd_fast_hot.txt
 	$(PYTHON) doc/margins.py build/margins > doc/margins.rst
+
+# THD and SNR against output amplitude at each corner, extracted and model; the thd sweep takes half an hour
+dynamic-range: models
+	$(PYTHON) records/dynamic_range.py --simulate
 
 # README results table from the last signoff run
 results:

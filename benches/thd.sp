@@ -4,6 +4,8 @@
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
+.param out_peak=0.21
+.csparam out_peak={out_peak}
 iref vdd irefpin dc 10u
 xlna inp inn outp outn irefpin vdd 0 lna
 
@@ -15,9 +17,9 @@ vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
 set num_threads=1
 save v(outp) v(outn) v(xlna.xcore.vtrip)
 
-* source amplitude for 420 mVpp at the output of this corner
+* source amplitude for out_peak at the output of this corner, 420 mVpp unless swept
 ac lin 1 1e6 1e6
-let vpeak = 0.21/mag(v(outp)-v(outn))
+let vpeak = out_peak/mag(v(outp)-v(outn))
 let vpk = vpeak
 alter @vtx[sin] = [ 0 $&vpk 1e6 ]
 
