@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots models model-fault datasheet op-table crossings margins gmid results clean
+.PHONY: setup test unit signoff layout layout-png echo plots models model-fault datasheet op-table crossings margins gmid results dynamic-range clean
 
 setup: $(VENV)/bin/activate
 
@@ -54,7 +54,7 @@ models: setup layout
 	@rm -rf build/models; mkdir -p build/models
 	@for corner in $(CORNERS); do \
 		signoff sim signoff/titlna.toml model --corner $$corner > build/models/$$corner.txt || exit 1; \
-		cp -r build/signoff/titlna.sim.model/spec/model/$$corner build/models/$$corner || exit 1; \
+		cp -rp build/signoff/titlna.sim.model/spec/model/$$corner build/models/$$corner || exit 1; \
 	done
 
 # echo records: the echo bench and the time-domain model at each corner, the 1 ms train at tt on transistors
@@ -99,6 +99,10 @@ model-fault: models
 datasheet: setup
 	$(PYTHON) doc/datasheet_plots.py
 	$(PYTHON) doc/datasheet.py
+
+# THD and SNR against output amplitude at each corner, extracted and model; the thd sweep takes half an hour
+dynamic-range: models
+	$(PYTHON) records/dynamic_range.py --simulate
 
 # README results table from the last signoff run
 results:
