@@ -222,10 +222,15 @@ def test_prepare_drops_the_cells_the_netlist_defines(tmp_path):
     out = decks.prepare(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
                         tmp_path / "run.sp").read_text().splitlines()
     assert out[0] == "* deck"
-    assert out[1:3] == [f".include {(tmp_path / 'header.spice').resolve()}",
-                        f".include {(tmp_path / 'cells.spice').resolve()}"]
+    assert out[1:3] == [".include header.spice", ".include cells.spice"]
     assert f".include {(tmp_path / 'load.inc').resolve()}" in out
     assert not any(line.endswith("core.spice") for line in out)
+
+    # a deck written elsewhere names the header and netlist in full
+    (tmp_path / "other").mkdir()
+    out = decks.prepare(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                        tmp_path / "other" / "run.sp").read_text().splitlines()
+    assert out[1] == f".include {(tmp_path / 'header.spice').resolve()}"
 
 
 def make_model():

@@ -88,8 +88,11 @@ def loop(folder):
 def _deck_devices(folder, deck, instance="xlna"):
     """MOS devices under the IP's instance, from the netlists the prepared deck includes."""
     text = (Path(folder) / deck).read_text()
-    texts = [Path(p).read_text() for p in re.findall(r"^\.include (\S+)", text, re.MULTILINE)
-             if Path(p).suffix in (".spice", ".sp", ".inc") and Path(p).is_file()]
+    includes = [Path(folder) / p for p in re.findall(r"^\.include (\S+)", text, re.MULTILINE)]
+    missing = [str(p) for p in includes if not p.is_file()]
+    if missing:
+        raise ModelError(f"{deck}: included files are missing: {', '.join(missing)}")
+    texts = [p.read_text() for p in includes if p.suffix in (".spice", ".sp", ".inc")]
     try:
         return {device.path: device.nets for device in devices_under(texts, text, instance)}
     except MeasurementError as error:

@@ -30,7 +30,12 @@ def prepare(deck, header, netlist, root, out):
             raise ModelError(f"{path}: no such file")
     cells = defined_cells(netlist.read_text())
     lines = deck.read_text().splitlines()
-    body = [lines[0], f".include {header.resolve()}", f".include {netlist.resolve()}"]
+
+    # the header and netlist that lie in the run folder are included by name, so a copy of the folder still runs
+    def where(path):
+        return path.name if path.resolve().parent == Path(out).resolve().parent else path.resolve()
+
+    body = [lines[0], f".include {where(header)}", f".include {where(netlist)}"]
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match:
