@@ -120,7 +120,7 @@ CONDITIONS = {
     "bw_high": "-3 dB from the 2 MHz gain, 2 pF load",
     "bw_low": "-3 dB from the 2 MHz gain",
     "noise_2mhz": "2 MHz, referred to the pins, transducer quiet",
-    "thd_1mhz": "1 MHz, 400 mVpp differential output",
+    "thd_1mhz": "1 MHz, 420 mVpp differential output (the row states 400 mVpp)",
     "thd_mismatch": "as thd_1mhz, 30 mismatch samples, fast_hot",
     "psrr_1mhz": "1 MHz ripple through the shared grid, worst of 30 samples a corner",
     "pm_signal": "differential loop",
@@ -444,7 +444,8 @@ devices at node x.
 Distortion
 ~~~~~~~~~~
 
-At 400 mVpp differential output and 1 MHz. HD2 comes from asymmetry, so it is small
+At 1 MHz, 400 mVpp differential output for the model and 420 mVpp for the thd bench and its
+mismatch samples. HD2 comes from asymmetry, so it is small
 without mismatch and grows over the mismatch samples. HD3 comes from the output stage's
 headroom and is largest at fast_hot, where the output NMOS has the least vds margin.
 
