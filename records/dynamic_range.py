@@ -2,6 +2,7 @@
 """Dynamic-range record (doc/dynamic_range.rst, doc/thd_amplitude.png) from the runs of `make dynamic-range`."""
 
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -544,6 +545,25 @@ def plot(records, path, thd_kind):
     plt.close(figure)
 
 
+def write_summary(records, failures):
+    """Headline figures for the datasheet, in build/records/dynamic_range.json."""
+    corners = {}
+    for r in records:
+        corners[r["corner"]] = {
+            "thd_45dbc_pp": r["crossing"][0] if r["crossing"] else None,
+            "model_thd_45dbc_pp": r.get("model_crossing_pp"),
+            "model_follows_to_pp": r.get("follows_to_pp"),
+            "floor_pp": r.get("floor_pp"),
+            "range_db": r.get("range_db"),
+            "output_noise_rms": r["noise"]["output_rms"] if r["noise"] else None,
+            "input_noise_rms": r["noise"]["input_rms"] if r["noise"] else None,
+        }
+    path = ROOT / "build" / "records" / "dynamic_range.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"command": "make dynamic-range", "corners": corners, "failures": failures},
+                               indent=1) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--simulate", action="store_true", help="run the thd sweep first (tens of minutes)")
@@ -573,6 +593,7 @@ def main():
     text, failures = document(records, peaks, args.plot.name)
     args.doc.write_text(text)
     plot(records, args.plot, kind(set().union(*(r["tags"] for r in records))))
+    write_summary(records, failures)
     if failures:
         sys.exit(f"dynamic_range: {len(failures)} inputs failed, listed in {args.doc}: {failures[0]}")
 
