@@ -299,6 +299,20 @@ def echo_table():
     return table(header, rows), tt
 
 
+def range_table():
+    summary = record("dynamic_range")
+    rows = []
+    for corner in CORNERS:
+        found = summary["corners"][corner]
+        rows.append([corner, f"{found['input_noise_rms'] * 1e6:.2f}", f"{found['output_noise_rms'] * 1e6:.1f}",
+                     f"{found['floor_pp'] * 1e3:.3f}", f"{found['thd_45dbc_pp']:.3f}", f"{found['range_db']:.1f}",
+                     f"{found['model_thd_45dbc_pp']:.2f}",
+                     f"{found['model_follows_to_pp']:.2f}" if found["model_follows_to_pp"] else "–"])
+    header = ["corner", "input noise uV rms", "output noise uV rms", "floor mVpp", "THD -45 dBc at Vpp",
+              "range dB", "model's -45 dBc Vpp", "model within 3 dB up to Vpp"]
+    return table(header, rows)
+
+
 def render():
     specs = limits()
     values = row_values()
@@ -484,6 +498,19 @@ tail.
 The 1 ms train at tt on transistors (`signoff sim signoff/titlna.toml echo_train --corner tt`,
 {TAG}) reads echo gains of {echo_tt}.
 
+Dynamic range
+~~~~~~~~~~~~~
+
+The noise is integrated from 0.5 to 5 MHz (the model bench's .noise run, {TAG}, transducer
+quiet), and the floor is the output sine whose RMS equals it. The top is the output at
+which THD at 1 MHz reaches -45 dBc, from the thd bench swept from 50 mVpp to 2.4 Vpp
+({TAG}). The model's cubic, fitted at 400 and 800 mVpp, cannot clip. It follows the
+transistors up to the last column and puts the -45 dBc point far too high, so the
+datasheet takes the top from the transistors. A dash in the last column marks a corner
+where the model misses by more than 3 dB already at the smallest tones, where HD2 leads
+(the record gives the span where it does follow).
+
+{range_table()}
 Area
 ----
 
