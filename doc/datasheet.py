@@ -342,7 +342,7 @@ gates' DC level through Rf. The OTA, CMFB and replica form the drawn core.
 
 Every figure below comes from {RUN} with the core simulated from its Magic extraction
 (wiring capacitance) and the bias, feedback network and pin bias from their schematics,
-tagged "{TAG}", unless it is marked as the model's. The model is the Python model of
+tagged "{TAG}", unless it is marked as the model's or its section names another run. The model is the Python model of
 titlna.model, fitted at each corner from block runs on the same netlists (the model bench).
 
 Block diagram
@@ -362,7 +362,7 @@ Pins
 
 {table(["pin", "direction", "description"], [
     ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 20 kOhm and 20 pF each (inbias)"],
-    ["outp, outn", "output", "differential output, common mode at the replica's trip point (about 0.5 V)"],
+    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.42 to 0.53 V over the corners (op table, schematic)"],
     ["iref", "input", "10 uA reference current into the bias generator"],
     ["vdd", "supply", "1.2 V shared with the digital logic"],
     ["vss", "ground", "substrate and ground"],
@@ -410,11 +410,13 @@ Plots
 
 .. image:: echo_tt.png
 
+.. image:: echo_train_tt.png
+
 .. image:: core_layout.png
 
 The gain, noise and PSRR plots are made by doc/datasheet_plots.py from {RUN}. The THD
 against amplitude plot comes from the dynamic-range record and the echo plot from the
-echo bench at tt (doc/plots.py). The layout is the drawn core (doc/layout_png.py).
+echo bench at tt (doc/plots.py), the echo train from the echo record. The layout is the drawn core (doc/layout_png.py).
 
 Model
 -----
