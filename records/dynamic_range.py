@@ -545,8 +545,8 @@ def plot(records, path, thd_kind):
     plt.close(figure)
 
 
-def write_summary(records, failures):
-    """Headline figures for the datasheet, in build/records/dynamic_range.json."""
+def write_summary(records, failures, path):
+    """Headline figures for the datasheet (build/records/dynamic_range.json)."""
     corners = {}
     for r in records:
         corners[r["corner"]] = {
@@ -558,7 +558,6 @@ def write_summary(records, failures):
             "output_noise_rms": r["noise"]["output_rms"] if r["noise"] else None,
             "input_noise_rms": r["noise"]["input_rms"] if r["noise"] else None,
         }
-    path = ROOT / "build" / "records" / "dynamic_range.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"command": "make dynamic-range", "corners": corners, "failures": failures},
                                indent=1) + "\n")
@@ -573,6 +572,7 @@ def main():
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "dynamic_range.rst")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "thd_amplitude.png")
+    parser.add_argument("--summary", type=Path, default=ROOT / "build" / "records" / "dynamic_range.json")
     args = parser.parse_args()
 
     try:
@@ -593,7 +593,7 @@ def main():
     text, failures = document(records, peaks, args.plot.name)
     args.doc.write_text(text)
     plot(records, args.plot, kind(set().union(*(r["tags"] for r in records))))
-    write_summary(records, failures)
+    write_summary(records, failures, args.summary)
     if failures:
         sys.exit(f"dynamic_range: {len(failures)} inputs failed, listed in {args.doc}: {failures[0]}")
 
