@@ -105,3 +105,12 @@ The model's burst peak at the pins is 0.5 % below the transistors' (1.041 agains
 At a 5 ns step the trapezoidal rule shifts the transducer's Qm 8 resonance by (ωh)²/12, and the pins read 0.24 % high (0.02 dB). We accepted it. A 2.5 ns step cuts it to 0.06 %, and a unit test covers both steps.
 
 The clip deck wrote ``let envelope = v(burst)`` to its raw file as ``v(envelope)``, so the reader failed, as it should. The deck now writes ``v(burst)``. ngspice also cannot put a loop index inside a printed name, so the train deck prints ``echo_gain_db_N`` with the index last.
+
+Dynamic-range record
+--------------------
+
+These were met while building the dynamic-range record (``make dynamic-range``, doc/dynamic_range.rst).
+
+The record could not read the noise block run from a copy of the model bench's folder in build/models. The prepared decks included the header and netlist by their path in signoff's run folder, which the next corner's run empties, and ``cp -r`` gave the copies new times in any order, so a raw file could look older than its deck. The decks now include the header and netlist by name from their own folder, and ``make models`` copies with ``cp -rp``.
+
+The cubic fitted at 400 and 800 mVpp cannot carry HD2 at small tones where the transistors' HD2 does not follow a square law. At slow_cold it reads HD2 14.6 dB low at 50 mVpp (HD2 of -89.8, -90.7 and -93.3 dBc on transistors from the small tones up to the fitted ones), and THD 10.8 dB low there. Above about 1 Vpp the transistors clip, HD3 rises 4.7 to 8 dB per dB of output against 2 for a cubic, and the model's -45 dBc point lies 2.7 to 9.7 dB too high. The datasheet takes the -45 dBc point from the transistor sweep.

@@ -125,7 +125,7 @@ The model was then read against the transistors of the same runs (M1 to M4). "Mo
      - A cubic fitted at 400 and 800 mVpp cannot clip, so its THD above 800 mVpp is an extrapolation.
      - figure off outside the fit
      - THD against amplitude is also swept on transistors up to clipping, and the record states where the two part.
-     - the dynamic-range record (``make dynamic-range``).
+     - the dynamic-range record (``make dynamic-range``): THD reaches -45 dBc at 0.92 to 1.67 Vpp on transistors against 1.41 to 4.18 Vpp for the cubic. The model is within 3 dB up to 0.80 to 0.99 Vpp at tt, slow_hot and fast_cold.
    * - M4
      - A model whose Cin came from a table would not move under a slip in the feedback network.
      - hides a fault
