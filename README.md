@@ -95,4 +95,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone with an empty HOME took 9.5 minutes here, and both configurations end SIGNOFF PASS. The long records are make targets outside CI: `make echo-records` takes about 20 minutes, `make dynamic-range` about 35 and `make model-fault` about 10, each with `make models` (about 8).
