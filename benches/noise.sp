@@ -1,4 +1,4 @@
-* titlna noise: output noise density and gains at 2 MHz, referred by benches/noise_post.py
+* titlna noise: output noise density and gains, 2 kHz to 20 MHz, referred by benches/noise_post.py
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -14,11 +14,15 @@ vtx m3 inn dc 0 ac 1
 .control
 set num_threads=1
 
-* gains from the pins and from the transducer's source, then the output noise
-ac lin 3 1.9e6 2.1e6
+* gains from the pins and from the transducer's source, then the output noise; both sweeps hold 2 MHz
+ac dec 10 2k 20Meg
 write noise_ac.raw v(outp) v(outn) v(inp) v(inn) v(m3)
-noise v(outp,outn) vtx lin 3 1.9e6 2.1e6
+noise v(outp,outn) vtx dec 10 2k 20Meg 1
 setplot noise1
 write noise.raw onoise_spectrum
+
+* every noise source's share for the model, as text: the kit's devices repeat some source names
+set filetype=ascii
+write noise_devices.raw all
 .endc
 .end

@@ -21,13 +21,13 @@ op
 let offset_mv = (v(outp)-v(outn))*1e3
 echo "offset_mv = $&offset_mv"
 
-* differential gain, then the neighbour's current into the grid
-ac lin 3 0.9e6 1.1e6
+* differential gain, then the neighbour's current into the grid; the sweeps hold 1 MHz
+ac dec 10 10k 20Meg
 write psrr_dm.raw v(outp) v(outn) v(inp) v(inn)
 alterparam tx_ac=0
 alterparam neigh_ac=1
 reset
-ac lin 3 0.9e6 1.1e6
+ac dec 10 10k 20Meg
 write psrr_supply.raw v(outp) v(outn) v(vdd)
 .endc
 .end

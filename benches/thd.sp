@@ -15,7 +15,7 @@ vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(xlna.xcore.vtrip)
+save v(outp) v(outn) v(inp) v(inn) v(xlna.xcore.vtrip)
 
 * source amplitude for out_peak at the output of this corner, 420 mVpp unless swept
 ac lin 1 1e6 1e6
@@ -26,7 +26,8 @@ alter @vtx[sin] = [ 0 $&vpk 1e6 ]
 * settle through the high-pass corner, then eight periods
 tran 2n 30u 21.5u
 let vod = v(outp)-v(outn)
-write thd.raw vod
+let vid = v(inp)-v(inn)
+write thd.raw vod vid
 
 * CMFB offset of this sample, output common mode against the trip point
 let cmoff = (v(outp)+v(outn))/2-v(xlna.xcore.vtrip)

@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from titlna.model import ModelError, supply  # noqa: E402
 from titlna.model.lna import Lna  # noqa: E402
+from results import limit  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
 RUNS = Path("build/signoff")
@@ -85,15 +86,6 @@ def corners():
     return table(["corner", "MOS", "vdd V", "temperature C", "resistors", "capacitors"], rows)
 
 
-def bound(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"≥ {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"≤ {spec['max']:g}")
-    return " and ".join(parts)
-
-
 def table(header, rows):
     """An rst grid table."""
     cells = [[str(cell) for cell in row] for row in [header, *rows]]
@@ -152,8 +144,8 @@ def characteristics(specs, values):
         tag = "model against extracted" if name == "model_gain" else TAG
         label = name + (" (stretch)" if spec.get("stretch") else "")
         rows.append([label, CONDITIONS.get(name.replace("_stretch", ""), spec.get("about", "")),
-                     number(min(numbers)), typ, number(max(numbers)), spec.get("unit", ""), bound(spec), where, tag])
-    return table(["row", "conditions", "min", "typ", "max", "unit", "limit", "over", "tag"], rows)
+                     number(min(numbers)), typ, number(max(numbers)), limit(spec), where, tag])
+    return table(["row", "conditions", "min", "typ", "max", "limit and unit", "over", "tag"], rows)
 
 
 def offsets():
@@ -332,8 +324,8 @@ titlna is a fully differential receive low-noise amplifier for a 2 MHz ultrasoni
 time-of-flight flow meter, on IHP SG13G2 with sg13_lv devices only. It takes the
 transducer's signal at two pins, gives 20 dB of gain from 0.5 to 5 MHz into the next ADC's
 2 pF sampling load on each output, and shares the chip's 1.2 V supply with its digital logic.
-Its gain is set by capacitors. The transducer drives two input capacitors Cin of about
-10.5 pF into the gates of an inverter-based current-mirror OTA with cross-coupled gain
+Its gain is set by capacitors. The transducer drives two input capacitors Cin of
+{tt.cin * 1e12:.1f} pF (model bench, tt) into the gates of an inverter-based current-mirror OTA with cross-coupled gain
 boost, and 1 pF feedback capacitors Cf return the outputs to the gates. An rhigh resistor
 Rf across each Cf gives the DC path and a high-pass corner near {f_low / 1e3:.0f} kHz
 (model, tt), so the amplifier comes back quickly after each transmit burst. A CMFB holds
@@ -421,12 +413,13 @@ echo bench at tt (doc/plots.py), the echo train from the echo record. The layout
 Model
 -----
 
-The model is fitted at each corner from the model bench's block runs, on the netlists
+The model is fitted at each corner from the model bench's runs, on the netlists
 that signoff simulates. The OTA's gain A(s) and the gate capacitance Cp are read inside
 the closed loop through 0 V probes at the core's gates, and A(s) is fitted with two poles
-from 0.1 to 20 MHz. Cin, Cf and Rf come from an AC run of the feedback network, the noise
-from a .noise run with every device's share, the supply coupling from the psrr run swept in
-frequency, and HD2 and HD3 from tones at 400 and 800 mVpp. The closed-loop gain is
+from 0.1 to 20 MHz. Cin, Cf and Rf come from an AC run of the feedback network. The noise
+bench gives the noise with every device's share, the psrr bench the supply coupling from
+10 kHz to 20 MHz, and the thd bench, run at 400 and 800 mVpp, HD2 and HD3. The closed-loop
+gain is
 
 .. math::
 
@@ -452,7 +445,7 @@ over the 30 samples of the psrr bench at each corner ({RUN}, {TAG}).
 Noise
 ~~~~~
 
-Each group's share of the output noise power at 2 MHz, from the model bench's .noise run
+Each group's share of the output noise power at 2 MHz, from the noise bench inside the model bench
 (model fit on the last line). The input devices dominate, as they should, followed by the
 devices at node x.
 
@@ -470,7 +463,7 @@ Supply coupling
 ~~~~~~~~~~~~~~~
 
 A symmetric circuit turns no supply ripple into a differential output, so the PSRR without
-mismatch (the model bench's psrr run, which still has the drawn core's own asymmetry) is
+mismatch (the psrr bench inside the model bench, which still has the drawn core's own asymmetry) is
 far above the mismatch samples, which set the figure. Each sample's coupling, the size of
 its supply-to-differential transfer A_dm 10^(-PSRR/20), is taken from its PSRR, and the
 table gives its mean and sigma
@@ -503,7 +496,7 @@ The 1 ms train at tt on transistors (`signoff sim signoff/titlna.toml echo_train
 Dynamic range
 ~~~~~~~~~~~~~
 
-The noise is integrated from 0.5 to 5 MHz (the model bench's .noise run, {TAG}, transducer
+The noise is integrated from 0.5 to 5 MHz (the noise bench inside the model bench, {TAG}, transducer
 quiet), and the floor is the output sine whose RMS equals it. The top is the output at
 which THD at 1 MHz reaches -45 dBc, from the thd bench swept from 50 mVpp to 2.4 Vpp
 ({TAG}). The model's cubic, fitted at 400 and 800 mVpp, cannot clip. It follows the

@@ -67,7 +67,7 @@ def noise():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise nV/rtHz")
     axis.legend(fontsize=7, ncol=3)
-    save(figure, "noise_density", f"noise block run of the model bench, pins, core extracted ({SOURCE})")
+    save(figure, "noise_density", f"noise bench inside the model bench, pins, core extracted ({SOURCE})")
 
 
 def psrr():

@@ -85,7 +85,7 @@ Model bench
 
 These were met while building the model bench (``signoff sim signoff/titlna.toml model --corner tt``).
 
-The first run of the tone deck fitted HD2 and HD3 from an 800 mVpp record whose output was 12 mV. The deck set the second amplitude with ``alter`` and then called ``reset``, which puts the source back to the amplitude written in the deck. The deck now resets first and alters after.
+The first run of the tone deck fitted HD2 and HD3 from an 800 mVpp record whose output was 12 mV. The deck set the second amplitude with ``alter`` and then called ``reset``, which puts the source back to the amplitude written in the deck. The deck was changed to reset first and alter after. It has since gone, and the model bench runs the thd bench at the two output peaks instead.
 
 The noise block run failed its own check that the ac and noise sweeps agree. ngspice steps the two decade sweeps a little apart (1258.99 Hz against 1258.93 Hz at the second point), so the gain is now interpolated at the noise sweep's points.
 

@@ -175,11 +175,11 @@ def test_missing_block_results_fail(tmp_path):
 
 
 def test_garbled_block_results_fail(tmp_path):
-    for deck in ("loop.sp", "noise.sp", "psrr.sp", "hd.sp", "fbnet.sp"):
+    for deck in ("loop.sp", "noise.sp", "psrr.sp", "thd_low.sp", "thd_high.sp", "fbnet.sp"):
         (tmp_path / deck).write_text("* deck\n")
     garbled = (CASES / "garbled_raw.txt").read_bytes()
     for raw in ("loop.raw", "noise_ac.raw", "noise_devices.raw", "psrr_dm.raw", "psrr_supply.raw",
-                "hd_low.raw", "hd_high.raw", "fbnet_in.raw", "fbnet_out.raw", "fbnet_gate.raw"):
+                "thd_low.raw", "thd_high.raw", "fbnet_in.raw", "fbnet_out.raw", "fbnet_gate.raw"):
         (tmp_path / raw).write_bytes(garbled)
     for reader in (blocks.feedback_network, blocks.loop, blocks.input_noise, blocks.supply, blocks.tones):
         with pytest.raises(ModelError):
@@ -225,6 +225,11 @@ def test_prepare_drops_the_cells_the_netlist_defines(tmp_path):
     assert out[1:3] == [".include header.spice", ".include cells.spice"]
     assert f".include {(tmp_path / 'load.inc').resolve()}" in out
     assert not any(line.endswith("core.spice") for line in out)
+
+    # parameters are set ahead of .end, where ngspice takes them over the deck's own
+    out = decks.prepare(tmp_path / "deck.sp", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                        tmp_path / "run.sp", {"out_peak": 0.4}).read_text().splitlines()
+    assert out[-2:] == [".param out_peak=0.4", ".end"]
 
     # a deck written elsewhere names the header and netlist in full
     (tmp_path / "other").mkdir()

@@ -14,8 +14,11 @@ from pathlib import Path
 from titlna.model import ModelError, blocks, decks, supply
 from titlna.model.lna import Lna
 
-BLOCKS = ("fbnet", "loop", "noise", "psrr", "hd")
-TRANSISTOR_AC = "benches/ac.sp"
+# the model's own block decks, then the signoff benches it runs as they are
+BLOCKS = ("fbnet", "loop")
+BENCHES = ("noise", "psrr", "ac")
+# the thd bench at two output peaks, for the HD polynomial
+TONES = {"thd_low": 0.2, "thd_high": 0.4}
 
 
 def environment():
@@ -30,9 +33,16 @@ def simulate(folder, header, netlist, root):
     decks.spiceinit(header, folder)
     for name in BLOCKS:
         decks.prepare(root / "benches" / "model" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
-    decks.prepare(root / TRANSISTOR_AC, header, netlist, root, folder / "ac.sp")
-    for name in (*BLOCKS, "ac"):
+    for name in BENCHES:
+        decks.prepare(root / "benches" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
+    for name in (*BLOCKS, *BENCHES):
         decks.run(f"{name}.sp", folder)
+
+    # both tones write thd.raw, so each is renamed before the next
+    for name, peak in TONES.items():
+        decks.prepare(root / "benches" / "thd.sp", header, netlist, root, folder / f"{name}.sp", {"out_peak": peak})
+        decks.run(f"{name}.sp", folder)
+        (folder / "thd.raw").replace(folder / f"{name}.raw")
 
 
 def fit(folder, corner):

@@ -148,10 +148,10 @@ def supply(folder):
 
 
 def tones(folder):
-    """HD coefficients from the two tone records of the hd block run."""
+    """HD coefficients from the thd bench's records at two output peaks."""
     found = []
-    for name in ("hd_low.raw", "hd_high.raw"):
-        raw = _raw(folder, name, ("time", "vod", "vid"), "hd.sp")
+    for name in ("thd_low", "thd_high"):
+        raw = _raw(folder, f"{name}.raw", ("time", "vod", "vid"), f"{name}.sp")
         out = distortion.signed_harmonics(raw["time"], raw["vod"], TONE, CYCLES)
         pin = distortion.signed_harmonics(raw["time"], raw["vid"], TONE, CYCLES, count=1)
         found.append((abs(pin[0]), *out))

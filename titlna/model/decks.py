@@ -18,11 +18,12 @@ def defined_cells(text):
     return {name.lower() for name in SUBCKT.findall(text)}
 
 
-def prepare(deck, header, netlist, root, out):
+def prepare(deck, header, netlist, root, out, params=None):
     """Write ``deck`` to ``out`` with the header and netlist included in place of the cells' schematics.
 
     An include whose every subcircuit the netlist defines is dropped; other relative
-    includes are made absolute from the project's root.
+    includes are made absolute from the project's root. ``params`` are set by .param lines
+    ahead of .end, which ngspice takes over the deck's own.
     """
     deck, header, netlist, root = Path(deck), Path(header), Path(netlist), Path(root)
     for path in (deck, header, netlist):
@@ -47,6 +48,11 @@ def prepare(deck, header, netlist, root, out):
                 continue
             line = f".include {path.resolve()}"
         body.append(line)
+    if params:
+        ends = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
+        if not ends:
+            raise ModelError(f"{deck}: no .end line to set parameters ahead of")
+        body[ends[-1]:ends[-1]] = [f".param {name}={value}" for name, value in params.items()]
     Path(out).write_text("\n".join(body) + "\n")
     return Path(out)
 

@@ -1,28 +1,0 @@
-* titlna model block run: differential gain and supply transfer, 10 kHz to 20 MHz
-.include spice/core.spice
-.include spice/bias.spice
-.include spice/fbnet.spice
-.include spice/inbias.spice
-.include spice/lna.spice
-.include benches/fixture.inc
-vsup sup 0 dc {vdd}
-.param neigh_ac=0 rm_noisy=1
-.param tx_ac=1
-iref vdd irefpin dc 10u
-xlna inp inn outp outn irefpin vdd 0 lna
-
-* transducer source
-vtx m3 inn dc 0 ac {tx_ac}
-
-.options method=gear reltol=1e-4
-.control
-set num_threads=1
-ac dec 10 10k 20Meg
-write psrr_dm.raw v(outp) v(outn) v(inp) v(inn)
-alterparam tx_ac=0
-alterparam neigh_ac=1
-reset
-ac dec 10 10k 20Meg
-write psrr_supply.raw v(outp) v(outn) v(vdd)
-.endc
-.end

@@ -32,7 +32,7 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 ## Model
 
-`titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs five block decks in `benches/model/` through signoff's header and netlist at each corner: the OTA's gain and gate admittance read in the closed loop through 0 V probes, an AC run of the feedback network, a .noise sweep with every device's share, the psrr run swept in frequency, and tones at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
+`titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs two block decks of its own in `benches/model/` through signoff's header and netlist at each corner (the OTA's gain and gate admittance read in the closed loop through 0 V probes, and an AC run of the feedback network), and the noise, psrr and thd benches as they stand: the noise bench's sweep leaves every device's share, the psrr bench sweeps 10 kHz to 20 MHz, and the thd bench runs at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
 
 The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
 
