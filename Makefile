@@ -40,11 +40,11 @@ layout-png: layout
 	$(KLAYOUT_PCELLS) klayout -zz -r doc/layout_png.py
 
 # main job: the echo at tt, with its plot
-echo: setup
+echo: setup layout
 	signoff sim signoff/titlna.toml echo --corner tt
 	$(PYTHON) doc/plots.py echo
 
-plots: setup
+plots: setup layout
 	signoff sim signoff/titlna.toml echo --corner tt
 	signoff sim signoff/titlna.toml ac --corner tt
 	$(PYTHON) doc/plots.py echo ac

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise density at 2 MHz referred to the input pins and to the transducer's source, from the noise bench."""
+"""Input noise of the noise bench: the density at 2 MHz referred to the pins and to the source, and over the band at the pins."""
 
 import argparse
 import math
@@ -11,29 +11,40 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure.gain import differential  # noqa: E402
-from titlna.measure.noise import density_at, referred  # noqa: E402
+from titlna.measure.noise import band_max, density_at, integrate_density, referred, snr_db  # noqa: E402
 from titlna.measure.psrr import at_frequency  # noqa: E402
 from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 FREQUENCY = 2e6
+BAND = (0.5e6, 5e6)
+ECHO_PEAK = 2e-3
 
 
-def measure(ac_raw, noise_raw, frequency, deck):
+def measure(ac_raw, noise_raw, frequency, band, deck):
     ac = read_raw(ac_raw, require=("frequency", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(m3)"), newer_than=deck)
     noise = read_raw(noise_raw, require=("frequency", "onoise_spectrum"), newer_than=deck)
 
     # vtx drives m3 against inn, in series with the motional arm
     freq = ac["frequency"]
-    pins = at_frequency(freq, differential(ac["v(outp)"], ac["v(outn)"], ac["v(inp)"], ac["v(inn)"]), frequency)
+    gain_pins = differential(ac["v(outp)"], ac["v(outn)"], ac["v(inp)"], ac["v(inn)"])
+    pins = at_frequency(freq, gain_pins, frequency)
     source = at_frequency(freq, differential(ac["v(outp)"], ac["v(outn)"], ac["v(m3)"], ac["v(inn)"]), frequency)
-    output = density_at(noise["frequency"], np.abs(noise["onoise_spectrum"]), frequency)
+    noise_freq, output = noise["frequency"], np.abs(noise["onoise_spectrum"])
+    output_at = density_at(noise_freq, output, frequency)
+
+    # pin-referred density at every point of the noise sweep
+    input_density = referred(output, at_frequency(freq, gain_pins, noise_freq))
+    band_rms = integrate_density(noise_freq, input_density, *band)
 
     figures = {
-        "vn_2mhz_nv": referred(output, pins) * 1e9,
-        "vn_source_2mhz_nv": referred(output, source) * 1e9,
+        "vn_2mhz_nv": referred(output_at, pins) * 1e9,
+        "vn_source_2mhz_nv": referred(output_at, source) * 1e9,
         "gain_pins_2mhz_db": 20 * math.log10(abs(pins)),
         "gain_source_2mhz_db": 20 * math.log10(abs(source)),
+        "vn_band_max_nv": band_max(noise_freq, input_density, *band) * 1e9,
+        "vn_band_uvrms": band_rms * 1e6,
+        "snr_2mv_db": snr_db(ECHO_PEAK, band_rms),
     }
     return finite(figures)
 
@@ -45,7 +56,7 @@ def main():
     args = parser.parse_args()
 
     folder = run_folder("noise_post")
-    report("noise_post", lambda: measure(folder / args.ac_raw, folder / args.noise_raw, FREQUENCY, folder / "run.sp"))
+    report("noise_post", lambda: measure(folder / args.ac_raw, folder / args.noise_raw, FREQUENCY, BAND, folder / "run.sp"))
 
 
 if __name__ == "__main__":

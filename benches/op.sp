@@ -40,6 +40,13 @@ let vout_v = v(outp)
 let vhead_v = v(xcore.xota.head)
 let head_vsd_v = v(vdd)-v(xcore.xota.head)
 let out_margin_v = v(outp)-0.1-@n.xcore.xota.xmop.nsg13_lv_nmos[vdss]
+
+* headroom over vdsat of the head, the CMFB tails and the output cascode
+let head_margin_v = head_vsd_v-abs(@n.xcore.xota.xmh.nsg13_lv_pmos[vdss])
+let tail_margin_v = v(vdd)-v(xcore.xcmfb.tail)-abs(@n.xcore.xcmfb.xmt.nsg13_lv_pmos[vdss])
+let slow_tail_margin_v = v(vdd)-v(xcore.xcmfb.tails)-abs(@n.xcore.xcmfb.xms.nsg13_lv_pmos[vdss])
+let pullup_margin_v = v(vdd)-v(xcore.xota.pcp)-abs(@n.xcore.xota.xmup.nsg13_lv_pmos[vdss])
+let cascode_margin_v = v(xcore.xota.pcp)-v(outp)-abs(@n.xcore.xota.xmcap.nsg13_lv_pmos[vdss])
 let r_boost = @n.xcore.xota.xmcp.nsg13_lv_nmos[gm]/@n.xcore.xota.xmdp.nsg13_lv_nmos[gm]
 
 * positive common-mode transconductance G+ and the CMFB's, from the devices' small-signal values
@@ -59,7 +66,7 @@ let gcmfb_ms = (gcmfb_fast+gcmfb_slow)*1e3
 let gcmfb_over_gplus = gcmfb_ms/gplus_ms
 
 print i_head_ua i_inp_ua i_inn_ua i_md_ua i_cc_ua x_balance_ua i_out_ua i_pullup_ua i_sink_ua i_replica_ua i_cmfb_tail_ua i_supply_ua
-print vtrip_v vout_v vhead_v head_vsd_v out_margin_v r_boost gplus_ms gcmfb_fast_ms gcmfb_ms gcmfb_over_gplus
+print vtrip_v vout_v vhead_v head_vsd_v head_margin_v tail_margin_v slow_tail_margin_v pullup_margin_v cascode_margin_v out_margin_v r_boost gplus_ms gcmfb_fast_ms gcmfb_ms gcmfb_over_gplus
 
 * OTA input capacitance per side, Miller included, from the gate current at 2 MHz
 ac lin 1 2e6 2e6

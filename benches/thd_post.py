@@ -12,8 +12,8 @@ from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 
 
-def measure(raw, vector, f0, cycles):
-    vectors = read_raw(raw, require=("time", vector))
+def measure(raw, vector, f0, cycles, deck):
+    vectors = read_raw(raw, require=("time", vector), newer_than=deck)
     record = (vectors["time"], vectors[vector.lower()], f0, cycles)
     figures = {
         "thd_dbc": thd_dbc(*record),
@@ -33,7 +33,7 @@ def main():
     args = parser.parse_args()
 
     folder = run_folder("thd_post")
-    report("thd_post", lambda: measure(folder / args.raw, args.vector, args.f0, args.cycles))
+    report("thd_post", lambda: measure(folder / args.raw, args.vector, args.f0, args.cycles, folder / "run.sp"))
 
 
 if __name__ == "__main__":

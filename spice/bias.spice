@@ -13,12 +13,12 @@ xph vbhead vbhead vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=1
 * tail reference, 10 uA, a third of the CMFB tail
 xm20 s2 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm2c vbtail iref s2 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xpt vbtail vbtail vdd vdd sg13_lv_pmos w=30u l=0.5u ng=2
+xpt vbtail vbtail vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
 
 * cascode gate, 10 uA through a narrow long diode; leaves 0.44 V across the pull-up at tt
 xm30 s3 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm3c vbpc iref s3 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xpc vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+xpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * estimated wire loads
 cwr iref vss 10f

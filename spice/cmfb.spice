@@ -8,7 +8,7 @@ xcbp senp sense cap_cmim w=10u l=10u
 xcbn senn sense cap_cmim w=10u l=10u
 
 * fast path: 30 uA tail, gm/ID 20 at L 0.5 for 0.1 V of headroom at slow_cold
-xmt tail vbtail vdd vdd sg13_lv_pmos w=90u l=0.5u ng=6
+xmt tail vbtail vdd vdd sg13_lv_pmos w=180u l=0.5u ng=12
 
 * 1:2 pair, gm/ID 22 at L 0.5, wells at the tail; the fast path rests at a third of the tail, so it can triple the pull-up
 xm1 a1 sense tail tail sg13_lv_pmos w=45u l=0.5u ng=4
@@ -21,7 +21,7 @@ xmpd cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
 * slow path: a 1 uA OTA integrating on cmn sets the DC balance and drives the sinks
 * Its pair at L 2 and mirror at L 4 keep the offset near 1 mV, and its 8 to 11 uS put the doublet 30 times under the crossover.
-xms tails vbtail vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+xms tails vbtail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2
 xm3 b3 sense tails tails sg13_lv_pmos w=4u l=2u ng=1
 xm4 cmn vtrip tails tails sg13_lv_pmos w=4u l=2u ng=1
 xmb3 b3 b3 vss vss sg13_lv_nmos w=2u l=4u ng=1

@@ -31,8 +31,20 @@ xcfp outp gp cap_cmim w=25.82u l=25.82u
 xcfn outn gn cap_cmim w=25.82u l=25.82u
 
 * Rf, 2.75 MOhm at tt for a 56 kHz corner with Cf, 35 to 102 kHz over the corners
-xrfp outp gp vss rhigh w=0.5u l=850u
-xrfn outn gn vss rhigh w=0.5u l=850u
+xrfp outp gp vss rhigh w=0.5u l=1360u
+xrfn outn gn vss rhigh w=0.5u l=1360u
+
+* gate clamp
+
+* gate clamp
+xkp gp gp gn vss sg13_lv_nmos w=5u l=0.13u ng=1
+xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+* feedback diodes
+xdp1 gp gp outp vss sg13_lv_nmos w=0.5u l=4u ng=1
+xdp2 outp outp gp vss sg13_lv_nmos w=0.5u l=4u ng=1
+xdn1 gn gn outn vss sg13_lv_nmos w=0.5u l=4u ng=1
+xdn2 outn outn gn vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * estimated wire loads
 cwgp gp vss 10f

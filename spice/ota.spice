@@ -10,20 +10,20 @@ xmpn xn gn head head sg13_lv_pmos w=384u l=0.3u ng=32
 
 * input NMOS, 40 uA each, gm/ID 8.5 at L 0.7 in 0.95 um fingers
 * The high density lifts vtrip at fast_hot, so the output NMOS keeps 50 mV over vdsat at the negative peak.
-xmnp xp gp vss vss sg13_lv_nmos w=3.8u l=0.7u ng=4
-xmnn xn gn vss vss sg13_lv_nmos w=3.8u l=0.7u ng=4
+xmnp xp gp vss vss sg13_lv_nmos w=5.44u l=1u ng=4
+xmnn xn gn vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 
 * diode md, 40 uA each, same fingers so node x rests at the gate voltage
-xmdp xp xp vss vss sg13_lv_nmos w=3.8u l=0.7u ng=4
-xmdn xn xn vss vss sg13_lv_nmos w=3.8u l=0.7u ng=4
+xmdp xp xp vss vss sg13_lv_nmos w=5.44u l=1u ng=4
+xmdn xn xn vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 
 * cross-coupled pair, 38 uA each, r = 0.95 from 0.9 um fingers; the output conductances at x keep the net conductance positive
-xmcp xp xn vss vss sg13_lv_nmos w=3.6u l=0.7u ng=4
-xmcn xn xp vss vss sg13_lv_nmos w=3.6u l=0.7u ng=4
+xmcp xp xn vss vss sg13_lv_nmos w=5.16u l=1u ng=4
+xmcn xn xp vss vss sg13_lv_nmos w=5.16u l=1u ng=4
 
 * output NMOS, K = 0.75 mirror of md, 30 uA; xn drives outp for negative feedback through Cf
-xmop outp xn vss vss sg13_lv_nmos w=2.85u l=0.7u ng=3
-xmon outn xp vss vss sg13_lv_nmos w=2.85u l=0.7u ng=3
+xmop outp xn vss vss sg13_lv_nmos w=4.08u l=1u ng=3
+xmon outn xp vss vss sg13_lv_nmos w=4.08u l=1u ng=3
 
 * pull-up, 54 uA each (5 fingers of the cmc diode), gm/ID 10 at L 0.5
 * cascode, 24 um at L 0.3 near gm/ID 16, widened with the pull-up to hold its vsg and the pull-up's headroom

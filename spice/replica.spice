@@ -6,10 +6,10 @@ xmh headr vbhead vdd vdd sg13_lv_pmos w=88.8u l=0.5u ng=3
 
 * inverter, quarter of one side
 xmp vtrip vtrip headr headr sg13_lv_pmos w=96u l=0.3u ng=8
-xmn vtrip vtrip vss vss sg13_lv_nmos w=0.95u l=0.7u ng=1
+xmn vtrip vtrip vss vss sg13_lv_nmos w=1.36u l=1u ng=1
 
 * md and mcc, quarter size; mcc gate sits on x here as both sides rest at one voltage
-xmd vtrip vtrip vss vss sg13_lv_nmos w=0.95u l=0.7u ng=1
-xmc vtrip vtrip vss vss sg13_lv_nmos w=0.9u l=0.7u ng=1
+xmd vtrip vtrip vss vss sg13_lv_nmos w=1.36u l=1u ng=1
+xmc vtrip vtrip vss vss sg13_lv_nmos w=1.29u l=1u ng=1
 
 .ends replica

@@ -15,12 +15,14 @@ from titlna.measure.corners import worst  # noqa: E402
 from titlna.measure.distortion import harmonics, hd_dbc, thd_dbc  # noqa: E402
 from titlna.measure.gain import differential  # noqa: E402
 from titlna.measure.netlist import devices_under, parse  # noqa: E402
-from titlna.measure.noise import density_at, integrate_density, referred  # noqa: E402
+from titlna.measure.noise import band_max, density_at, in_band, integrate_density, referred, snr_db  # noqa: E402
 from titlna.measure.psrr import at_frequency, psrr_db  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 from titlna.measure.stress import worst_pair  # noqa: E402
 
 F0 = 1e6
+BOLTZMANN = 1.380649e-23
+ROOM = 300.15
 
 
 @pytest.fixture(scope="session")
@@ -333,6 +335,82 @@ def test_noise_non_finite_raises():
         integrate_density(freq, density, 1e4, 1e6)
 
 
+def test_band_of_a_sweep_holds_inner_points_and_edges():
+    freq = np.array([1e5, 1e6, 4e6, 6.25e6, 1e7])
+    density = np.array([1.0, 1.0, 2.0, 6.0, 1.0]) * 1e-9
+
+    # 5 MHz is the geometric mean of 4 and 6.25 MHz, so its density is the mean of theirs
+    f, values = in_band(freq, density, 0.5e6, 5e6)
+    assert f == pytest.approx([0.5e6, 1e6, 4e6, 5e6])
+    assert values == pytest.approx([1e-9, 1e-9, 2e-9, 4e-9])
+
+
+def test_band_max_of_white_noise():
+    freq = np.logspace(3, 9, 121)
+    density = np.full_like(freq, 4e-9)
+
+    assert band_max(freq, density, 0.5e6, 5e6) == pytest.approx(4e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("freq,density", [
+    ([1e5, 1e6, 4e6, 6.25e6, 1e7], [1.0, 1.0, 2.0, 6.0, 1.0]),
+    ([1e5, 0.4e6, 0.625e6, 1e6, 1e7], [1.0, 6.0, 2.0, 1.0, 1.0]),
+])
+def test_band_max_of_a_peak_at_a_band_edge(freq, density):
+    # the peak sits just outside the band, so the edge, half way to it on a log axis, is highest
+    freq, density = np.array(freq), np.array(density) * 1e-9
+
+    assert band_max(freq, density, 0.5e6, 5e6) == pytest.approx(4e-9)
+
+
+def test_band_max_ignores_a_peak_outside_the_band():
+    freq = np.logspace(4, 8, 41)
+    density = np.where((freq < 2e5) | (freq > 2e7), 50e-9, 2e-9)
+
+    assert band_max(freq, density, 0.5e6, 5e6) == pytest.approx(2e-9, rel=1e-12)
+    assert integrate_density(freq, density, 0.5e6, 5e6) == pytest.approx(2e-9 * np.sqrt(4.5e6), rel=1e-12)
+    assert band_max(freq, density, 1e4, 5e6) == pytest.approx(50e-9)
+
+
+def test_band_max_rejects_bad_input():
+    freq = np.logspace(3, 9, 61)
+    density = np.full_like(freq, 4e-9)
+
+    with pytest.raises(MeasurementError, match="outside"):
+        band_max(freq, density, 100.0, 5e6)
+    with pytest.raises(MeasurementError, match="outside"):
+        band_max(freq, density, 0.5e6, 2e9)
+    with pytest.raises(MeasurementError, match="empty"):
+        band_max(freq, density, 5e6, 0.5e6)
+    with pytest.raises(MeasurementError, match="negative"):
+        band_max(freq, -density, 0.5e6, 5e6)
+    spoiled = density.copy()
+    spoiled[30] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        band_max(freq, spoiled, 0.5e6, 5e6)
+    with pytest.raises(MeasurementError, match="increasing"):
+        band_max(freq[::-1], density, 0.5e6, 5e6)
+
+
+def test_snr_of_a_sine_against_rms_noise():
+    assert snr_db(2e-3, np.sqrt(2) * 1e-6) == pytest.approx(60.0, abs=1e-9)
+    assert snr_db(1.0, 1 / np.sqrt(2)) == pytest.approx(0.0, abs=1e-9)
+
+    # taking the peak for the RMS would read 3 dB high
+    assert snr_db(2e-3, 1e-6) == pytest.approx(63.01, abs=0.01)
+
+
+def test_snr_rejects_bad_input():
+    with pytest.raises(MeasurementError, match="positive"):
+        snr_db(2e-3, 0.0)
+    with pytest.raises(MeasurementError, match="positive"):
+        snr_db(-2e-3, 1e-6)
+    with pytest.raises(MeasurementError, match="finite"):
+        snr_db(2e-3, np.nan)
+    with pytest.raises(MeasurementError, match="finite"):
+        snr_db(np.inf, 1e-6)
+
+
 def test_differential_gain_known_case():
     assert differential(0.5, -0.5, 0.05, -0.05) == pytest.approx(10.0)
     assert differential(-0.5, 0.5, 0.05, -0.05) == pytest.approx(-10.0)
@@ -467,8 +545,16 @@ def figures(stdout):
     return {name: float(value) for name, value in lines}
 
 
-def test_thd_post_on_tone_raw(simulated):
-    result = run_post(simulated, "--raw", "tone.raw")
+def tone_run(folder, simulated, raw="tone.raw"):
+    """A run folder with tone.cir as its run.sp and tone.raw under the given name, newer than it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text((CASES / "tone.cir").read_text())
+    (folder / raw).write_bytes((simulated / "tone.raw").read_bytes())
+    return folder
+
+
+def test_thd_post_on_tone_raw(tmp_path, simulated):
+    result = run_post(tone_run(tmp_path, simulated), "--raw", "tone.raw")
     assert result.returncode == 0, result.stderr
 
     values = figures(result.stdout)
@@ -480,21 +566,32 @@ def test_thd_post_on_tone_raw(simulated):
 
 
 def test_thd_post_on_default_raw_name(tmp_path, simulated):
-    (tmp_path / "thd.raw").write_bytes((simulated / "tone.raw").read_bytes())
-    result = run_post(tmp_path, "--cycles", "3")
+    result = run_post(tone_run(tmp_path, simulated, "thd.raw"), "--cycles", "3")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.2)
 
 
 @pytest.mark.parametrize("options", [[], ["--raw", "tone.raw", "--vector", "vout"], ["--raw", "tone.raw", "--cycles", "9"]])
 def test_thd_post_failure_prints_no_figure(tmp_path, options, simulated):
-    (tmp_path / "tone.raw").write_bytes((simulated / "tone.raw").read_bytes())
-    result = run_post(tmp_path, *options)
+    result = run_post(tone_run(tmp_path, simulated), *options)
 
     assert result.returncode != 0
     assert "thd_dbc =" not in result.stdout
     assert result.stdout == ""
     assert "thd_post:" in result.stderr
+
+
+def test_thd_post_fails_on_a_stale_or_undated_raw(tmp_path, simulated):
+    stale = tone_run(tmp_path / "stale", simulated, "thd.raw")
+    os.utime(stale / "thd.raw", (os.stat(stale / "run.sp").st_mtime - 10,) * 2)
+    undated = tone_run(tmp_path / "undated", simulated, "thd.raw")
+    (undated / "run.sp").unlink()
+
+    for run_dir, reason in ((stale, "thd.raw: raw file is older than run.sp"), (undated, "run.sp: no such file")):
+        result = run_post(run_dir)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert "thd_post:" in result.stderr and reason in result.stderr
 
 
 def test_thd_post_needs_signoff_dir(simulated):
@@ -610,6 +707,13 @@ def test_noise_post_refers_to_pins_and_source(post_cases):
     assert values["gain_pins_2mhz_db"] == pytest.approx(20.0, abs=1e-3)
     assert values["gain_source_2mhz_db"] == pytest.approx(20 * np.log10(10 * 2 / 3), abs=1e-3)
 
+    # two white 10 kOhm resistors at the output, a gain of 10 from the pins, 0.5 to 5 MHz
+    pins_density = np.sqrt(2 * 4 * BOLTZMANN * ROOM * 10e3) / 10
+    band_rms = pins_density * np.sqrt(5e6 - 0.5e6)
+    assert values["vn_band_max_nv"] == pytest.approx(pins_density * 1e9, rel=1e-4)
+    assert values["vn_band_uvrms"] == pytest.approx(band_rms * 1e6, rel=1e-4)
+    assert values["snr_2mv_db"] == pytest.approx(20 * np.log10(2e-3 / np.sqrt(2) / band_rms), abs=1e-3)
+
 
 def test_psrr_post_known_case(post_cases):
     result = run_script("psrr_post.py", post_cases / "psrr")
@@ -625,9 +729,30 @@ def test_echo_post_finds_the_nested_pair(post_cases):
     assert result.returncode == 0, result.stderr
 
     values = figures("\n".join(line for line in result.stdout.splitlines() if not line.startswith("#")))
+    assert list(values) == ["gain_db", "recovery_us", "burst_pin_v", "gate_stress_v", "gate_stress_devices"]
     assert values["gate_stress_v"] == pytest.approx(1.4, abs=2e-3)
     assert values["gate_stress_devices"] == 3
     assert "xdut.xstage.xmhi d-b" in result.stdout
+
+
+def test_echo_post_measures_gain_recovery_and_burst(post_cases):
+    result = run_script("echo_post.py", post_cases / "stress", "--instance", "xdut")
+    assert result.returncode == 0, result.stderr
+
+    lines = result.stdout.splitlines()
+    values = figures("\n".join(line for line in lines if not line.startswith("#")))
+    assert values["gain_db"] == pytest.approx(20.0, abs=1e-3)
+    assert values["recovery_us"] == pytest.approx(4.0, abs=1e-6)
+
+    # 1 V burst and 2 mV echo in phase; the peak falls between 5 ns samples, so it may read up to 0.05 % low
+    assert values["burst_pin_v"] == pytest.approx(1.002, abs=6e-4)
+
+    # track from the first two-period window after the burst to the end of the settled window
+    track = [line.split()[1:] for line in lines if line.startswith("# ") and len(line.split()) == 3]
+    delays, gains = np.array(track, dtype=float).T
+    assert delays[0] == pytest.approx(1.0) and delays[-1] == pytest.approx(24.5)
+    assert gains[delays <= 3.0] == pytest.approx(-20.0, abs=1e-3)
+    assert gains[delays >= 4.5] == pytest.approx(20.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("script,case,raw,options", [
@@ -636,6 +761,8 @@ def test_echo_post_finds_the_nested_pair(post_cases):
     ("psrr_post.py", "psrr", "psrr_dm.raw", []),
     ("psrr_post.py", "psrr", "psrr_supply.raw", []),
     ("echo_post.py", "stress", "echo_nodes.raw", ["--instance", "xdut"]),
+    ("echo_post.py", "stress", "echo.raw", ["--instance", "xdut"]),
+    ("echo_post.py", "stress", "echo_burst.raw", ["--instance", "xdut"]),
 ])
 def test_post_scripts_fail_on_missing_garbled_or_stale_raw(tmp_path, post_cases, script, case, raw, options):
     name = script.split("_")[0]
@@ -647,7 +774,12 @@ def test_post_scripts_fail_on_missing_garbled_or_stale_raw(tmp_path, post_cases,
     stale = copy_run(post_cases / case, tmp_path / "stale")
     os.utime(stale / "run.sp", (os.stat(stale / raw).st_mtime + 10,) * 2)
 
-    for run_dir, reason in ((missing, "no such raw file"), (garbled, ""), (stale, "older than run.sp")):
+    # this raw file alone left from an earlier run
+    older = copy_run(post_cases / case, tmp_path / "older")
+    os.utime(older / raw, (os.stat(older / "run.sp").st_mtime - 10,) * 2)
+
+    for run_dir, reason in ((missing, f"/{raw}: no such raw file"), (garbled, f"/{raw}: "),
+                            (stale, "older than run.sp"), (older, f"/{raw}: raw file is older than run.sp")):
         result = run_script(script, run_dir, *options)
         assert result.returncode != 0
         assert result.stdout == ""
@@ -655,7 +787,7 @@ def test_post_scripts_fail_on_missing_garbled_or_stale_raw(tmp_path, post_cases,
 
 
 def test_echo_post_fails_on_a_net_missing_from_the_raw(post_cases):
-    result = run_script("echo_post.py", post_cases / "stress", "--instance", "xdut", "--raw", "partial.raw")
+    result = run_script("echo_post.py", post_cases / "stress", "--instance", "xdut", "--nodes-raw", "partial.raw")
 
     assert result.returncode != 0
     assert result.stdout == ""

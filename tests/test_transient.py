@@ -144,7 +144,7 @@ def test_stimulus_of_the_echo_deck():
     (one,) = stimulus.bursts()
     (echo,) = stimulus.echoes()
     assert (one.start, one.end, one.level) == pytest.approx((0.0, 5e-6, 1.0))
-    assert (echo.start, echo.end, echo.level) == pytest.approx((25e-6, 30e-6, 2e-3))
+    assert (echo.start, echo.end, echo.level) == pytest.approx((5e-6, 31e-6, 2e-3))
     assert stimulus.envelope(np.array([2e-6, 27e-6, 40e-6])) == pytest.approx([1.0, 2e-3, 0.0])
 
 

@@ -4,6 +4,9 @@ noise case for benches/noise_post.py
 * the amplifier a differential gain of 10. Only the two 10 kOhm output resistors are noisy,
 * sqrt(2 * 4kTR) = 18.208 nV/rtHz at the output at 27 C, so 1.8208 nV/rtHz at the pins
 * and 2.7312 nV/rtHz at the source.
+* The noise is white and the gains flat, so from 0.5 to 5 MHz the pins see at most
+* 1.8208 nV/rtHz and 1.8208 nV/rtHz * sqrt(4.5 MHz) = 3.8625 uVrms, and a 2 mV peak echo
+* an SNR of 20 log10(1.4142 mV / 3.8625 uV) = 51.27 dB.
 
 vtx m3 inn dc 0 ac 1
 rs m3 inp 1k noisy=0
@@ -18,9 +21,9 @@ ron xn outn 10k
 
 .control
 set num_threads=1
-ac lin 3 1.9e6 2.1e6
+ac dec 10 100k 10Meg
 write noise_ac.raw v(outp) v(outn) v(inp) v(inn) v(m3)
-noise v(outp,outn) vtx lin 3 1.9e6 2.1e6
+noise v(outp,outn) vtx dec 10 100k 10Meg
 setplot noise1
 write noise.raw onoise_spectrum
 .endc

@@ -31,20 +31,42 @@ def density_at(freq, density, f):
     return float(np.interp(np.log10(f), np.log10(freq), density))
 
 
-def integrate_density(freq, density, f_low, f_high):
-    """RMS noise in V from f_low to f_high, sqrt of the integral of density² df."""
+def in_band(freq, density, f_low, f_high):
+    """The sweep's points strictly inside f_low..f_high and both edges, as (freq, density).
+
+    The edges are interpolated as density_at does.
+    """
     freq, density = _check(freq, density)
     if not f_low < f_high:
         raise MeasurementError(f"band from {f_low:.4g} to {f_high:.4g} Hz is empty")
     _inside(freq, f_low)
     _inside(freq, f_high)
 
-    # band edges
     inner = (freq > f_low) & (freq < f_high)
     f = np.r_[f_low, freq[inner], f_high]
-    power = np.r_[density_at(freq, density, f_low), density[inner], density_at(freq, density, f_high)] ** 2
+    values = np.r_[density_at(freq, density, f_low), density[inner], density_at(freq, density, f_high)]
+    return f, values
 
+
+def band_max(freq, density, f_low, f_high):
+    """Highest density in V/rtHz from f_low to f_high."""
+    return float(np.max(in_band(freq, density, f_low, f_high)[1]))
+
+
+def integrate_density(freq, density, f_low, f_high):
+    """RMS noise in V from f_low to f_high, sqrt of the integral of density² df."""
+    f, values = in_band(freq, density, f_low, f_high)
+    power = values ** 2
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f))))
+
+
+def snr_db(peak, noise_rms):
+    """SNR of a sine of the given peak against an RMS noise, 20 log10((peak / sqrt 2) / noise_rms)."""
+    if not (np.isfinite(peak) and np.isfinite(noise_rms)):
+        raise MeasurementError(f"SNR needs finite values, got {peak} and {noise_rms}")
+    if not (peak > 0 and noise_rms > 0):
+        raise MeasurementError(f"SNR needs a positive tone and noise, got {peak} and {noise_rms}")
+    return float(20 * np.log10(peak / np.sqrt(2) / noise_rms))
 
 
 def referred(output_density, gain):
