@@ -122,7 +122,11 @@ CONDITIONS = {
     "cm_overshoot": "10 mV step of the CM reference",
     "cm_settle": "to 1 %, 10 mV step of the CM reference",
     "power": "idle, tt, 1.2 V, 27 C",
-    "gate_stress": "largest terminal-pair voltage of any MOS, 1.0 V burst",
+    "gate_stress": "largest terminal-pair voltage of any MOS, 1.0 V burst, each transducer connection",
+    "burst": "burst at the pins in the echo bench, each transducer connection",
+    "recovery": "echo gain within 0.5 dB after a square driver is released",
+    "psrr_1mhz_margin": "as psrr_1mhz, every one of 30 samples a corner",
+    "noise_band": "highest density from 0.5 to 5 MHz, referred to the pins",
     "model_gain": "model against transistors, 2 MHz",
 }
 
@@ -353,8 +357,8 @@ Pins
 ----
 
 {table(["pin", "direction", "description"], [
-    ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 20 kOhm and 20 pF each (inbias)"],
-    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.42 to 0.53 V over the corners (op table, schematic)"],
+    ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 2 kOhm and 10 pF each (inbias)"],
+    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.41 to 0.51 V over the corners (op table, schematic)"],
     ["iref", "input", "10 uA reference current into the bias generator"],
     ["vdd", "supply", "1.2 V shared with the digital logic"],
     ["vss", "ground", "substrate and ground"],
@@ -370,8 +374,15 @@ Operating conditions
     ["load on each output (cap_cmim)", "", "2", "", "pF"],
 ])}
 {corners()}
-A burst of 1.0 V peak differential is the largest the pins may carry. At that amplitude no
-MOS device in the amplifier sees more than the gate_stress figure below.
+A burst of 1.0 V peak differential is the largest the pins may carry, however the transducer
+is connected. The echo bench applies it in four ways: the transducer floating between the pins
+(0.5 V on each pin), one transducer terminal on the board's ground (the other pin swings the
+whole 1.0 V), and a square transmit driver of 50 Ohm with 10 ns edges on both pins (full
+bridge) or on inp alone, released with one pin high at the burst's end. In each, no MOS device
+in the amplifier sees more than the gate_stress figure below, and after a driven burst the
+echo gain is back within 0.5 dB within the recovery figure. A diode-connected NMOS pair between
+the gates and a pair of long diodes across each Rf limit the gates during the burst and bring
+them back after it. They conduct only when the loop is overloaded.
 
 Electrical characteristics
 --------------------------

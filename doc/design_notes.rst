@@ -114,3 +114,46 @@ These were met while building the dynamic-range record (``make dynamic-range``, 
 The record could not read the noise block run from a copy of the model bench's folder in build/models. The prepared decks included the header and netlist by their path in signoff's run folder, which the next corner's run empties, and ``cp -r`` gave the copies new times in any order, so a raw file could look older than its deck. The decks now include the header and netlist by name from their own folder, and ``make models`` copies with ``cp -rp``.
 
 The cubic fitted at 400 and 800 mVpp cannot carry HD2 at small tones where the transistors' HD2 does not follow a square law. At slow_cold it reads HD2 14.6 dB low at 50 mVpp (HD2 of -89.8, -90.7 and -93.3 dBc on transistors from the small tones up to the fitted ones), and THD 10.8 dB low there. Above about 1 Vpp the transistors clip, HD3 rises 4.7 to 8 dB per dB of output against 2 for a cubic, and the model's -45 dBc point lies 2.7 to 9.7 dB too high. The datasheet takes the -45 dBc point from the transistor sweep.
+
+Transducer connections and recovery
+-----------------------------------
+
+These were met while making the amplifier take the stated burst however the transducer is connected. Unless a figure names another run, it is from ``signoff sim signoff/titlna.toml echo --corner CORNER --at connection=0,1,2,3`` with the core extracted and bias, fbnet and inbias from their schematics.
+
+With one transducer terminal on the board's ground, or with a square driver at the pins, the pins carry up to 0.5 V of common mode besides the 1.0 V differential burst. Cin passes about 0.8 of both to a gate once the clipped loop no longer holds it, so gp swung from -0.30 to 1.39 V at slow_cold (gate_stress 1.39, 1.39 and 1.36 V for the grounded, bridge and single-ended connections). A pair of diode-connected NMOS between gp and gn (10 um at L 0.13) shares the charge with the other gate and brought every connection under 1.29 V at slow_cold and 1.31 V at the fast corners, where the outputs at the rails set the figure.
+
+That clamp broke the recovery after a driven burst. The driver is released with one pin high, the transducer's motional current pushes the pins further, and the clamp conducts on that last edge only. The charge it moves stays on the gates, where only Rf can return it, so the outputs stayed at the rails for 22 us (single-ended) and more than 24 us (bridge) at slow_cold. A weaker clamp (1 um at L 0.5) lost the stress row (1.33 V) and recovered no faster. Antiparallel diode-connected NMOS across each Rf return each gate to its own output once the two are more than about 0.4 V apart, which brought recovery to 7 to 8 us. At 2 um and L 0.5 they cost 26 dB of THD at fast_hot (-39.5 dBc) and pumped the grounded connection's gate to 1.50 V. At 0.5 um and L 4 THD is -55.5 dBc at fast_hot (-66.0 dBc without them) and the gate stays under 1.32 V.
+
+The same diodes tie the gates to the outputs whenever the two are far apart, as during power-up, so start-up fell from 35 to 76 us to 12 to 24 us. That freed Rf from the start-up limit, and Rf grew 1.6 times, to the 20 kHz floor of bw_low at slow_cold (22 kHz).
+
+The clamp's channel at zero bias is a noise source between the gates. At 10 um and L 0.13 it carried about a fifth of the input noise power at 0.5 MHz and fast_hot. At 20 um and L 0.5 it was far worse (9.4 nV/rtHz at 2 MHz, fast_hot), which points to a lower threshold at the longer channel. We did not look further. At 3 um the bridge connection reached 1.32 V at slow_cold, so the clamp is 5 um (13 % of the noise power at 0.5 MHz and fast_hot).
+
+The pin bias of 20 kOhm left the charge of a released driver on C0 for tens of microseconds, and the output sat at the rails until 10 us after release even without any clamp (single-ended connection, slow_cold). At 2 kOhm C0 discharges in about 2 us.
+
+The first driven bench put 0.96 V at the pins, because the motional current drops across the driver's 50 Ohm. The driver now swings 1.1 V, and the burst row holds the pins at 1.0 V or more in every connection.
+
+In the first echo deck the echo amplitude was lost between the two transient runs, because ``let`` puts a vector in the current plot and the first ``tran`` made a new one. The deck keeps it in a control variable.
+
+In-band noise
+-------------
+
+The highest input noise density from 0.5 to 5 MHz (noise_band, at most 10 nV/rtHz) is set at 0.5 MHz and fast_hot. It read 11.33 nV/rtHz before this work. These are the attempts, each from ``signoff sim signoff/titlna.toml noise --corner fast_hot``:
+
+1. NMOS at node x at twice the gate area (L 1 instead of 0.7 at the same W/L, so vtrip and r stay), with the 2 kOhm pin bias and the 10 um gate clamp: 12.43 nV/rtHz. The flicker at node x fell to about 16 % of the noise power at 0.5 MHz, and noise_2mhz fell from 7.42 to 7.36 nV/rtHz, but the clamp added about a fifth.
+2. Rf 1.6 times longer and a 3 um clamp: 10.87 nV/rtHz, but the bridge connection reached 1.32 V at slow_cold.
+3. Rf 1.6 times longer and a 5 um clamp: 11.23 nV/rtHz, the present design. At 0.5 MHz the input PMOS carry 43 % of the noise power, Rf 15 %, the clamp 13 %, node x 16 % and the pull-ups 7 %.
+
+Rf is at the bw_low floor, and the input PMOS would need more gate area, which raises Cp and the noise at 2 MHz. The row stays in signoff/pending. slow_hot reads 10.0 nV/rtHz and the other corners 6.4 to 8.1.
+
+Headroom
+--------
+
+The head, the CMFB tails, the pull-ups and the output cascodes should keep 50 mV over vdsat at every corner (doc/op_table.rst). At slow_cold the supply of 1.08 V must hold vtrip, the input PMOS's vsg and the head, and vtrip sits near 0.5 V there. The attempts, from ``signoff sim signoff/titlna.toml op --corner CORNER --schematic``:
+
+1. The node-x change above moved vtrip at slow_cold from 0.529 to 0.506 V. The head kept 12 mV, the CMFB tail 23 mV and the slow-path tail 5 mV, and the cascode at slow_hot 9 mV.
+2. Twice the width on the head, on both tails and on their bias diodes: 5 mV more on each at slow_cold. The wider tails stay, since they bring the slow-path tail at slow_hot to 54 mV. A long cascode bias diode at W/L 1 instead of 0.5 gives the cascodes and the pull-ups 70 mV or more at every corner.
+3. NMOS at node x at twice the width at L 0.7: vtrip at slow_cold 0.470 V, with 48, 59 and 40 mV on the head and the two tails. But vtrip at fast_hot fell to 0.336 V and the output NMOS kept only 14 mV over vdsat at the negative peak, so the L 1 design stays.
+
+vtrip spans 0.41 to 0.51 V over the corners. The head at slow_cold and the output NMOS at fast_hot ask for opposite moves of it, so the head and tails stay short at slow_cold and the item stands in signoff/pending. The worst PSRR sample there reads 65.3 dB, which meets the psrr_1mhz_margin row. The longer node-x L also raised the output NMOS's vdsat, and its margin at fast_hot fell from 52 to 39 mV. THD there is -66.0 dBc without the feedback diodes.
+
+The planted fault cmfb_tail_halved halved the tail of 90 um. The tail is now 180 um, so the patch no longer applied and the faults check failed. The patch was made again from the new sizes.

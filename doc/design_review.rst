@@ -17,63 +17,63 @@ The plan was reviewed once before any design work, by reviewers who saw only the
    * - DR1
      - The output common mode has a positive loop through Rf at DC and Cf at high frequency (outputs up, gates up, input NMOS takes more, md and the output NMOS less, outputs up again). With a weak CMFB the balance point is unstable, and a pull-up-only CMFB cannot pull the outputs down once the gates sit high.
      - blocks every row
-     - 20 pF cap_cmim on each pin; CMFB with a fast path (pair into the cmc diode, five times into the pull-ups) and a slow 1 uA OTA on cmn that drives the sinks, so the CMFB moves the outputs both ways.
-     - stab bench at every corner, Tian injection at the core's boundary in series with both OTA outputs, DM and CM (signoff run): pm_cmfb 64.0 to 74.3 deg, pm_signal 65.1 to 74.0 deg. Op table: G_cmfb/G+ from 76 (slow_hot) to 113 (fast_cold). The planted fault ``cmfb_tail_halved`` (schematic and layout) fails the startup row (signoff run, faults check).
+     - Pin capacitors on each pin (20 pF at first, 10 pF since LN2); CMFB with a fast path (pair into the cmc diode, five times into the pull-ups) and a slow 1 uA OTA on cmn that drives the sinks, so the CMFB moves the outputs both ways.
+     - stab bench at every corner, Tian injection at the core's boundary in series with both OTA outputs, DM and CM (signoff run): pm_cmfb 66.0 to 74.9 deg, pm_signal 61.5 to 70.6 deg. Op table: G_cmfb/G+ from 75 (slow_hot) to 103 (fast_cold). The planted fault ``cmfb_tail_halved`` (schematic and layout) fails the startup row (signoff run, faults check).
    * - DR2
      - At fast_hot vtrip falls and the output NMOS, gate at vtrip and drain 0.1 V lower on the negative peak, leaves saturation, raising HD3.
      - blocks thd_1mhz
-     - NMOS at node x at a high density (0.95 um fingers at L 0.7, gm/ID near 8.5 at tt), input PMOS in weak inversion (gm/ID 22 at L 0.3, well at the head).
-     - signoff run: thd_1mhz -66.6 dBc at fast_hot, -64.9 dBc worst of 30 samples there. Op table: vtrip 0.42 V and vds - vdsat 52 mV at the negative peak at fast_hot. Margins (core extracted): -65.2 dBc at ff, 1.08 V, 125 C, and -67.3 dBc on the sample with the largest CMFB offset (3.8 mV) of 30 at fast_hot.
+     - NMOS at node x at a high density (gm/ID near 8.5 at tt; 1.36 um fingers at L 1 since LN4), input PMOS in weak inversion (gm/ID 22 at L 0.3, well at the head).
+     - signoff run: thd_1mhz -55.5 dBc at fast_hot, -54.9 dBc worst of 30 samples there, most of it from the feedback diodes of LN2 (-66.0 dBc without them). Op table: vtrip 0.41 V and vds - vdsat 39 mV at the negative peak at fast_hot, under the plan's 50 mV since L 1 (design notes, Headroom). The margins record (-65.2 dBc at ff, 1.08 V, 125 C) was made before LN1 to LN4 and has not been run again.
    * - DR3
      - The gates reach vtrip only through Rf, with a time constant of tens of microseconds at slow_cold; with a weak CMFB the output common mode follows the gate error and misses the 100 us window.
      - blocks startup
      - CMFB range and strength as in DR1, with resting pull-up and sink currents large enough that the CMFB still holds the outputs while the gates are far off.
-     - startup bench, three starts and two kicks at every corner (signoff run): worst 75.9 us at slow_cold.
+     - startup bench, three starts and two kicks at every corner (signoff run): worst 35.2 us at slow_cold, since the feedback diodes of LN2 also tie the gates to the outputs while the two are far apart.
    * - DR4
      - Cp does not follow from a wide weak-inversion input PMOS: its Cgd is multiplied by the gain to node x.
      - costs margin
      - 1 pF capacitor units, input PMOS at L 0.3 to keep its width down.
-     - op table: Cp 4.9 to 6.3 pF per side, against the 1 pF budget, because r = 0.95 raises the gain to x. Noise (4.6 to 7.4 nV/rtHz) and gain (19.91 to 20.16 dB) still meet at every corner (signoff run). A budget miss, recorded in the design notes.
+     - op table: Cp 5.1 to 6.4 pF per side, against the 1 pF budget, because r = 0.95 raises the gain to x. Noise (4.4 to 7.2 nV/rtHz) and gain (19.94 to 20.17 dB) still meet at every corner (signoff run). A budget miss, recorded in the design notes.
    * - DR5
      - The currents at node x did not add up, and a long md put the node-x pole too close to the loop crossover.
      - costs margin
-     - 117 uA per input PMOS against 40 + 40 + 38 uA in input NMOS, md and mcc at tt (same fingers in OTA and replica); md and the output NMOS at L 0.7.
-     - op table: balance at x within 0.02 uA at every corner. signoff run: pm_signal at least 65.1 deg at every corner.
+     - 117 uA per input PMOS against 40 + 40 + 38 uA in input NMOS, md and mcc at tt (same fingers in OTA and replica); md and the output NMOS at L 0.7 at first, L 1 since LN4.
+     - op table: balance at x within 0.02 uA at every corner. signoff run: pm_signal at least 61.5 deg at every corner (65.1 before the node-x devices doubled their area).
    * - DR6
      - Load and resistor lines were low: bypass and rhigh ends on each output, sense resistors that shrink at slow_hot, and one Rf counted of two.
      - cosmetic
      - sense resistors 4.4 MOhm at tt; every bench loads each output with 2 pF cap_cmim beside the real Cf, bypass and rhigh models.
-     - ac and noise at slow_hot (signoff run): 23.6 MHz and 7.2 nV/rtHz.
+     - ac and noise at slow_hot (signoff run): 24.1 MHz and 7.1 nV/rtHz.
    * - R2-1
      - The echo burst had no stated size. A harmless burst passes the echo row, while a real transmit burst lifts the gates through Cin with nothing to clamp them, and ngspice models no oxide breakdown.
      - blocks main
-     - The pins accept at most 1.0 V peak differential (0.5 V per pin). The echo bench drives exactly that amplitude and prints gate_stress_v, the largest voltage across any terminal pair of any device (FC8). The project row ``gate_stress`` holds it at 1.32 V, the highest supply of the lv devices. No protection is needed at that amplitude.
-     - echo bench at every corner (signoff run): gate_stress 1.04 to 1.29 V, echo gain 19.90 to 20.16 dB.
+     - The pins accept at most 1.0 V peak differential (0.5 V per pin). The echo bench drives exactly that amplitude and prints gate_stress_v, the largest voltage across any terminal pair of any device (FC8). The project row ``gate_stress`` holds it at 1.32 V, the highest supply of the lv devices. With the transducer in balance no protection was needed; LN1 added the other connections and the gate clamp.
+     - echo bench at every corner (signoff run): gate_stress 1.03 to 1.31 V over four transducer connections, echo gain 19.94 to 20.17 dB.
    * - FC1
      - At ff, 1.32 V, -40 C with passives bcs the CM loop read 55.3 deg, and 12 of 30 mismatch samples fell below 55 deg.
      - blocks pm_cmfb
      - fast_cold is a corner of every run. The CMFB keeps one fast path (pair into the cmc diode and the pull-ups) and moves its DC gain into a separate 1 uA OTA integrating on cmn, so the doublet no longer costs phase at the crossover.
-     - signoff run: pm_cmfb 64.0 (fast_cold) to 74.3 deg, and 63.0 to 65.5 deg over 30 samples at fast_cold (project row pm_cmfb_mismatch).
+     - signoff run: pm_cmfb 66.0 (fast_cold) to 74.9 deg, and 65.1 to 67.3 deg over 30 samples at fast_cold (project row pm_cmfb_mismatch).
    * - FC2
      - A CM reference step overshot about twice what the printed margin implies, from the pole-zero doublet of the fast and slow CMFB paths acting in parallel.
      - costs margin
      - The slow path's transconductance fell from about 0.3 mS to 8 to 11 uS, which puts the doublet about 30 times lower, well under the 13 to 25 MHz crossover.
-     - cmstep bench, a 10 mV step in series with the sense inputs, at every corner (signoff run, project rows cm_overshoot and cm_settle): overshoot at most 3.2 %, settling to 1 % within 0.88 us.
+     - cmstep bench, a 10 mV step in series with the sense inputs, at every corner (signoff run, project rows cm_overshoot and cm_settle): overshoot at most 2.0 %, settling to 1 % within 0.65 us.
    * - FC3
      - gain_2mhz was 19.56 dB at fast_hot with 19.5 dB in reach of mismatch and extraction, and 19.33 dB at 0.5 MHz there.
      - blocks gain_2mhz once extracted
-     - A trim unit of about 0.46 pF on each Cin centres the gain, and Rf grew from 710 to 850 um, which lowers the high-pass corner to 102 kHz at fast_hot.
-     - signoff run: gain_2mhz 19.91 to 20.16 dB; project rows gain_band and gain_band_peak hold 19.76 to 20.17 dB from 0.5 to 5 MHz. Margins: 100 samples at fast_hot and slow_cold, sigma 0.016 dB.
+     - A trim unit of about 0.46 pF on each Cin centres the gain, and Rf grew from 710 to 850 um (1360 um since LN4), which lowers the high-pass corner to 77 kHz at fast_hot.
+     - signoff run: gain_2mhz 19.94 to 20.17 dB; project rows gain_band and gain_band_peak hold 19.85 to 20.21 dB from 0.5 to 5 MHz. Margins (before LN1 to LN4): 100 samples at fast_hot and slow_cold, sigma 0.016 dB.
    * - FC4
      - THD at fast_hot reached -48.8 dBc over 30 samples, with 1.3 mV of output headroom in one sample.
      - costs margin
-     - The NMOS at node x run at a higher density (0.95 um fingers), which lifts vtrip at fast_hot to 0.42 V.
-     - op table: vds - vdsat at the negative peak 52 mV at fast_hot. signoff run: thd_1mhz -66.6 dBc at fast_hot and -64.9 dBc worst of 30 samples (project row thd_mismatch). The price is 90 mV of head vsd at slow_cold (design notes).
+     - The NMOS at node x run at a higher density, which lifts vtrip at fast_hot to 0.41 V.
+     - op table: vds - vdsat at the negative peak 39 mV at fast_hot (52 mV at L 0.7). signoff run: thd_1mhz -55.5 dBc at fast_hot and -54.9 dBc worst of 30 samples (project row thd_mismatch), with the feedback diodes of LN2. The price is the head's headroom at slow_cold (LN3).
    * - FC5
      - Every start was symmetric, so a latch of the cross-coupled pair could never show.
      - hides a failure mode
      - The startup bench kicks the gates differentially (5 uA for 2 us) during the ramp and after settling, and its figure counts the differential output as well as the common mode.
-     - signoff run: startup at most 75.9 us (slow_cold), kick recovery included.
+     - signoff run: startup at most 35.2 us (slow_cold), kick recovery included.
    * - FC6
      - PSRR and noise were arithmetic inside the decks, so a factor of 2 or a missing A_dm passed unnoticed.
      - hides a wrong figure
@@ -83,12 +83,12 @@ The plan was reviewed once before any design work, by reviewers who saw only the
      - The noise row did not say where it was referred.
      - ambiguous figure
      - The row is referred to the input pins, as the gain row is, and the density referred to the transducer's source is printed beside it.
-     - noise bench: 5.70 nV/rtHz at the pins and 9.13 nV/rtHz at the source at tt.
+     - noise bench: 5.48 nV/rtHz at the pins and 8.87 nV/rtHz at the source at tt.
    * - FC8
      - gate_stress covered only the input devices and missed a cascode drain-to-bulk pair at 1.28 V.
      - incomplete figure
      - The echo post script reads every MOS device of the run's netlist (the extracted core included) and takes the largest voltage across any terminal pair.
-     - signoff run: gate_stress at most 1.29 V (fast_cold), limit 1.32 V.
+     - signoff run: gate_stress at most 1.31 V (fast_hot, driver on inp), limit 1.32 V.
    * - FC9
      - The stab, startup and op benches built their own top level from ota, cmfb and replica, so they would never see the drawn core.
      - blocks the extracted sign-off
@@ -131,3 +131,45 @@ The model was then read against the transistors of the same runs (M1 to M4). "Mo
      - hides a fault
      - Cin, Cf and Rf are read from an AC run of the feedback network at the corner. The planted fault cin_unit_missing drops one Cin unit a side.
      - ``make model-fault``: the model's Cin and gain follow the fault (doc/model_fault.rst), and signoff catches it on gain_2mhz.
+
+The drawn core and the model were then reviewed by measurement on the extracted core with other transducer connections, drivers and supply steps, and the README's main job was run in a fresh clone (LN1 to LN6). "Echo bench" means ``signoff sim signoff/titlna.toml echo --corner CORNER``, which runs every connection (0 transducer floating in balance, 1 inn on the board's ground, 2 square driver on both pins, 3 square driver on inp alone).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - LN1
+     - With one transducer terminal on ground, or a square driver at the pins, the pins carry up to 0.5 V of common mode beside the 1.0 V burst. Cin passes about 0.8 of both to a gate once the loop clips, and gp reached 1.39 V at slow_cold.
+     - blocks gate_stress
+     - A diode-connected NMOS pair between gp and gn (5 um at L 0.13) shares a gate's excess with the other gate. It is off while the loop holds the gates together.
+     - signoff run, project row gate_stress at every corner and connection: 1.03 to 1.31 V. Above 1.29 V the figure is set by an output at the rail against vdd at the fast corners. The burst row holds the pins at 1.026 to 1.040 V.
+   * - LN2
+     - After a driver is released, charge on C0 drains only through the pin bias, and the echo took 14.3 us to come back within 0.5 dB at slow_cold. With the gate clamp it took more than 24 us, because the clamp's charge stays on the gates until Rf returns it.
+     - costs margin
+     - Pin bias 2 kOhm and pin capacitors 10 pF. Long diode-connected NMOS across each Rf (0.5 um at L 4) pull each gate back to its output once the two are about 0.4 V apart, which also ties the gates to the outputs at power-up.
+     - signoff run, project row recovery (driven connections): 6.0 to 9.0 us (9.0 us at slow_cold, bridge), limit 10 us. cm_overshoot at most 2.0 % and pm_cmfb_mismatch at least 65.1 deg with the smaller pin capacitors. THD at fast_hot falls to -55.5 dBc from -66.0 dBc (design notes).
+   * - LN3
+     - At slow_cold the head ran in triode (vds 90 mV against vdsat 99 mV), the CMFB tails kept 1 and -16 mV and at slow_hot the cascode -11 mV. The worst PSRR sample lost 14 dB.
+     - costs margin
+     - CMFB tails twice as wide, a cascode bias diode at W/L 1, and node-x devices at L 1 (vtrip 0.506 V at slow_cold, under the plan's 0.52 V). Three attempts are in the design notes (Headroom).
+     - op table: pull-ups and cascodes keep 73 mV or more and every device 50 mV or more at four corners, but at slow_cold the head keeps 12 mV, the CMFB tail 30 mV and the slow-path tail 11 mV. Open in signoff/pending (headroom). signoff run, project row psrr_1mhz_margin: worst of 150 samples 65.3 dB (slow_cold), limit 65 dB.
+   * - LN4
+     - The input noise at 0.5 MHz reached 11.33 nV/rtHz at fast_hot from flicker at node x and Rf, over the 10 nV/rtHz of the main figure.
+     - against the main figure
+     - Node-x NMOS at twice the gate area, and Rf 1.6 times longer, as far as the 20 kHz floor of bw_low at slow_cold allows now that start-up no longer waits on Rf. The gate clamp of LN1 adds noise of its own.
+     - signoff run, project row noise_band: 6.4 to 10.0 nV/rtHz, and 11.23 nV/rtHz at fast_hot after three attempts (design notes, In-band noise). Open in signoff/pending. noise_2mhz 4.4 to 7.2 nV/rtHz (7.4 before). The noise bench prints the noise integrated from 0.5 to 5 MHz and the SNR of a 2 mV echo (15.6 uVrms and 39.1 dB at fast_hot).
+   * - LN5
+     - The echo burst was a source inside the motional arm only, the echo gain was read at one delay, the burst at the pins was held by nothing, and thd_post.py did not check that its raw file was new.
+     - hides a failure
+     - The echo bench takes a connection parameter (floating, grounded, bridge driver, single-ended driver; 50 Ohm and 10 ns edges, released with one pin high). It runs the burst alone and the burst with an echo from its end, and the post script reads the echo through the recovering amplifier as the difference of the two and prints its gain against the delay. thd_post.py dates its raw file against the deck.
+     - signoff run: project rows burst, recovery and gate_stress over the connections. Unit tests (make unit): the echo measurement on known signals, the echo post script on a case deck with a known recovery, and a stale thd raw file.
+   * - LN6
+     - ``make echo`` in a fresh clone failed, because the echo bench needs build/gds/core.gds.
+     - blocks the main job
+     - ``make echo`` and ``make plots`` build the venv and the layout first.
+     - ``make echo`` in a fresh clone with an empty HOME (closing run of this change).

@@ -25,7 +25,7 @@ def echo():
     output.set_ylabel("output mV")
     output.set_xlabel("time (us)")
     output.axvspan(26.5, 29.5, color="0.9")
-    figure.suptitle("echo bench, tt, core extracted: 1 V burst, 2 mV echo 20 us later", fontsize=9)
+    figure.suptitle("echo bench, tt, core extracted, transducer in balance: 1 V burst, then a 2 mV echo", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/echo_tt.png")
 

@@ -15,7 +15,8 @@ xm20 s2 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm2c vbtail iref s2 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpt vbtail vbtail vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
 
-* cascode gate, 10 uA through a narrow long diode; leaves 0.44 V across the pull-up at tt
+* cascode gate, 10 uA through a long diode at W/L 1, which splits the headroom so that pull-up and cascode
+* both keep 70 mV over vdsat at every corner
 xm30 s3 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm3c vbpc iref s3 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpc vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1

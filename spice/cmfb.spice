@@ -7,7 +7,7 @@ xrsn senn sense vss rhigh w=0.5u l=1350u
 xcbp senp sense cap_cmim w=10u l=10u
 xcbn senn sense cap_cmim w=10u l=10u
 
-* fast path: 30 uA tail, gm/ID 20 at L 0.5 for 0.1 V of headroom at slow_cold
+* fast path: 30 uA tail, gm/ID 24 at L 0.5, wide for the least vdsat at the slow corners
 xmt tail vbtail vdd vdd sg13_lv_pmos w=180u l=0.5u ng=12
 
 * 1:2 pair, gm/ID 22 at L 0.5, wells at the tail; the fast path rests at a third of the tail, so it can triple the pull-up

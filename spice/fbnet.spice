@@ -30,17 +30,21 @@ xcin11 inn gn cap_cmim w=17.5u l=17.5u
 xcfp outp gp cap_cmim w=25.82u l=25.82u
 xcfn outn gn cap_cmim w=25.82u l=25.82u
 
-* Rf, 2.75 MOhm at tt for a 56 kHz corner with Cf, 35 to 102 kHz over the corners
+* Rf, 4.4 MOhm at tt for a 35 kHz corner with Cf, 22 to 77 kHz over the corners
+* Its noise current sets much of the input noise at 0.5 MHz, so it is as long as slow_cold's 20 kHz floor allows.
 xrfp outp gp vss rhigh w=0.5u l=1360u
 xrfn outn gn vss rhigh w=0.5u l=1360u
 
-* gate clamp
-
-* gate clamp
+* gate clamp, off while the loop holds gp and gn together
+* A burst on one pin or from a driver couples about 0.8 V through Cin; the pair shares it with the other gate,
+* so neither gate passes 1.32 V. At 5 um its channel at zero bias gives 13 % of the input noise power at 0.5 MHz
+* and fast_hot, and 3 um lets the gates reach 1.32 V at slow_cold.
 xkp gp gp gn vss sg13_lv_nmos w=5u l=0.13u ng=1
 xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
 
-* feedback diodes
+* feedback diodes across Rf, off at the signal swing
+* After a driven burst the clamp leaves charge on the gates that Rf alone takes 40 us to return. These pull each
+* gate back to its output within a few us. Long and narrow, so their leakage at fast_hot stays a few nA (THD -58 dBc).
 xdp1 gp gp outp vss sg13_lv_nmos w=0.5u l=4u ng=1
 xdp2 outp outp gp vss sg13_lv_nmos w=0.5u l=4u ng=1
 xdn1 gn gn outn vss sg13_lv_nmos w=0.5u l=4u ng=1

@@ -8,8 +8,9 @@ xmh head vbhead vdd vdd sg13_lv_pmos w=710.4u l=0.5u ng=24
 xmpp xp gp head head sg13_lv_pmos w=384u l=0.3u ng=32
 xmpn xn gn head head sg13_lv_pmos w=384u l=0.3u ng=32
 
-* input NMOS, 40 uA each, gm/ID 8.5 at L 0.7 in 0.95 um fingers
-* The high density lifts vtrip at fast_hot, so the output NMOS keeps 50 mV over vdsat at the negative peak.
+* input NMOS, 40 uA each, gm/ID 8.5 at L 1 in 1.36 um fingers, twice the gate area of L 0.7 to halve the flicker at x
+* The density of the L 0.7 design is kept, as it lifts vtrip at fast_hot. The longer L raises the output's vdsat,
+* so its margin at the negative peak fell from 52 to 39 mV there.
 xmnp xp gp vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 xmnn xn gn vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 
@@ -17,7 +18,7 @@ xmnn xn gn vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 xmdp xp xp vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 xmdn xn xn vss vss sg13_lv_nmos w=5.44u l=1u ng=4
 
-* cross-coupled pair, 38 uA each, r = 0.95 from 0.9 um fingers; the output conductances at x keep the net conductance positive
+* cross-coupled pair, 38 uA each, r = 0.95 from 1.29 um fingers; the output conductances at x keep the net conductance positive
 xmcp xp xn vss vss sg13_lv_nmos w=5.16u l=1u ng=4
 xmcn xn xp vss vss sg13_lv_nmos w=5.16u l=1u ng=4
 

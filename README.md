@@ -1,6 +1,6 @@
 # titlna
 
-titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 56 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst.
+titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst.
 
 Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn by a klayout.db script, DRC and LVS clean, and every row below is simulated with the core extracted at five corners. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -17,18 +17,18 @@ Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn 
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, output NMOS at K = 0.75, cascoded pull-ups on cmc and sinks on cmn |
+| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, all at L 1, output NMOS at K = 0.75, cascoded pull-ups on cmc and sinks on cmn |
 | cmfb | spice/cmfb.spice | senp senn vtrip cmc cmn vbtail vdd vss | 4.4 MOhm rhigh sense with bypass, a 1:2 PMOS pair against vtrip driving the pull-ups through the cmc diode (the fast path), and a 1 uA OTA integrating on cmn that drives the sinks (the slow path) |
 | replica | spice/replica.spice | vtrip vbhead vdd vss | a quarter of one input half with its gate on its own node x, which sets vtrip |
 | bias | spice/bias.spice | iref vbhead vbpc vbtail vdd vss | self-cascoded NMOS mirrors from the 10 uA reference |
-| fbnet | spice/fbnet.spice | inp inn gp gn outp outn vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 2.75 MOhm |
-| inbias | spice/inbias.spice | inp inn vss | 20 kOhm rppd and 20 pF cap_cmim from each pin to vss |
+| fbnet | spice/fbnet.spice | inp inn gp gn outp outn vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 4.4 MOhm, a diode-connected NMOS clamp between the gates and long NMOS diodes across each Rf |
+| inbias | spice/inbias.spice | inp inn vss | 2 kOhm rppd and 10 pF cap_cmim from each pin to vss |
 | core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
 | lna | spice/lna.spice | inp inn outp outn iref vdd vss | top level, with senp and senn tied to outp and outn |
 
-The pins may carry a transmit burst of at most 1.0 V peak differential (0.5 V peak on each pin against vss). The echo bench runs at that amplitude and the `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices. Its post script finds the devices in the netlist of the run, so the row covers the extracted core.
+The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, released with one pin high). A diode-connected NMOS pair between the gates shares a gate's excess with the other gate, and long NMOS diodes across each Rf pull the gates back to the outputs after the burst; both are off while the loop holds. The `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices, in every connection; its post script finds the devices in the netlist of the run, so the row covers the extracted core. The `burst` row holds the burst at the pins at 1.0 V or more, and the `recovery` row holds the time until the echo gain is back within 0.5 dB after a driven burst at 10 us. The bench runs the burst alone and the burst with a 2 mV echo from its end, and reads the echo through the recovering amplifier as the difference of the two; its post script prints the echo gain against the delay after the burst.
 
-The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (9.13 nV/rtHz at tt against 5.70 nV/rtHz at the pins, extracted core).
+The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (8.87 nV/rtHz at tt against 5.48 nV/rtHz at the pins, extracted core). It also prints the highest density from 0.5 to 5 MHz (`noise_band`), the noise integrated over that band and the SNR of a 2 mV peak echo.
 
 ## Model
 
@@ -38,13 +38,13 @@ The model runs the long echo trains and the dynamic-range sweep (`make echo-reco
 
 ## Layout
 
-`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 102.6 x 176.7 um, 18,131 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). `doc/layout.rst` describes the arrangement.
+`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 105.6 x 177.1 um, 18,698 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). `doc/layout.rst` describes the arrangement.
 
 ![core layout](doc/core_layout.png)
 
 ## Results
 
-The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
+The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gate_stress and burst show the worst of the four transducer connections, and recovery the worse of the two driven ones. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
 
 <!-- results begin -->
 | configuration | row | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | tag |
