@@ -37,7 +37,7 @@ cmfb_n             xma1 and xmc, then the slow mirror xmb3 and xmb4 between two 
 
 The cmn capacitor (one 45 um cap_cmim, top plate on cmn) sits beside the input NMOS rows, and its straps run in the gap above node_x. The sense resistors are 27 series segments of 50 um on each side, rsp and rsn interleaved at a 1.4 um pitch with a dummy segment at each edge. rsp is chained in M1 and rsn in M2, so the two chains never cross on one layer. The array is drawn upright in its own cell with M4 collectors for senp, senn, sense and vss, then turned on its side and placed above the cmn capacitor. The bypass caps stand over the array, with the M5 straps of the array just above them. Dummies have gate, source and drain on their rail, so LVS drops them as shorted devices.
 
-Every finger of the current netlists is a multiple of 5 nm (0.95 um for the input NMOS, md, output NMOS and the replica's mn and md, 0.9 um for mcc), and the PCells draw them exactly as the schematics give them.
+Every finger of the current netlists is a multiple of 10 nm (1.36 um at L 1 for the input NMOS, md, output NMOS and the replica's mn and md, 1.29 um for mcc), and the PCells draw them exactly as the schematics give them.
 
 Checks
 ------
@@ -58,25 +58,25 @@ figure                      value
 ==========================  ==========================================
 DRC                         0 errors
 LVS                         match, 38 devices and 11 ports after merging
-wiring capacitance          1456 fF (``core.wiring_fF``, extracted)
-area                        18,131 um² (``core.area_um2``)
+wiring capacitance          1508 fF (``core.wiring_fF``, extracted)
+area                        18,698 um² (``core.area_um2``)
 ==========================  ==========================================
 
 ==========  ================  ===============
 corner      core_gain_2mhz    limit
 ==========  ================  ===============
-tt          20.08 dB          19.5 to 20.5 dB
-slow_cold   20.16 dB
-slow_hot    20.06 dB
-fast_hot    19.90 dB
-fast_cold   20.06 dB
+tt          20.10 dB          19.5 to 20.5 dB
+slow_cold   20.17 dB
+slow_hot    20.09 dB
+fast_hot    19.94 dB
+fast_cold   20.08 dB
 ==========  ================  ===============
 
-The same bench on the schematic (``signoff sim signoff/core.toml ac --schematic --corner CORNER``) reads within 0.01 dB of these values at every corner (20.08 dB at tt and 19.90 dB at fast_hot), so the drawn wiring hardly moves the gain. Every corner is within 0.25 dB of 20 dB.
+With the earlier node-x devices (L 0.7) the same bench on the schematic (``signoff sim signoff/core.toml ac --schematic --corner CORNER``) read within 0.01 dB of the extracted values at every corner, so the drawn wiring hardly moves the gain. That comparison has not been run again on the present sizes. Every corner is within 0.25 dB of 20 dB.
 
 The planted fault ``tests/faults/sense_end_open.patch`` leaves the rsn end off the sense strap, and LVS catches it.
 
 Area
 ----
 
-The cell is 102.6 x 176.7 um, 18,131 um², against 9,000 um² estimated for the devices side by side. The sense array (57 x 81 um) takes a quarter of it and the three capacitors an eighth, while the spine is 9 um wide. The rest is the wiring of the rows, because every row keeps its own straps and tap row, and the rows of the stack differ in width, which leaves empty space to their right (most of all beside replica_p).
+The cell is 105.6 x 177.1 um, 18,698 um², against 9,000 um² estimated for the devices side by side. The sense array (57 x 81 um) takes a quarter of it and the three capacitors an eighth, while the spine is 9 um wide. The rest is the wiring of the rows, because every row keeps its own straps and tap row, and the rows of the stack differ in width, which leaves empty space to their right (most of all beside replica_p).
