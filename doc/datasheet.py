@@ -491,11 +491,14 @@ recorded in the documents "Echo records" (doc/echo_records.rst, `make echo-recor
 Echo records
 ~~~~~~~~~~~~
 
-The echo bench puts a 1.0 V peak differential burst at the pins for 5 us and a 2 mV echo
-20 us after it. The echo train repeats ten such bursts 100 us apart over 1 ms, each with its
-own echo from 0.2 to 20 mV at 20 to 30 us. Recovery is the time from the burst's end until
-the output stays below 20 mV (a 2 mV echo at 20 dB). Most of it is the transducer's own
-ring-down, measured the same way on the pins. The overload tail is the time until the
+The echo bench puts a 1.0 V peak differential burst at the pins for 5 us and, in a second
+run, a 2 mV echo from the burst's end to the end of the record. The echo alone is the second
+run less the first. Its gain is read from 26.5 to 29.5 us, and its recovery is the time from
+the burst's end until its gain stays within 0.5 dB of that value (balanced transducer,
+connection 0). The pins' ring-down is the time until the pins stay below 2 mV. The echo
+train repeats ten bursts 100 us apart over 1 ms, each with its own echo from 0.2 to 20 mV at
+20 to 30 us, in one run. There the recovery is the time from the burst's end until the output
+stays below 20 mV (a 2 mV echo at 20 dB). The overload tail is the time until the
 model's output comes within 2 mV of its unclipped response, the charge left on Cf decaying
 with the high-pass time constant. An echo closer to the burst than that would ride on the
 tail.

@@ -106,6 +106,8 @@ At a 5 ns step the trapezoidal rule shifts the transducer's Qm 8 resonance by (Ï
 
 The clip deck wrote ``let envelope = v(burst)`` to its raw file as ``v(envelope)``, so the reader failed, as it should. The deck now writes ``v(burst)``. ngspice also cannot put a loop index inside a printed name, so the train deck prints ``echo_gain_db_N`` with the index last.
 
+The echo record was rebuilt for the echo bench's two runs (``make echo-records``, doc/echo_records.rst), and both are now measured alike with titlna.measure.echo. At fast_hot the model's echo gain is back within 0.5 dB 3.0 us after the burst and the extracted core's only after 4.0 us, one step more than the record's 0.5 us tolerance, so the record lists a failure and ``make datasheet`` stops on it. The extracted gain stays 0.6 dB low while the burst-only output still peaks at 0.65 V and 0.16 dB low at 0.50 V, so the transistors lose small-signal gain over the top of the swing at the hot corner, where the model keeps full gain up to a hard clip. This is the likely cause and was not isolated by its own run. The model also has no gate clamp and no diodes across Rf. A soft knee in the model's output stage would be the fix. Until then the datasheet is not regenerated and stands in signoff/pending.
+
 Dynamic-range record
 --------------------
 

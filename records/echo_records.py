@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from titlna.measure import MeasurementError  # noqa: E402
+from titlna.measure.echo import echo_difference, gain_db, gain_track, recovery_time  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 from titlna.model import ModelError, transient  # noqa: E402
 
@@ -34,15 +35,24 @@ PLOT = ROOT / "doc" / "echo_train_tt.png"
 SUMMARY = ROOT / "build" / "records" / "echo_records.json"
 COMMAND = "make echo-records"
 
-# recovery levels: the 2 mV echo at the pins and its output at the nominal 20 dB
+# cores of the echo bench's connections; the train's one ngspice runs beside them
+ECHO_CORES = 3
+
+# echo bench: the windows of benches/echo_post.py
+SETTLED = (26.5e-6, 29.5e-6)
+TOLERANCE_DB = 0.5
+GRID_STEP = 1e-9
+
+# ring-down and train levels: the 2 mV echo at the pins and its output at the nominal 20 dB
 ECHO_PINS = 2e-3
 RECOVERY_OUTPUT = 10 * ECHO_PINS
 OVERLOAD_BAND = RECOVERY_OUTPUT / 10
 
-# the recovery figures are level crossings of a 2 MHz tone, so they agree to within a carrier period
+# one step of the echo bench's gain track, and within a carrier period for the train's level crossings
 RECOVERY_AGREEMENT = 0.5e-6
-# the deck's own demodulation must give the record's gain
+# the deck's and the post script's own figures must give the record's
 DECK_AGREEMENT_DB = 0.01
+POST_AGREEMENT_US = 0.01
 
 
 class RecordError(Exception):
@@ -63,13 +73,15 @@ class TransistorRun:
     bench: str
     corner: str
     folder: Path
-    raw: Path
+    raws: dict
     printed: dict
     tag: str
     finished: str
     seconds: float | None
     figures: list = dataclasses.field(default_factory=list)
     record: tuple = ()
+    burst_record: tuple = ()
+    track: object = None
 
 
 def netlist_tag(cells):
@@ -81,60 +93,64 @@ def netlist_tag(cells):
     return f"{', '.join(extracted)} extracted, rest schematic"
 
 
-def printed_figures(log):
+def printed_figures(*logs):
     figures = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", Path(log).read_text(), re.MULTILINE):
-        try:
-            figures[match[1]] = float(match[2])
-        except ValueError:
-            continue
+    for log in logs:
+        for match in re.finditer(r"^(\w+)\s*=\s*(\S+)", Path(log).read_text(), re.MULTILINE):
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
     return figures
 
 
-def start_sim(bench, corner, out):
+def start_sim(bench, corner, out, sims, cores):
+    """signoff sim of one bench at one corner, in a folder of its own beside the runs of the other benches."""
     out.mkdir(parents=True, exist_ok=True)
     handle = (out / f"{bench}_sim.txt").open("w")
     started = time.monotonic()
-    process = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                               stdout=handle, stderr=subprocess.STDOUT, text=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(sims / bench)]
+    process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
     return process, handle, started
 
 
-def finish_sim(bench, corner, out, process, handle, started, raw):
+def finish_sim(bench, corner, out, sims, raws, logs, process, handle, started):
     code = process.wait()
     handle.close()
     seconds = time.monotonic() - started
     if code != 0:
         tail = (out / f"{bench}_sim.txt").read_text().strip().splitlines()[-3:]
         raise RecordError(f"signoff sim {bench} --corner {corner} exited {code}: {' / '.join(tail)}")
-    return collect(bench, corner, out, raw, seconds)
+    return collect(bench, corner, out, raws, logs, sims, seconds)
 
 
-def collect(bench, corner, out, raw, seconds=None):
+def collect(bench, corner, out, raws, logs, sims=None, seconds=None):
     """Copy what the record needs out of the run folder, which the next sim of the bench empties."""
-    folder = ROOT / "build" / "signoff" / f"titlna.sim.{bench}" / "spec" / bench / corner
-    if seconds is not None:
-        for name in (raw, "run.log", "run.sp", "cells.spice"):
+    if sims is not None:
+        folder = sims / bench / "spec" / bench / corner
+        for name in (*raws, *logs, "run.sp", "cells.spice"):
             if not (folder / name).is_file():
                 raise RecordError(f"{folder / name}: no such file after signoff sim {bench} --corner {corner}")
-            if name == raw and (folder / name).stat().st_mtime < (folder / "run.sp").stat().st_mtime:
+            if name in raws and (folder / name).stat().st_mtime < (folder / "run.sp").stat().st_mtime:
                 raise RecordError(f"{folder / name} is older than its deck")
-            shutil.copy2(folder / name, out / (name if name == raw else f"{bench}_{name}"))
+            shutil.copy2(folder / name, out / (name if name in raws else f"{bench}_{name}"))
         (out / f"{bench}_seconds.txt").write_text(f"{seconds:.1f}\n")
     elif (out / f"{bench}_seconds.txt").is_file():
         seconds = float((out / f"{bench}_seconds.txt").read_text())
-    copied = out / raw
-    for path in (copied, out / f"{bench}_run.log", out / f"{bench}_cells.spice"):
+    copies = [out / name for name in raws] + [out / f"{bench}_{name}" for name in (*logs, "cells.spice")]
+    for path in copies:
         if not path.is_file():
             raise RecordError(f"{path}: no such file")
-    finished = datetime.fromtimestamp(copied.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return TransistorRun(bench, corner, out, copied, printed_figures(out / f"{bench}_run.log"),
+    last = max(path.stat().st_mtime for path in copies[:len(raws)])
+    finished = datetime.fromtimestamp(last, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return TransistorRun(bench, corner, out, {name: out / name for name in raws},
+                         printed_figures(*(out / f"{bench}_{name}" for name in logs)),
                          netlist_tag(out / f"{bench}_cells.spice"), finished, seconds)
 
 
-def read_record(run):
+def read_record(path):
     try:
-        raw = read_raw(run.raw, require=("time", "vod", "vid"))
+        raw = read_raw(path, require=("time", "vod", "vid"))
     except MeasurementError as error:
         raise RecordError(str(error)) from error
     return raw["time"], raw["vid"], raw["vod"]
@@ -145,12 +161,13 @@ def read_record(run):
 @dataclasses.dataclass
 class Figures:
     gain_db: float
-    recovery: float | None     # s after the burst's end, None when not below the level by the echo
+    recovery: float | None     # s after the burst's end, None when not recovered in the record
     ring: float | None
     overload: float | None = None
 
 
 def burst_figures(t, vid, vod, burst, echo, carrier, linear=None):
+    """A burst of the train and its echo, from the one run: the output level until the echo's start."""
     figures = Figures(
         gain_db=transient.echo_gain_db(t, vid, vod, echo, carrier),
         recovery=transient.settling(t, vod, burst.end, echo.start, RECOVERY_OUTPUT),
@@ -167,18 +184,91 @@ def record_figures(stimulus, record, linear=None):
             for burst, echo in zip(stimulus.bursts(), stimulus.echoes())]
 
 
-def waveform_differences(model_record, transistor_record, burst, echo, recovery):
-    """Largest |vod| difference, model less extracted, in the burst, its ring-down, the quiet stretch and the echo."""
+@dataclasses.dataclass
+class EchoTrack:
+    grid: np.ndarray
+    vod: np.ndarray             # the echo alone at the output
+    settled: float              # dB
+    delays: np.ndarray          # window ends after the burst's end, s
+    gains: np.ndarray           # dB
+    recovery: float | None
+
+
+def echo_track(burst_record, echo_record, release, carrier):
+    """The echo alone, the burst-with-echo run less the burst-only run, measured as benches/echo_post.py does."""
+    def run(record):
+        t, vid, vod = record
+        return t, vod, vid
+
+    try:
+        grid, vod, vid = echo_difference(run(burst_record), run(echo_record), GRID_STEP)
+        settled = float(gain_db(grid, vod, vid, carrier, *SETTLED))
+        ends, gains = gain_track(grid, vod, vid, carrier, release, SETTLED[1])
+        recovery = None
+        if abs(gains[-1] - settled) <= TOLERANCE_DB:
+            recovery = float(recovery_time(ends, gains, settled, TOLERANCE_DB, release))
+    except MeasurementError as error:
+        raise RecordError(str(error)) from error
+    return EchoTrack(grid, vod, settled, ends - release, gains, recovery)
+
+
+def bench_figures(burst_record, track, release, linear=None):
+    """The echo bench's figures; the ring-down and the overload tail are read on the burst-only run."""
+    t, vid, vod = burst_record
+    stop = float(t[-1])
+    figures = Figures(gain_db=track.settled, recovery=track.recovery,
+                      ring=transient.settling(t, vid, release, stop, ECHO_PINS))
+    if linear is not None:
+        figures.overload = transient.settling(t, vod - linear, release, stop, OVERLOAD_BAND)
+    return figures
+
+
+def burst_peak(record, release):
+    t, vid, _ = record
+    return float(np.max(np.abs(vid[t <= release])))
+
+
+def check_post(run):
+    """The bench's post script read the same raw files; its printed figures must be the record's."""
+    figures = run.figures[0]
+    for name in ("gain_db", "recovery_us"):
+        if name not in run.printed:
+            raise RecordError(f"the echo bench's post.log at {run.corner} has no {name}")
+    if abs(run.printed["gain_db"] - figures.gain_db) > DECK_AGREEMENT_DB:
+        raise RecordError(f"at {run.corner} the post script's echo gain {run.printed['gain_db']:.4f} dB and "
+                          f"the record's {figures.gain_db:.4f} dB differ")
+    if figures.recovery is None or abs(run.printed["recovery_us"] - figures.recovery * 1e6) > POST_AGREEMENT_US:
+        raise RecordError(f"at {run.corner} the post script's recovery {run.printed['recovery_us']:.3f} us and "
+                          f"the record's {us(figures.recovery, 'none')} differ")
+
+
+def largest_differences(model_record, transistor_record, windows):
+    """Largest |vod| difference, model less extracted, in each window."""
     tm, _, vm = model_record
     tx, _, vx = transistor_record
     difference = np.abs(vm - np.interp(tm, tx, vx))
-    settled = echo.start if recovery is None else burst.end + recovery
-    windows = ((burst.start, burst.end), (burst.end, settled), (settled, echo.start), (echo.start, echo.end))
     found = []
     for start, stop in windows:
         inside = (tm >= start) & (tm <= stop)
         found.append(float(np.max(difference[inside])) if np.count_nonzero(inside) else None)
     return found
+
+
+def train_windows(burst, echo, recovery):
+    """In the burst, its ring-down, the quiet stretch and the echo."""
+    settled = echo.start if recovery is None else burst.end + recovery
+    return [(burst.start, burst.end), (burst.end, settled), (settled, echo.start), (echo.start, echo.end)]
+
+
+def bench_differences(model, run, burst):
+    """Largest differences in the burst-with-echo run and of the echo alone after the extracted recovery."""
+    stop = float(run.record[0][-1])
+    settled = stop if run.figures[0].recovery is None else burst.end + run.figures[0].recovery
+    found = largest_differences(model.echo_record, run.record,
+                                [(burst.start, burst.end), (burst.end, settled), (settled, stop)])
+    after = run.track.grid >= settled
+    alone = np.abs(np.interp(run.track.grid, model.track.grid, model.track.vod) - run.track.vod)
+    return found + [float(np.max(alone[after])) if np.any(after) else None]
 
 
 def slew(record, start, stop, span=10e-9):
@@ -203,9 +293,11 @@ class ModelCorner:
     path: transient.ReceivePath
     echo: list
     train: list
-    echo_pin_peak: float
+    burst_peak: float
     train_seconds: float
+    burst_record: tuple
     echo_record: tuple
+    track: EchoTrack
     train_record: tuple
     pins_extracted: float
 
@@ -213,26 +305,32 @@ class ModelCorner:
 def model_corner(corner, models, runs, echo_stimulus, train_stimulus):
     path = transient.load(models / corner, runs / corner / "blocks", ROOT)
     linear = dataclasses.replace(path, clip=None)
-    t, vid, vod, _ = path.simulate(echo_stimulus)
-    echo_record = (t, vid, vod)
-    echo = record_figures(echo_stimulus, echo_record, linear.simulate(echo_stimulus)[2])
-    first = echo_stimulus.bursts()[0]
-    pin_peak = float(np.max(vid[(t >= first.start) & (t <= first.end)]))
+
+    # echo bench, burst alone and then with the echo
+    release = echo_stimulus.bursts()[0].end
+    quiet = echo_stimulus.without_echo()
+    burst_record = path.simulate(quiet)[:3]
+    echo_record = path.simulate(echo_stimulus)[:3]
+    track = echo_track(burst_record, echo_record, release, echo_stimulus.carrier)
+    echo = [bench_figures(burst_record, track, release, linear.simulate(quiet)[2])]
+
+    # echo train
     started = time.monotonic()
-    train_record = path.simulate(train_stimulus)
+    t, vid, vod, _ = path.simulate(train_stimulus)
     seconds = time.monotonic() - started
-    t, vid, vod, _ = train_record
     train = record_figures(train_stimulus, (t, vid, vod), linear.simulate(train_stimulus)[2])
+
     printed = printed_figures(runs / corner / "blocks" / "clip.log")
     if "pins_per_source_v" not in printed:
         raise ModelError(f"the clip block run at {corner} printed no pins_per_source_v")
-    return ModelCorner(path, echo, train, pin_peak, seconds, echo_record, (t, vid, vod), printed["pins_per_source_v"])
+    return ModelCorner(path, echo, train, burst_peak(echo_record, release), seconds, burst_record, echo_record,
+                       track, (t, vid, vod), printed["pins_per_source_v"])
 
 
 # record text
 
-def us(value):
-    return "not by the echo" if value is None else f"{value * 1e6:.2f}"
+def us(value, missing="not by the echo"):
+    return missing if value is None else f"{value * 1e6:.2f}"
 
 
 def signed(value, digits=3):
@@ -258,16 +356,9 @@ def heading(text, underline):
     return f"{text}\n{underline * len(text)}"
 
 
-WINDOWS = ["in the burst mV", "to the recovery mV", "recovery to echo mV", "in the echo mV"]
-DIFFERENCES = (
-    "The waveforms differ most inside the burst. There the model's output switches between its limits as fast "
-    "as the closed loop allows, while the transistors' output slews more slowly and approaches each rail "
-    "gradually, so the two differ by up to a volt near each crossing. The model has no slew limit and no soft "
-    "knee. Both outputs leave the clip as the pins ring down, and the recoveries above agree. The table gives "
-    "the largest slope of each output in the burst (over 10 ns) and the largest |vod| difference (model less "
-    "extracted, in mV) in the burst, from its end to the extracted record's recovery, from there to the echo's "
-    "start, and in the echo."
-)
+NOT_RECOVERED = "not in the record"
+TRAIN_WINDOWS = ["in the burst mV", "to the recovery mV", "recovery to echo mV", "in the echo mV"]
+BENCH_WINDOWS = ["in the burst mV", "to the recovery mV", "recovery to the end mV", "echo alone after the recovery mV"]
 
 
 def compression_note(lna, echoes, figures):
@@ -286,19 +377,61 @@ def compression_note(lna, echoes, figures):
             f"gain does not move with the level.")
 
 
-def lna_part_note(echo_runs, carrier):
-    parts = [run.figures[0].recovery - run.figures[0].ring for run in echo_runs.values()
-             if run.figures[0].recovery is not None and run.figures[0].ring is not None]
-    text = "The LNA's part is the recovery less the ring-down."
-    if parts:
-        text += f" On transistors it is at most {max(parts) * 1e6:.2f} us"
-        text += (", no more than half a carrier period, that is one more half-cycle of the ringing output above "
-                 "the level." if max(parts) <= 0.5 / carrier else ".")
+def peak_note(model, echo_runs):
+    ratios = [m.burst_peak / echo_runs[corner].printed["burst_pin_v"] - 1 for corner, m in model.items()
+              if corner in echo_runs and "burst_pin_v" in echo_runs[corner].printed]
+    transfers = [abs(m.path.pin_transfer()) / m.pins_extracted - 1 for m in model.values()]
+    text = ("The burst peak is the largest differential pin voltage up to the burst's end. It exceeds 1.0 V "
+            "because the calibration holds for the steady state and the transducer's resonance overshoots as it "
+            "builds up.")
+    if ratios:
+        text += (f" The model's peak is {min(ratios) * 100:+.2f} to {max(ratios) * 100:+.2f} % off the "
+                 f"transistors', while the 2 MHz transfer to the pins differs by at most "
+                 f"{max(abs(r) for r in transfers) * 100:.3f} % (table above), so the difference arises in the "
+                 f"transient. A likely cause, not isolated by a run, is the overloaded loop, where the model keeps "
+                 f"the core's gate load at its small-signal value and has no gate clamp.")
     return text
+
+
+def differences_note(model, echo_runs, burst):
+    rows = [(slew(m.echo_record, burst.start, burst.end), slew(echo_runs[c].record, burst.start, burst.end))
+            for c, m in model.items() if c in echo_runs]
+    text = ("The model's output switches between its limits as fast as the closed loop allows. It has no slew "
+            "limit and no soft knee.")
+    if rows:
+        text += (f" Its largest slope in the burst is {min(r[0] for r in rows) / 1e6:.0f} to "
+                 f"{max(r[0] for r in rows) / 1e6:.0f} V/us over the corners, against "
+                 f"{min(r[1] for r in rows) / 1e6:.0f} to {max(r[1] for r in rows) / 1e6:.0f} V/us on transistors.")
+    return text + (" The table gives the largest slope of each output in the burst (over 10 ns) and the largest "
+                   "|vod| difference, model less extracted, in the burst-with-echo run: in the burst, from its "
+                   "end to the extracted recovery, and from there to the end of the record, and last the "
+                   "difference of the two echoes alone after the extracted recovery.")
 
 
 def high_pass_tau(lna):
     return lna.rf * (lna.cf + (lna.cin + lna.cp) / (1 + lna.a0))
+
+
+def track_rows(model, echo_runs):
+    """Echo gain against the delay after the burst, model and extracted, up to a microsecond past the recoveries."""
+    tracks = {corner: (m.track, echo_runs[corner].track if corner in echo_runs else None)
+              for corner, m in model.items()}
+    recoveries = [track.recovery for pair in tracks.values() for track in pair
+                  if track is not None and track.recovery is not None]
+    headers = ["delay us"] + [f"{corner} {kind}" for corner in tracks for kind in ("model", "extracted")]
+    if not tracks:
+        return headers, []
+    first = next(iter(tracks.values()))[0]
+    last = max(recoveries + [4e-6]) + 1e-6
+    rows = []
+    for k, delay in enumerate(first.delays):
+        if delay > last + 1e-9:
+            break
+        row = [f"{delay * 1e6:.1f}"]
+        for mine, theirs in tracks.values():
+            row += [f"{mine.gains[k]:.2f}", f"{theirs.gains[k]:.2f}" if theirs is not None else "–"]
+        rows.append(row)
+    return headers, rows
 
 
 def write_record(model, echo_runs, train_run, train_figures, failures, echo_stimulus, train_stimulus, plotted):
@@ -318,11 +451,15 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
     parts += [
         f"The time-domain model (titlna.model.transient) follows the receive path at one corner from the "
         f"transducer to the outputs. The transducer is {transducer}. Each pin is loaded by the rppd and the "
-        f"20 pF of inbias and by Cin into its gate node. At the gates, Kirchhoff's current law holds Cin, Cf, Rf "
-        f"and Cp, and the OTA is the two-pole A(s) that the model bench fitted. The output holds at the "
-        f"differential swing limits. While it is held and the drive pushes further, its integrator stops, so "
-        f"nothing winds up and the output leaves the limit as soon as the drive turns. The record is integrated "
-        f"with the trapezoidal rule at a fixed 5 ns step, which is stable with the OTA's second pole near 30 MHz.",
+        f"cap_cmim of inbias (Rb and Cb below) and by Cin into its gate node. At the gates, Kirchhoff's current "
+        f"law holds Cin, Cf, Rf and Cp, and the OTA is the two-pole A(s) that the model bench fitted. The output "
+        f"holds at the differential swing limits. While it is held and the drive pushes further, its integrator "
+        f"stops, so nothing winds up and the output leaves the limit as soon as the drive turns. The record is "
+        f"integrated with the trapezoidal rule at a fixed 5 ns step, which is stable with the OTA's second pole "
+        f"near 30 MHz.",
+        "The model leaves out the gate clamp and the diodes across Rf (spice/fbnet.spice). They are off at the "
+        "signal swing and conduct only while the loop is overloaded, so of these records they touch only the "
+        "bursts and the recovery after each.",
         f"Every parameter comes from a run at the corner. Cin, Cf, Rf, Cp, A0, f1 and f2 are read from the "
         f"model.json that ``signoff sim {CONFIG} model --corner CORNER`` left in build/models/CORNER "
         f"(``make models``). Rb and Cb come from the pins block run (benches/model/pins.sp, an ac sweep of "
@@ -347,76 +484,95 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
     ]
 
     # figures
+    burst, echo = echo_stimulus.bursts()[0], echo_stimulus.echoes()[0]
     ring_tau = 2 * fixture.lm / fixture.rm if fixture else math.nan
     parts += [
         heading("Figures", "-"),
-        "The echo gain is the ratio of the differential output to the differential pin voltage at 2 MHz, by "
-        "synchronous demodulation over six periods from 1.5 us after the echo's start, as in the echo bench. It "
-        "rejects the slow tail that the burst leaves behind.",
-        f"The recovery is the time from the burst's end (its envelope back at zero) until the differential output "
-        f"stays below {RECOVERY_OUTPUT * 1e3:.0f} mV, the output of a {ECHO_PINS * 1e3:.0f} mV echo at the "
-        f"nominal 20 dB, up to the start of the burst's echo. The output holds a ringing 2 MHz tone, so the figure "
-        f"is a level crossing, and two records agree to within a carrier period ({RECOVERY_AGREEMENT * 1e6:.1f} us).",
+        f"The echo bench runs twice, first with the burst alone and then with the burst and the echo, and the "
+        f"model is run the same way. The second run less the first is the echo alone as the recovering amplifier "
+        f"passes it, because the burst, the transducer's ring-down and the amplifier's own recovery tail cancel. "
+        f"Both runs are resampled by a cubic spline onto a {GRID_STEP * 1e9:g} ns grid before they are "
+        f"subtracted. The model's runs and the transistors' are measured alike, with titlna.measure.echo and the "
+        f"windows of benches/echo_post.py.",
+        f"The echo gain is the gain from the differential pins to the differential output at 2 MHz in the "
+        f"settled window from {SETTLED[0] * 1e6:g} to {SETTLED[1] * 1e6:g} us, by synchronous demodulation of the "
+        f"echo alone over whole periods.",
+        f"The recovery is the time from the burst's end ({burst.end * 1e6:g} us) until the echo gain stays within "
+        f"{TOLERANCE_DB:g} dB of that settled value. The gain is tracked in windows of two periods stepped by one "
+        f"period, and the recovery is the end of the last window outside the band. It therefore comes in steps "
+        f"of 0.5 us and is at least 1 us. Earlier versions of this record took the recovery as the time until "
+        f"the output fell below {RECOVERY_OUTPUT * 1e3:.0f} mV. Because the burst's own output cancels in the "
+        f"difference, the figure now measures when the amplifier passes an echo at its gain again, not when the "
+        f"ringing output has decayed.",
         f"Much of what follows a burst is the transducer's own ring-down (Qm 8, an envelope time constant "
-        f"2 Lm / Rm of {ring_tau * 1e6:.2f} us). It is measured on the pins in the same way, as the time until "
-        f"the differential pin voltage stays below {ECHO_PINS * 1e3:.0f} mV. An ideal linear amplifier would "
-        f"recover when the pins do, so the recovery less the ring-down is what the LNA's overload adds.",
+        f"2 Lm / Rm of {ring_tau * 1e6:.2f} us). It is measured on the pins of the burst-only run as the time "
+        f"until the differential pin voltage stays below {ECHO_PINS * 1e3:.0f} mV, the echo's level.",
         f"The model can also run without its clip on the same stimulus, which gives the small-signal response. The "
         f"overload tail (model only) is the time from the burst's end until the model's output stays within "
-        f"{OVERLOAD_BAND * 1e3:.0f} mV of that response. It is the charge that the clipped stretch leaves on Cf, "
-        f"which decays with the high-pass time constant ({min(taus) * 1e6:.1f} to {max(taus) * 1e6:.1f} us over "
-        f"the corners). The echo gain rejects this tail, but the ADC sees it.",
+        f"{OVERLOAD_BAND * 1e3:.0f} mV of that response, in the burst-only run. It is the charge that the clipped "
+        f"stretch leaves on Cf, which decays with the high-pass time constant ({min(taus) * 1e6:.1f} to "
+        f"{max(taus) * 1e6:.1f} us over the corners). The echo gain rejects this tail, but the ADC sees it.",
+        f"The echo train is a single run, so it keeps the earlier definitions. Each echo's gain is demodulated "
+        f"over six periods from 1.5 us after its start. The recovery is the time from the burst's end until the "
+        f"differential output stays below {RECOVERY_OUTPUT * 1e3:.0f} mV, the output of a "
+        f"{ECHO_PINS * 1e3:.0f} mV echo at the nominal 20 dB, up to the start of the burst's echo. The ring-down "
+        f"and the overload tail are read in the same way up to the echo's start.",
         f"The model is taken as checked where its echo gain is within {model_gain['max']:g} dB of the "
         f"transistors' (the limit of the model_gain row) and its recovery within "
-        f"{RECOVERY_AGREEMENT * 1e6:.1f} us. Every echo gain is held to the main row ({main['min']:g} to "
-        f"{main['max']:g} dB), and a burst after which the output has not recovered by the start of its echo is "
-        f"a failure.",
+        f"{RECOVERY_AGREEMENT * 1e6:.1f} us, one step of the gain track and, for the train's level crossings, "
+        f"one carrier period. Every echo gain is held to the main row ({main['min']:g} to {main['max']:g} dB). "
+        f"An echo gain that is not back within {TOLERANCE_DB:g} dB by the end of the echo bench's record, or a "
+        f"train burst after which the output has not recovered by the start of its echo, is a failure. The echo "
+        f"bench's post script reads the same raw files, and its printed gain_db and recovery_us must equal this "
+        f"record's to within {DECK_AGREEMENT_DB:g} dB and {POST_AGREEMENT_US:g} us.",
     ]
 
     # echo bench
-    burst, echo = echo_stimulus.bursts()[0], echo_stimulus.echoes()[0]
     tags = sorted({run.tag for run in echo_runs.values()})
+    times = [run.seconds for run in echo_runs.values() if run.seconds]
+    took = (f" A corner took {min(times) / 60:.0f} to {max(times) / 60:.0f} minutes on {ECHO_CORES} cores for "
+            f"the bench's five runs, the default run (connection 0) and each connection from 0 to 3 again."
+            if times else "")
     parts += [
         heading("Echo bench at the corners", "-"),
         f"The echo bench (benches/echo.sp) puts a {burst.level:.1f} V peak differential burst at the pins from "
-        f"{burst.start * 1e6:g} to {burst.end * 1e6:g} us and a {echo.level * 1e3:g} mV echo from "
-        f"{echo.start * 1e6:g} us, in a {echo_stimulus.stop * 1e6:g} us record. The extracted figures come from "
+        f"{burst.start * 1e6:g} to {burst.end * 1e6:g} us and, in its second run, a {echo.level * 1e3:g} mV echo "
+        f"from the burst's end to the end of the {echo_stimulus.stop * 1e6:g} us record. The bench runs four "
+        f"transducer connections. This record takes the balanced one (connection 0, the transducer floating "
+        f"between the pins), which is the one the differential model describes. The extracted figures come from "
         f"``signoff sim {CONFIG} echo --corner CORNER`` ({', '.join(tags) or 'not run'}), the model figures from "
-        f"the time-domain model at the same corner on the same stimulus.",
+        f"the time-domain model at the same corner on the same stimulus.{took}",
     ]
     gains, recoveries = [], []
     for corner, m in model.items():
         mine = m.echo[0]
         run = echo_runs.get(corner)
-        theirs = run.figures[0] if run else None
+        theirs = run.figures[0] if run and run.figures else None
         gains.append([corner, f"{mine.gain_db:.3f}", f"{theirs.gain_db:.3f}" if theirs else "not run",
                       signed(mine.gain_db - theirs.gain_db) if theirs else "–",
-                      f"{m.echo_pin_peak:.3f}", f"{run.printed['burst_pin_v']:.3f}" if run else "not run"])
-        recoveries.append([corner, us(mine.recovery), us(theirs.recovery) if theirs else "not run",
+                      f"{m.burst_peak:.3f}", f"{run.printed['burst_pin_v']:.3f}" if theirs else "not run"])
+        recoveries.append([corner, us(mine.recovery, NOT_RECOVERED),
+                           us(theirs.recovery, NOT_RECOVERED) if theirs else "not run",
                            difference_us(mine.recovery, theirs.recovery) if theirs else "–",
-                           us(mine.ring), us(theirs.ring) if theirs else "not run",
-                           difference_us(mine.recovery, mine.ring),
-                           difference_us(theirs.recovery, theirs.ring) if theirs else "–", us(mine.overload)])
+                           us(mine.ring, NOT_RECOVERED), us(theirs.ring, NOT_RECOVERED) if theirs else "not run",
+                           us(mine.overload, NOT_RECOVERED)])
+    measured = {corner: run for corner, run in echo_runs.items() if run.figures and corner in model}
+    headers, rows = track_rows(model, measured)
     parts += [
         table(["corner", "echo gain model dB", "echo gain extracted dB", "difference dB", "burst peak model V",
                "burst peak extracted V"], gains),
-        "The burst peak is the largest differential pin voltage during the burst. It exceeds 1.0 V because the "
-        "calibration holds for the steady state and the transducer's resonance overshoots as it builds up. The "
-        "model's peak is about 0.5 % below the transistors' although the 2 MHz transfer to the pins agrees to "
-        "four digits, so the difference arises while the output is clipped. Then the gates swing and the core's "
-        "gate capacitance leaves its small-signal value, which the model holds fixed. That is the likely cause, "
-        "not one isolated by a run.",
+        peak_note(model, measured),
         table(["corner", "recovery model us", "recovery extracted us", "difference us", "ring-down model us",
-               "ring-down extracted us", "LNA's part model us", "LNA's part extracted us", "overload tail model us"],
-              recoveries),
-        lna_part_note(echo_runs, echo_stimulus.carrier),
-        DIFFERENCES,
-        table(["corner", "slew model V/us", "slew extracted V/us"] + WINDOWS,
-              [[corner, f"{slew(m.echo_record, burst.start, burst.end) / 1e6:.0f}",
-                f"{slew(echo_runs[corner].record, burst.start, burst.end) / 1e6:.0f}"]
-               + [mv(value) for value in waveform_differences(m.echo_record, echo_runs[corner].record, burst,
-                                                               echo, echo_runs[corner].figures[0].recovery)]
-               for corner, m in model.items() if corner in echo_runs]),
+               "ring-down extracted us", "overload tail model us"], recoveries),
+        "The echo gain against the delay after the burst's end, in dB, from the gain track of each run (the delay "
+        "is the end of each window of two periods):",
+        table(headers, rows),
+        differences_note(model, measured, burst),
+        table(["corner", "slew model V/us", "slew extracted V/us"] + BENCH_WINDOWS,
+              [[corner, f"{slew(model[corner].echo_record, burst.start, burst.end) / 1e6:.0f}",
+                f"{slew(run.record, burst.start, burst.end) / 1e6:.0f}"]
+               + [mv(value) for value in bench_differences(model[corner], run, burst)]
+               for corner, run in measured.items()]),
     ]
 
     # echo trains with the model
@@ -427,7 +583,8 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
         f"differential at the pins, each {(bursts[0].end - bursts[0].start) * 1e6:g} us long and "
         f"{(bursts[1].start - bursts[0].start) * 1e6:g} us apart, over {train_stimulus.stop * 1e3:g} ms. Each burst "
         f"is followed by an echo of its own delay and size, so the record shows the recovery against the time to "
-        f"the echo and the gain over 40 dB of echo level. The first burst and its echo are those of the echo bench.",
+        f"the echo and the gain over 40 dB of echo level. The bursts are those of the echo bench, and each echo "
+        f"is a {(echoes[0].end - echoes[0].start) * 1e6:g} us tone of its own.",
         table(["burst", "burst start us", "echo start us", "echo after the burst's end us", "echo at the pins mV"],
               [[k + 1, f"{b.start * 1e6:g}", f"{e.start * 1e6:g}", f"{(e.start - b.end) * 1e6:g}",
                 f"{e.level * 1e3:g}"] for k, (b, e) in enumerate(zip(bursts, echoes))]),
@@ -435,7 +592,7 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
         f"record takes {max(m.train_seconds for m in model.values()):.1f} s or less on one core.",
     ]
     for name, key, fmt in (("Echo gain in dB (model)", "gain_db", lambda v: f"{v:.3f}"),
-                           ("Recovery in us (model)", "recovery", us),
+                           (f"Recovery below {RECOVERY_OUTPUT * 1e3:.0f} mV in us (model)", "recovery", us),
                            ("Overload tail in us (model)", "overload", us)):
         parts += [f"**{name}**",
                   table(["burst"] + list(model), [[k + 1] + [fmt(getattr(m.train[k], key)) for m in model.values()]
@@ -471,16 +628,17 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
             recoveries.append([k, f"{(echoes[k - 1].start - bursts[k - 1].end) * 1e6:g}", us(mine.recovery),
                                us(theirs.recovery), difference_us(mine.recovery, theirs.recovery),
                                us(mine.ring), us(theirs.ring)])
-        differences = [[k + 1] + [mv(value) for value in waveform_differences(
-            model[TRAIN_CORNER].train_record, train_run.record, b, e, figures.recovery)]
+        differences = [[k + 1] + [mv(value) for value in largest_differences(
+            model[TRAIN_CORNER].train_record, train_run.record, train_windows(b, e, figures.recovery))]
             for k, (b, e, figures) in enumerate(zip(bursts, echoes, train_figures))]
         parts += [
             table(["burst", "echo mV", "echo gain model dB", "echo gain extracted dB", "difference dB"], gains),
             table(["burst", "echo after us", "recovery model us", "recovery extracted us", "difference us",
                    "ring-down model us", "ring-down extracted us"], recoveries),
             compression_note(model[TRAIN_CORNER].path.lna, echoes, train_figures),
-            "The largest differences of the two output waveforms, in mV, in the same windows as for the echo bench:",
-            table(["burst"] + WINDOWS, differences),
+            "The largest differences of the two output waveforms, model less extracted, in mV, in the burst, from "
+            "its end to the extracted recovery, from there to the echo's start, and in the echo:",
+            table(["burst"] + TRAIN_WINDOWS, differences),
         ]
         if plotted:
             parts += [f"The plot shows the differential output of both records over the whole train and, zoomed, "
@@ -491,9 +649,9 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
     if failures:
         parts += ["\n".join(f"- {failure}" for failure in failures)]
     else:
-        parts += ["None. Every run above ran and was read, every echo gain is within the main row, every burst "
-                  "recovered before its echo, and the model agrees with the transistors within the tolerances "
-                  "stated under Figures."]
+        parts += ["None. Every run above ran and was read, every echo gain is within the main row, the echo "
+                  "bench's echo gain came back within its record and every train burst recovered before its echo, "
+                  "and the model agrees with the transistors within the tolerances stated under Figures."]
     DOC.write_text("\n\n".join(parts) + "\n")
 
 
@@ -565,6 +723,12 @@ def write_summary(model, echo_runs, train_figures, failures):
         "corners": {corner: {"model_echo": burst(m.echo), "model_train": burst(m.train),
                              "extracted_echo": burst(echo_runs[corner].figures) if corner in echo_runs else None}
                     for corner, m in model.items()},
+        "meaning": {
+            "echo": f"connection 0; recovery is the time after the burst's end until the echo gain stays within "
+                    f"{TOLERANCE_DB:g} dB of its settled value, from a burst-only and a burst-with-echo run",
+            "train": f"recovery is the time after the burst's end until the output stays below "
+                     f"{RECOVERY_OUTPUT * 1e3:.0f} mV, up to the echo's start",
+        },
         "train_corner": TRAIN_CORNER,
         "extracted_train": burst(train_figures) if train_figures else None,
         "failures": failures,
@@ -596,28 +760,35 @@ def main():
     if missing:
         sys.exit(f"echo_records: no model run for {', '.join(missing)} in {args.models}; run `make models`")
 
-    # the long transistor train runs beside everything else, one ngspice each
+    # the long transistor train runs beside everything else, one ngspice
     train_out = args.runs / TRAIN_CORNER
+    sims = args.runs / "sims"
     train_sim = None
     if not args.reuse:
         shutil.rmtree(args.runs, ignore_errors=True)
-        train_sim = start_sim("echo_train", TRAIN_CORNER, train_out)
+        train_sim = start_sim("echo_train", TRAIN_CORNER, train_out, sims, 1)
 
     model, echo_runs = {}, {}
+    release = echo_stimulus.bursts()[0].end
+    echo_raws, echo_logs = ("echo_burst.raw", "echo.raw"), ("run.log", "post.log")
     for corner in CORNERS:
         out = args.runs / corner
         try:
             model[corner] = model_corner(corner, args.models, args.runs, echo_stimulus, train_stimulus)
-        except ModelError as error:
+        except (ModelError, RecordError) as error:
             failures.append(f"model at {corner}: {error}")
         try:
             if args.reuse:
-                run = collect("echo", corner, out, "echo.raw")
+                run = collect("echo", corner, out, echo_raws, echo_logs)
             else:
-                run = finish_sim("echo", corner, out, *start_sim("echo", corner, out), "echo.raw")
-            run.record = read_record(run)
-            run.figures = record_figures(echo_stimulus, run.record)
+                started = start_sim("echo", corner, out, sims, ECHO_CORES)
+                run = finish_sim("echo", corner, out, sims, echo_raws, echo_logs, *started)
+            run.burst_record = read_record(run.raws["echo_burst.raw"])
+            run.record = read_record(run.raws["echo.raw"])
+            run.track = echo_track(run.burst_record, run.record, release, echo_stimulus.carrier)
+            run.figures = [bench_figures(run.burst_record, run.track, release)]
             echo_runs[corner] = run
+            check_post(run)
         except (RecordError, ModelError) as error:
             failures.append(f"echo bench at {corner}: {error}")
         print(f"echo_records: {corner} done", flush=True)
@@ -625,10 +796,11 @@ def main():
     train_run, train_figures, transistor_train = None, None, None
     try:
         if args.reuse:
-            train_run = collect("echo_train", TRAIN_CORNER, train_out, "echo_train.raw")
+            train_run = collect("echo_train", TRAIN_CORNER, train_out, ("echo_train.raw",), ("run.log",))
         else:
-            train_run = finish_sim("echo_train", TRAIN_CORNER, train_out, *train_sim, "echo_train.raw")
-        transistor_train = train_run.record = read_record(train_run)
+            train_run = finish_sim("echo_train", TRAIN_CORNER, train_out, sims, ("echo_train.raw",), ("run.log",),
+                                   *train_sim)
+        transistor_train = train_run.record = read_record(train_run.raws["echo_train.raw"])
         train_figures = record_figures(train_stimulus, transistor_train)
         for k, figures in enumerate(train_figures, start=1):
             printed = train_run.printed.get(f"echo_gain_db_{k}")
@@ -642,32 +814,34 @@ def main():
         train_run = None
 
     # misses
-    def judge(where, figures, extracted=None):
+    def judge(where, figures, extracted, unrecovered):
         for k, (f, x) in enumerate(zip(figures, extracted or [None] * len(figures)), start=1):
             burst = f"{where}, burst {k}" if len(figures) > 1 else where
             if not main_row["min"] <= f.gain_db <= main_row["max"]:
                 failures.append(f"{burst}: echo gain {f.gain_db:.3f} dB is outside the main row")
             if f.recovery is None:
-                failures.append(f"{burst}: the output has not recovered below {RECOVERY_OUTPUT * 1e3:.0f} mV "
-                                f"by the start of the echo")
+                failures.append(f"{burst}: {unrecovered}")
             if x is None:
                 continue
             if abs(f.gain_db - x.gain_db) > model_gain["max"]:
                 failures.append(f"{burst}: the model's echo gain is {f.gain_db - x.gain_db:+.3f} dB off the "
                                 f"transistors'")
-            if f.recovery is not None and x.recovery is not None and abs(f.recovery - x.recovery) > RECOVERY_AGREEMENT:
+            if (f.recovery is not None and x.recovery is not None
+                    and abs(f.recovery - x.recovery) > RECOVERY_AGREEMENT + 1e-12):
                 failures.append(f"{burst}: the model's recovery is {(f.recovery - x.recovery) * 1e6:+.2f} us off "
                                 f"the transistors'")
 
+    bench_miss = f"the echo gain is not back within {TOLERANCE_DB:g} dB of its settled value by the end of the record"
+    train_miss = f"the output has not recovered below {RECOVERY_OUTPUT * 1e3:.0f} mV by the start of the echo"
     for corner, run in echo_runs.items():
-        judge(f"echo bench at {corner} (extracted)", run.figures)
+        judge(f"echo bench at {corner} (extracted)", run.figures, None, bench_miss)
     for corner, m in model.items():
         run = echo_runs.get(corner)
-        judge(f"echo bench at {corner} (model)", m.echo, run.figures if run else None)
+        judge(f"echo bench at {corner} (model)", m.echo, run.figures if run else None, bench_miss)
         judge(f"echo train at {corner} (model)", m.train,
-              train_figures if corner == TRAIN_CORNER and train_figures else None)
+              train_figures if corner == TRAIN_CORNER and train_figures else None, train_miss)
     if train_figures:
-        judge(f"echo train at {TRAIN_CORNER} (extracted)", train_figures)
+        judge(f"echo train at {TRAIN_CORNER} (extracted)", train_figures, None, train_miss)
 
     plotted = None
     if transistor_train is not None and TRAIN_CORNER in model:

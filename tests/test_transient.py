@@ -148,6 +148,15 @@ def test_stimulus_of_the_echo_deck():
     assert stimulus.envelope(np.array([2e-6, 27e-6, 40e-6])) == pytest.approx([1.0, 2e-3, 0.0])
 
 
+def test_echo_deck_without_its_echo():
+    stimulus = Stimulus.from_deck(ROOT / "benches" / "echo.sp")
+    quiet = stimulus.without_echo()
+    assert quiet.echoes() == []
+    assert quiet.bursts() == stimulus.bursts()
+    assert quiet.envelope(np.array([2e-6, 27e-6])) == pytest.approx([1.0, 0.0])
+    assert stimulus.echoes()[0].level == pytest.approx(2e-3)
+
+
 def test_stimulus_of_the_echo_train():
     stimulus = Stimulus.from_deck(ROOT / "benches" / "echo_train.sp")
     bursts, echoes = stimulus.bursts(), stimulus.echoes()

@@ -155,6 +155,10 @@ class Stimulus:
                 start = None
         return pulses
 
+    def without_echo(self):
+        """The same stimulus with the echo level at zero, the first run of the echo bench."""
+        return dataclasses.replace(self, echo_level=np.zeros_like(self.echo_level))
+
     def bursts(self):
         return self._pulses(self.burst_time, self.burst_level)
 

@@ -82,7 +82,7 @@ noise_band misses its 10 nV/rtHz limit at fast_hot and stands in `signoff/pendin
 
 signoff also applies three planted faults, each a patch in `tests/faults/` applied to a copy: cmfb_tail_halved (the CMFB tail at half width, caught on startup) and cin_unit_missing (nine Cin units a side, caught on gain_2mhz) in titlna, and sense_end_open (a sense resistor end left open in the layout, caught by LVS) in core.
 
-`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget and the offset spread. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`); it was made before the transducer connections, the gate clamp and the node-x change, and has not been run again, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
+`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget and the offset spread. It still describes the circuit before the transducer connections, because `make datasheet` stops while the echo record lists a failure (doc/echo_records.rst), and stands in `signoff/pending`. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`); it was made before the transducer connections, the gate clamp and the node-x change, and has not been run again, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
 
 ![echo at tt](doc/echo_tt.png)
 
@@ -101,4 +101,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone with an empty HOME took 18 minutes here, with other simulations sharing the machine. core ends SIGNOFF PASS and titlna SIGNOFF OPEN, with noise_band open in `signoff/pending`: the highest input noise density from 0.5 to 5 MHz reads 11.23 nV/rtHz at fast_hot against 10 (doc/design_notes.rst, In-band noise). The pending list also holds the headroom of the head and the CMFB tails at slow_cold, which no row judges (doc/op_table.rst). The long records are make targets outside CI: `make echo-records` takes about 20 minutes, `make dynamic-range` about 35 and `make model-fault` about 10, each with `make models` (about 8).
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone with an empty HOME took 18 minutes here, with other simulations sharing the machine. core ends SIGNOFF PASS and titlna SIGNOFF OPEN, with noise_band open in `signoff/pending`: the highest input noise density from 0.5 to 5 MHz reads 11.23 nV/rtHz at fast_hot against 10 (doc/design_notes.rst, In-band noise). The pending list also holds the headroom of the head and the CMFB tails at slow_cold, which no row judges (doc/op_table.rst). The pending list also holds the datasheet (below). The long records are make targets outside CI: `make echo-records` took 28 minutes and `make dynamic-range` 44 on four cores, each with its own `make models` (12 minutes). `make model-fault` (about 10 minutes) was made on the circuit before the transducer connections and has not been run again.
