@@ -44,7 +44,7 @@ xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
 
 * feedback diodes across Rf, off at the signal swing
 * After a driven burst the clamp leaves charge on the gates that Rf alone takes 40 us to return. These pull each
-* gate back to its output within a few us. Long and narrow, so their leakage at fast_hot stays a few nA (THD -58 dBc).
+* gate back to its output within a few us. Long and narrow, so their leakage at fast_hot stays small (thd bench, fast_hot: -55.5 dBc, -66.0 without them).
 xdp1 gp gp outp vss sg13_lv_nmos w=0.5u l=4u ng=1
 xdp2 outp outp gp vss sg13_lv_nmos w=0.5u l=4u ng=1
 xdn1 gn gn outn vss sg13_lv_nmos w=0.5u l=4u ng=1
