@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Echo gain, its recovery after the burst, the burst at the pins and the largest device voltage of the echo run."""
+"""Echo gain, its recovery after the burst, the output baseline, the burst at the pins, the pad current and the largest device voltage."""
 
 import argparse
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure import MeasurementError  # noqa: E402
-from titlna.measure.echo import echo_difference, gain_db, gain_track, recovery_time  # noqa: E402
+from titlna.measure.echo import baseline, echo_difference, gain_db, gain_track, recovery_time  # noqa: E402
 from titlna.measure.netlist import devices_under  # noqa: E402
 from titlna.measure.post import run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
@@ -21,9 +21,12 @@ STEP = 1e-9
 TOLERANCE_DB = 0.5
 
 
-def record(path, deck):
-    vectors = read_raw(path, require=("time", "vod", "vid"), newer_than=deck)
-    return vectors["time"], vectors["vod"], vectors["vid"]
+BASELINE_DELAY = 10e-6
+
+
+def record(path, deck, extra=()):
+    vectors = read_raw(path, require=("time", "vod", "vid") + tuple(extra), newer_than=deck)
+    return (vectors["time"], vectors["vod"], vectors["vid"]) + tuple(vectors[name] for name in extra)
 
 
 def measure(run_dir, args):
@@ -34,16 +37,25 @@ def measure(run_dir, args):
             raise MeasurementError(f"{path}: no such file")
 
     # echo through the recovering amplifier
-    burst = record(run_dir / args.burst_raw, deck)
+    burst = record(run_dir / args.burst_raw, deck, ("i(ipadp)", "i(ipadn)"))  # ngspice names a current vector i(...)
     echo = record(run_dir / args.raw, deck)
-    grid, vod, vid = echo_difference(burst, echo, STEP)
+    grid, vod, vid = echo_difference(burst[:3], echo, STEP)
     settled = gain_db(grid, vod, vid, FREQUENCY, *args.settled)
     ends, gains = gain_track(grid, vod, vid, FREQUENCY, args.release, args.settled[1])
-    recovery = recovery_time(ends, gains, settled, TOLERANCE_DB, args.release)
+    if abs(gains[-1] - settled) > TOLERANCE_DB:
+        # never back within the tolerance: the whole track, which fails any row on recovery
+        recovery = float(ends[-1] - args.release)
+    else:
+        recovery = recovery_time(ends, gains, settled, TOLERANCE_DB, args.release)
 
-    # burst at the pins, before the release
+    # baseline of the burst-only output, from 10 us after release to the end of the record
+    offset, offset_at = baseline(burst[0], burst[1], FREQUENCY, args.release + BASELINE_DELAY, burst[0][-1], STEP)
+
+    # burst at the pins up to release, and over the whole record
     during = echo[0] <= args.release
     burst_pins = float(np.max(np.abs(echo[2][during])))
+    pins_peak = float(np.max(np.abs(echo[2])))
+    pad = float(max(np.max(np.abs(burst[3])), np.max(np.abs(burst[4]))))
 
     devices = devices_under([cells.read_text()], deck.read_text(), args.instance)
     nodes = read_raw(run_dir / args.nodes_raw, require=("time",), newer_than=deck)
@@ -52,11 +64,14 @@ def measure(run_dir, args):
     figures = {
         "gain_db": settled,
         "recovery_us": recovery * 1e6,
+        "baseline_mv": abs(offset) * 1e3,
         "burst_pin_v": burst_pins,
+        "pin_peak_v": pins_peak,
+        "pad_current_ma": pad * 1e3,
         "gate_stress_v": stress.volts,
         "gate_stress_devices": len(devices),
     }
-    return figures, stress, ends, gains
+    return figures, stress, ends, gains, (offset, offset_at)
 
 
 def main():
@@ -72,7 +87,7 @@ def main():
 
     folder = run_folder("echo_post")
     try:
-        figures, stress, ends, gains = measure(folder, args)
+        figures, stress, ends, gains, (offset, offset_at) = measure(folder, args)
     except MeasurementError as error:
         sys.exit(f"echo_post: {error}")
 
@@ -80,6 +95,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"# gate_stress_v is set by {stress.device} {stress.pair[0]}-{stress.pair[1]} "
           f"({stress.nets[0]} to {stress.nets[1]}) at {stress.time * 1e6:.3f} us")
+    print(f"# baseline_mv is the period mean of {offset * 1e3:+.3f} mV ending at {offset_at * 1e6:.3f} us")
     print("# echo gain against the delay after the burst, windows of two periods (us, dB)")
     for end, gain in zip(ends, gains):
         print(f"# {(end - args.release) * 1e6:6.2f} {gain:8.3f}")

@@ -13,6 +13,14 @@ rm inp m1 200 noisy={rm_noisy}
 lm m1 m2 127u
 cm m2 m3 49.7p
 
+* pad protection of each pin, as on the chip; the 0 V sources read the pad current
+vpadp inp padp dc 0
+vpadn inn padn dc 0
+xpadph vdd padp 0 diodevdd_2kv
+xpadpl vdd padp 0 diodevss_2kv
+xpadnh vdd padn 0 diodevdd_2kv
+xpadnl vdd padn 0 diodevss_2kv
+
 * ADC sampling load, 2 pF cap_cmim each output
 xclp outp 0 cap_cmim w=36.51u l=36.51u
 xcln outn 0 cap_cmim w=36.51u l=36.51u

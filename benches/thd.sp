@@ -1,4 +1,4 @@
-* titlna thd: 1 MHz tone at 420 mVpp differential output
+* titlna thd: 1 MHz tone, then 0.5 MHz, each at 420 mVpp differential output
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -7,7 +7,7 @@ vsup sup 0 dc {vdd}
 .param out_peak=0.21
 .csparam out_peak={out_peak}
 iref vdd irefpin dc 10u
-xlna inp inn outp outn irefpin vdd 0 lna
+xlna inp inn outp outn 0 irefpin vdd 0 lna
 
 * transducer source, the tone
 vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
@@ -34,5 +34,15 @@ let cmoff = (v(outp)+v(outn))/2-v(xlna.xcore.vtrip)
 meas tran cm_offset avg cmoff from=22u to=30u
 let cm_offset_mv = cm_offset*1e3
 echo "cm_offset_mv = $&cm_offset_mv"
+
+* the same output at 0.5 MHz, where a leak across Rf weighs most; eight periods, 500 points each at most
+ac lin 1 0.5e6 0.5e6
+let vpeak2 = out_peak/mag(v(outp)-v(outn))
+let vpk2 = vpeak2
+alter @vtx[sin] = [ 0 $&vpk2 0.5e6 ]
+tran 4n 38u 21.5u
+let vod = v(outp)-v(outn)
+let vid = v(inp)-v(inn)
+write thd_500k.raw vod vid
 .endc
 .end

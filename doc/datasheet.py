@@ -55,6 +55,23 @@ def samples(bench, corner, log, name):
     return [printed(path / log, (name,))[name] for path in folders]
 
 
+def echo_figure(corner, connection, name):
+    """A figure that the echo bench's post script printed for one corner and connection of the signoff run."""
+    return printed(SPEC / "echo" / f"{corner}_connection_{connection}" / "post.log", (name,))[name]
+
+
+def pad_note():
+    currents = {corner: echo_figure(corner, 1, "pad_current_ma") for corner in CORNERS}
+    worst = max(currents, key=currents.get)
+    return (f"{currents[worst]:.2f} mA peak at {worst} and {min(currents.values()):.2f} mA at "
+            f"{min(currents, key=currents.get)} (echo bench, connection 1, {RUN}, {TAG})")
+
+
+def pins_note():
+    peaks = [echo_figure(corner, k, "pin_peak_v") for corner in CORNERS for k in range(5)]
+    return f"{min(peaks):.3f} to {max(peaks):.3f} V"
+
+
 def limits():
     config = tomllib.loads(Path("signoff/titlna.toml").read_text())
     specs = tomllib.loads(Path(config["include"]).read_text()).get("spec", []) + config.get("spec", [])
@@ -122,9 +139,10 @@ CONDITIONS = {
     "cm_overshoot": "10 mV step of the CM reference",
     "cm_settle": "to 1 %, 10 mV step of the CM reference",
     "power": "idle, tt, 1.2 V, 27 C",
-    "gate_stress": "largest terminal-pair voltage of any MOS, 1.0 V burst, each transducer connection",
-    "burst": "burst at the pins in the echo bench, each transducer connection",
-    "recovery": "echo gain within 0.5 dB after a square driver is released",
+    "gate_stress": "largest terminal-pair voltage of any MOS, 1.0 V burst, connections 0 to 4 (4: blank held low)",
+    "burst": "burst at the pins up to the burst's end in the echo bench, connections 0 to 4",
+    "recovery": "echo gain within 0.5 dB after a square driver's last edge, damped and blanked",
+    "baseline": "output's one-period mean from 10 us after a driver's last edge, burst only",
     "psrr_1mhz_margin": "as psrr_1mhz, every one of 30 samples a corner",
     "noise_band": "highest density from 0.5 to 5 MHz, referred to the pins",
     "model_gain": "model against transistors, 2 MHz",
@@ -224,9 +242,9 @@ def noise_budget(lnas):
 def distortion_budget(lnas):
     rows = []
     for corner, lna in lnas.items():
-        nominal = printed(SPEC / "thd" / corner / "post.log", ("thd_dbc", "hd2_dbc", "hd3_dbc"))
+        nominal = printed(SPEC / "thd" / corner / "post.log", ("thd_dbc", "hd2_dbc", "hd3_dbc", "thd_500k_dbc"))
         row = [corner, f"{lna.hd_dbc(0.2, 2):.1f}", f"{nominal['hd2_dbc']:.1f}", f"{lna.hd_dbc(0.2, 3):.1f}",
-               f"{nominal['hd3_dbc']:.1f}"]
+               f"{nominal['hd3_dbc']:.1f}", f"{nominal['thd_dbc']:.1f}", f"{nominal['thd_500k_dbc']:.1f}"]
         found = sorted(SPEC.glob(f"thd/{corner}_sample_*"))
         if found:
             hd2 = [printed(path / "post.log", ("hd2_dbc",))["hd2_dbc"] for path in found]
@@ -235,7 +253,7 @@ def distortion_budget(lnas):
             row.append("not run at this corner")
         rows.append(row)
     return table(["corner", "HD2 model dBc", "HD2 thd bench dBc", "HD3 model dBc", "HD3 thd bench dBc",
-                  "HD2 over mismatch dBc"], rows)
+                  "THD thd bench dBc", "THD at 0.5 MHz thd bench dBc", "HD2 over mismatch dBc"], rows)
 
 
 def supply_budget(lnas, values):
@@ -261,35 +279,68 @@ def area():
     return figures["core.area_um2"]
 
 
+# misses that a record lists, printed in the sheet as they stand in the record
+LISTED_MISSES = {}
+
+
 def record(name):
     path = RECORDS / f"{name}.json"
     if not path.is_file():
         fail(f"{path} is missing; run `make {name.replace('_', '-')}` first")
     summary = json.loads(path.read_text())
-    if summary.get("failures"):
-        fail(f"{path} lists failures: {'; '.join(summary['failures'])}")
+    failures = summary.get("failures")
+    if not isinstance(failures, list):
+        fail(f"{path} has no list of failures")
+    LISTED_MISSES[name] = failures
     return summary
 
 
+def listed_misses():
+    lines = []
+    for name, failures in LISTED_MISSES.items():
+        document = name.replace("_", " ").capitalize()
+        if not failures:
+            lines.append(f"- {document} (`make {name.replace('_', '-')}`): none listed.")
+        for failure in failures:
+            lines.append(f"- {document} (`make {name.replace('_', '-')}`): {failure}")
+    return "\n".join(lines) + "\n"
+
+
 def span(values, digits, scale=1.0):
+    if not values:
+        return "–"
     low, high = f"{min(values) * scale:.{digits}f}", f"{max(values) * scale:.{digits}f}"
     return low if low == high else f"{low} to {high}"
+
+
+def us_or_miss(value):
+    return "not recovered" if value is None else f"{value * 1e6:.2f}"
 
 
 def echo_table():
     summary = record("echo_records")
     rows = []
     for corner in CORNERS:
-        found = summary["corners"][corner]
-        model, extracted, train = found["model_echo"][0], found["extracted_echo"][0], found["model_train"]
-        rows.append([corner, f"{model['gain_db']:.3f} / {extracted['gain_db']:.3f}",
-                     f"{model['recovery'] * 1e6:.2f} / {extracted['recovery'] * 1e6:.2f}",
-                     f"{extracted['ring'] * 1e6:.2f}",
-                     span([b["gain_db"] for b in train], 3), f"{max(b['recovery'] for b in train) * 1e6:.2f}",
-                     span([b["overload"] for b in train], 1, 1e6)])
+        found = summary["corners"].get(corner)
+        if not found:
+            rows.append([corner] + ["not in the record (listed misses)"] * 6)
+            continue
+        model, train = found["model_echo"][0], found["model_train"]
+        extracted = found["extracted_echo"][0] if found["extracted_echo"] else None
+        recoveries = [b["recovery"] for b in train if b["recovery"] is not None]
+        rows.append([corner, f"{model['gain_db']:.3f} / " + (f"{extracted['gain_db']:.3f}" if extracted else "not run"),
+                     f"{us_or_miss(model['recovery'])} / " + (us_or_miss(extracted["recovery"]) if extracted else "not run"),
+                     us_or_miss(extracted["ring"]) if extracted else "not run",
+                     span([b["gain_db"] for b in train], 3),
+                     f"{max(recoveries) * 1e6:.2f}" if len(recoveries) == len(train) else "not recovered",
+                     span([b["overload"] for b in train if b["overload"] is not None], 1, 1e6)])
     train = summary["extracted_train"]
-    tt = (f"{span([b['gain_db'] for b in train], 3)} dB, recovery at most "
-          f"{max(b['recovery'] for b in train) * 1e6:.2f} us")
+    if train:
+        recoveries = [b["recovery"] for b in train if b["recovery"] is not None]
+        tt = (f"{span([b['gain_db'] for b in train], 3)} dB, recovery at most "
+              + (f"{max(recoveries) * 1e6:.2f} us" if len(recoveries) == len(train) else "not reached after every burst"))
+    else:
+        tt = "no figures, since the run is missing from the record (listed misses)"
     header = ["corner", "echo gain dB model / extracted", "recovery us model / extracted", "pins ring-down us",
               "train echo gain dB (model)", "train recovery us, worst (model)", "overload tail us (model)"]
     return table(header, rows), tt
@@ -332,7 +383,9 @@ Its gain is set by capacitors. The transducer drives two input capacitors Cin of
 {tt.cin * 1e12:.1f} pF (model bench, tt) into the gates of an inverter-based current-mirror OTA with cross-coupled gain
 boost, and 1 pF feedback capacitors Cf return the outputs to the gates. An rhigh resistor
 Rf across each Cf gives the DC path and a high-pass corner near {f_low / 1e3:.0f} kHz
-(model, tt), so the amplifier comes back quickly after each transmit burst. A CMFB holds
+(model, tt), so the amplifier comes back quickly after each transmit burst. While the input
+blank is high, an NMOS switch on each side ties each gate to its output, which empties Cf and
+holds the gates together after the chip has transmitted. A CMFB holds
 the output common mode at the trip point of a replica input inverter, which also sets the
 gates' DC level through Rf. The OTA, CMFB and replica form the drawn core.
 
@@ -348,9 +401,12 @@ Block diagram
 
    transducer -+- inp --|Cin|--+-- gp -->+--------------+ outp -+--> ADC (2 pF)
    (BVD model) |        inbias |  +|Cf|+ | ota          |       |
-               +- inn --|Cin|--+--|Rf  |-| inverters,   | outn -+--> ADC (2 pF)
-                               +-- gn -->| head, boost  |<-- cmc, cmn -- cmfb <-- vtrip <-- replica
+               |               |  +|Rf|+ |              |       |
+               |               |  +-sw-+ |              |       |
+               +- inn --|Cin|--+-- gn -->| inverters,   | outn -+--> ADC (2 pF)
+                          (same network) | head, boost  |<-- cmc, cmn -- cmfb <-- vtrip <-- replica
                                          +--------------+
+     blank --> two inverters --> rst, the gate of each switch sw (gate to output while blank is high)
      iref 10 uA --> bias --> vbhead, vbpc, vbtail
 
 Pins
@@ -359,6 +415,7 @@ Pins
 {table(["pin", "direction", "description"], [
     ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 2 kOhm and 10 pF each (inbias)"],
     ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.41 to 0.51 V over the corners (op table, schematic)"],
+    ["blank", "input", "vdd logic level, high while the chip blanks the receiver after transmit (operating conditions); hold low otherwise"],
     ["iref", "input", "10 uA reference current into the bias generator"],
     ["vdd", "supply", "1.2 V shared with the digital logic"],
     ["vss", "ground", "substrate and ground"],
@@ -372,17 +429,37 @@ Operating conditions
     ["reference current iref", "", "10", "", "uA"],
     ["burst at the pins, differential peak", "", "", "1.0", "V"],
     ["load on each output (cap_cmim)", "", "2", "", "pF"],
+    ["driver's damping after its last edge, both pins low through its 50 Ohm", "4.5", "4.5", "", "us"],
+    ["blank rises, after the driver's last edge", "0.2", "0.2", "", "us"],
+    ["blank falls, at the end of the damping", "", "4.5", "", "us after the last edge"],
+    ["blank edges", "", "5", "", "ns"],
 ])}
+The transducer's arm rings down with a time constant of about 0.93 us while the driver damps
+it, so 4.5 us of damping is five ring-down constants. Blank rises once the pins have settled
+low after the last edge and falls when the damping ends, and never while a driver edge moves
+the pins. Whatever the pins still carry when blank falls is held on Cin and appears ten times
+at the output, decaying with Rf and Cf, so a shorter damping leaves a larger baseline. The
+echo bench applies exactly this timing (row baseline and recovery).
+
 {corners()}
 A burst of 1.0 V peak differential is the largest the pins may carry, however the transducer
-is connected. The echo bench applies it in four ways: the transducer floating between the pins
-(0.5 V on each pin), one transducer terminal on the board's ground (the other pin swings the
-whole 1.0 V), and a square transmit driver of 50 Ohm with 10 ns edges on both pins (full
-bridge) or on inp alone, released with one pin high at the burst's end. In each, no MOS device
-in the amplifier sees more than the gate_stress figure below, and after a driven burst the
-echo gain is back within 0.5 dB within the recovery figure. A diode-connected NMOS pair between
-the gates and a pair of long diodes across each Rf limit the gates during the burst and bring
-them back after it. They conduct only when the loop is overloaded.
+is connected. The echo bench applies it in five ways: the transducer floating between the pins
+(connection 0, 0.5 V on each pin), one transducer terminal on the board's ground (1, the other
+pin swings the whole 1.0 V), a square transmit driver of 50 Ohm with 10 ns edges on both pins
+(2, full bridge) or on inp alone (3), each damping the pins after its last edge as above, and
+the bridge driver with blank held low (4, a sequencing slip of the chip's logic). In each, no
+MOS device in the amplifier, the blank switches and their buffer included, sees more than the
+gate_stress figure below. After a driven burst the echo gain is back within 0.5 dB within the
+recovery figure, and the output's baseline stays within the baseline figure. A diode-connected
+NMOS pair between the gates limits them during any burst, blanked or not. It conducts only when
+the loop is overloaded.
+
+Every bench carries the kit's pad diodes (diodevdd_2kv and diodevss_2kv) on each pin, as on the
+chip. With one transducer terminal on the board's ground the other pin swings below vss, and the
+pad diode to vss carries the negative half of the burst: {pad_note()}. In the other
+connections the pads carry microamperes. The burst row reads the pins up to the burst's end;
+over the whole record, ring-down and damping included, the pins' largest differential is
+{pins_note()} over the corners and connections (pin_peak_v of the echo bench).
 
 Electrical characteristics
 --------------------------
@@ -465,7 +542,8 @@ Distortion
 ~~~~~~~~~~
 
 At 1 MHz, 400 mVpp differential output for the model and 420 mVpp for the thd bench and its
-mismatch samples. HD2 comes from asymmetry, so it is small
+mismatch samples; the thd bench also runs 420 mVpp at 0.5 MHz, where a leak across Rf would
+weigh most. HD2 comes from asymmetry, so it is small
 without mismatch and grows over the mismatch samples. HD3 comes from the output stage's
 headroom and is largest at fast_hot, where the output NMOS has the least vds margin.
 
@@ -520,6 +598,13 @@ where the model misses by more than 3 dB already at the smallest tones, where HD
 (the record gives the span where it does follow).
 
 {range_table()}
+Listed misses
+~~~~~~~~~~~~~
+
+Each miss that a long record lists stands here as the record gives it; a record that lists
+one is still read into the tables above.
+
+{listed_misses()}
 Area
 ----
 

@@ -37,6 +37,8 @@ COMMAND = "make echo-records"
 
 # cores of the echo bench's connections; the train's one ngspice runs beside them
 ECHO_CORES = 3
+# the record takes the balanced transducer, connection 0, and runs the echo bench there alone
+SIM_AT = {"echo": ("connection=0", "_connection_0.0"), "echo_train": None}
 
 # echo bench: the windows of benches/echo_post.py
 SETTLED = (26.5e-6, 29.5e-6)
@@ -110,6 +112,8 @@ def start_sim(bench, corner, out, sims, cores):
     handle = (out / f"{bench}_sim.txt").open("w")
     started = time.monotonic()
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(sims / bench)]
+    if SIM_AT[bench]:
+        command += ["--at", SIM_AT[bench][0]]
     process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
     return process, handle, started
 
@@ -127,7 +131,7 @@ def finish_sim(bench, corner, out, sims, raws, logs, process, handle, started):
 def collect(bench, corner, out, raws, logs, sims=None, seconds=None):
     """Copy what the record needs out of the run folder, which the next sim of the bench empties."""
     if sims is not None:
-        folder = sims / bench / "spec" / bench / corner
+        folder = sims / bench / "spec" / bench / (corner + (SIM_AT[bench][1] if SIM_AT[bench] else ""))
         for name in (*raws, *logs, "run.sp", "cells.spice"):
             if not (folder / name).is_file():
                 raise RecordError(f"{folder / name}: no such file after signoff sim {bench} --corner {corner}")
@@ -530,18 +534,22 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
     # echo bench
     tags = sorted({run.tag for run in echo_runs.values()})
     times = [run.seconds for run in echo_runs.values() if run.seconds]
-    took = (f" A corner took {min(times) / 60:.0f} to {max(times) / 60:.0f} minutes on {ECHO_CORES} cores for "
-            f"the bench's five runs, the default run (connection 0) and each connection from 0 to 3 again."
+    took = (f" A corner took {min(times) / 60:.1f} to {max(times) / 60:.1f} minutes for the one run of "
+            f"connection 0 (``--at {SIM_AT['echo'][0]}``)."
             if times else "")
     parts += [
         heading("Echo bench at the corners", "-"),
         f"The echo bench (benches/echo.sp) puts a {burst.level:.1f} V peak differential burst at the pins from "
         f"{burst.start * 1e6:g} to {burst.end * 1e6:g} us and, in its second run, a {echo.level * 1e3:g} mV echo "
-        f"from the burst's end to the end of the {echo_stimulus.stop * 1e6:g} us record. The bench runs four "
+        f"from the burst's end to the end of the {echo_stimulus.stop * 1e6:g} us record. The bench runs five "
         f"transducer connections. This record takes the balanced one (connection 0, the transducer floating "
-        f"between the pins), which is the one the differential model describes. The extracted figures come from "
-        f"``signoff sim {CONFIG} echo --corner CORNER`` ({', '.join(tags) or 'not run'}), the model figures from "
-        f"the time-domain model at the same corner on the same stimulus.{took}",
+        f"between the pins), which is the one the differential model describes. Blank is high from "
+        f"{echo_stimulus.blank[0] * 1e6:.2f} to {echo_stimulus.blank[1] * 1e6:.2f} us (the middle of its edges), "
+        f"and the model ties each gate to its output through the blank switch's resistance, read by its own "
+        f"block run at each corner, while it is high; the switch's charge injection is not modelled. "
+        f"The extracted figures come from "
+        f"``signoff sim {CONFIG} echo --corner CORNER --at {SIM_AT['echo'][0]}`` ({', '.join(tags) or 'not run'}), "
+        f"the model figures from the time-domain model at the same corner on the same stimulus.{took}",
     ]
     gains, recoveries = [], []
     for corner, m in model.items():
@@ -555,7 +563,7 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
                            us(theirs.recovery, NOT_RECOVERED) if theirs else "not run",
                            difference_us(mine.recovery, theirs.recovery) if theirs else "–",
                            us(mine.ring, NOT_RECOVERED), us(theirs.ring, NOT_RECOVERED) if theirs else "not run",
-                           us(mine.overload, NOT_RECOVERED)])
+                           us(mine.overload, NOT_RECOVERED), f"{m.path.rs / 1e3:.2f}"])
     measured = {corner: run for corner, run in echo_runs.items() if run.figures and corner in model}
     headers, rows = track_rows(model, measured)
     parts += [
@@ -563,7 +571,7 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
                "burst peak extracted V"], gains),
         peak_note(model, measured),
         table(["corner", "recovery model us", "recovery extracted us", "difference us", "ring-down model us",
-               "ring-down extracted us", "overload tail model us"], recoveries),
+               "ring-down extracted us", "overload tail model us", "blank switch Rs kOhm (block run)"], recoveries),
         "The echo gain against the delay after the burst's end, in dB, from the gain track of each run (the delay "
         "is the end of each window of two periods):",
         table(headers, rows),

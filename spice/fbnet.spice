@@ -1,5 +1,5 @@
 * fbnet: capacitive feedback of gain 10 with rhigh DC path
-.subckt fbnet inp inn gp gn outp outn vss
+.subckt fbnet inp inn gp gn outp outn blank vdd vss
 
 * Cin, ten 1 pF units and a trim unit of about 0.46 pF each side
 * The trim centres the gain, which the finite loop gain at 2 MHz holds 0.2 to 0.45 dB below the cap ratio.
@@ -42,13 +42,28 @@ xrfn outn gn vss rhigh w=0.5u l=1360u
 xkp gp gp gn vss sg13_lv_nmos w=5u l=0.13u ng=1
 xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
 
-* feedback diodes across Rf, off at the signal swing
-* After a driven burst the clamp leaves charge on the gates that Rf alone takes 40 us to return. These pull each
-* gate back to its output within a few us. Long and narrow, so their leakage at fast_hot stays small (thd bench, fast_hot: -55.5 dBc, -66.0 without them).
-xdp1 gp gp outp vss sg13_lv_nmos w=0.5u l=4u ng=1
-xdp2 outp outp gp vss sg13_lv_nmos w=0.5u l=4u ng=1
-xdn1 gn gn outn vss sg13_lv_nmos w=0.5u l=4u ng=1
-xdn2 outn outn gn vss sg13_lv_nmos w=0.5u l=4u ng=1
+* blank switches, gate to output while blank is high, so Cf empties and the gates sit together
+* 5/0.13 um settles the 17 pF on each gate (Cin, Cf and the core's gate) well inside the 4.3 us of blank
+* at slow_cold, where vtrip is highest and the gate sees 1.08 V (model block run blank.sp gives Rs).
+* At 10 um the source's jump at turn-on kicked rst over vdd at the fast corners; the kick grows with W squared.
+* Off, the gate sits at 0 V under sources near vtrip, so at fast_hot it leaks far less than Rf carries.
+xsp gp rst outp vss sg13_lv_nmos w=5u l=0.13u ng=1
+xsn gn rst outn vss sg13_lv_nmos w=5u l=0.13u ng=1
+
+* blank buffer, two inverters, so the switches see a clean edge however blank is driven
+* The first is small, so blankb's edge into the second stays slow and kicks rst little through its Cgd.
+xbn1 blankb blank vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbp1 blankb blank vddb vddb sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The second drives both switch gates (about 15 fF) within a few ns.
+xbn2 rst blankb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbp2 rst blankb vddb vddb sg13_lv_pmos w=2u l=0.13u ng=1
+
+* the buffer's supply vddb, 10 kOhm from vdd with a bleed, so every buffer node sits a few mV under vdd
+* At 1.32 V any edge that overshoots vdd by 1 mV passes gate_stress; the bleed, a long diode-connected NMOS of
+* 1 to 2 uA at the fast corners and less when slow, drops 11 to 18 mV there, and 100 fF carry each edge's charge.
+xrvb vdd vddb vss rppd w=0.5u l=19u
+xdvb vddb vddb vss vss sg13_lv_nmos w=0.15u l=20u ng=1
+xcvb vddb vss cap_cmim w=8u l=8u
 
 * estimated wire loads
 cwgp gp vss 10f

@@ -1,9 +1,9 @@
 * lna: titlna top level
-.subckt lna inp inn outp outn iref vdd vss
+.subckt lna inp inn outp outn blank iref vdd vss
 
 * core with the CMFB sense tied to the OTA outputs
 xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd vss core
 xbias iref vbhead vbpc vbtail vdd vss bias
-xfbnet inp inn gp gn outp outn vss fbnet
+xfbnet inp inn gp gn outp outn blank vdd vss fbnet
 xinbias inp inn vss inbias
 .ends lna

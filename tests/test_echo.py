@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from titlna.measure import MeasurementError  # noqa: E402
-from titlna.measure.echo import echo_difference, gain_db, gain_track, on_grid, phasor, recovery_time  # noqa: E402
+from titlna.measure.echo import baseline, echo_difference, gain_db, gain_track, on_grid, phasor, recovery_time  # noqa: E402
 
 F0 = 2e6
 PERIOD = 1 / F0
@@ -221,3 +221,66 @@ def test_recovery_time_still_outside_at_the_end_raises():
         recovery_time([], [], 20.0, 0.5, 5e-6)
     with pytest.raises(MeasurementError, match="non-finite"):
         recovery_time(ends, np.where(ends <= 9e-6, np.nan, 20.0), 20.0, 0.5, 5e-6)
+
+
+# baseline of the output after the burst
+
+
+def decaying_offset(t, size, release=5e-6, tau=4e-6):
+    """A carrier on an offset that decays after release, as the burst-only output after a driven burst."""
+    offset = np.where(t > release, size * np.exp(-(t - release) / tau), size)
+    return sine(t, 0.3) + offset
+
+
+def test_baseline_reads_the_offset_under_the_carrier():
+    t = uneven_time(31e-6)
+    vod = decaying_offset(t, 0.1)
+
+    # the worst window is the first one, from 15 us; its mean is the decay averaged over one period
+    value, end = baseline(t, vod, F0, 15e-6, 31e-6, 1e-9)
+    expected = 0.1 * 4e-6 * F0 * (np.exp(-10e-6 / 4e-6) - np.exp(-10.5e-6 / 4e-6))
+    assert value == pytest.approx(expected, rel=1e-3)
+    assert end == pytest.approx(15.5e-6)
+
+
+def test_baseline_catches_a_factor_two_and_keeps_the_sign():
+    t = uneven_time(31e-6)
+    one, _ = baseline(t, decaying_offset(t, 0.1), F0, 15e-6, 31e-6, 1e-9)
+    two, _ = baseline(t, decaying_offset(t, 0.2), F0, 15e-6, 31e-6, 1e-9)
+    negative, _ = baseline(t, decaying_offset(t, -0.1), F0, 15e-6, 31e-6, 1e-9)
+    assert two == pytest.approx(2 * one, rel=1e-3)
+    assert negative == pytest.approx(-one, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_baseline_takes_the_largest_magnitude_of_either_sign(sign):
+    t = uneven_time(31e-6)
+    # a small offset one way early on, a larger one the other way late in the record
+    late = np.interp(t, [0, 24e-6, 25e-6, 27e-6, 28e-6, 31e-6], [0, 0, 1, 1, 0, 0])
+    early = np.interp(t, [0, 16e-6, 17e-6, 19e-6, 20e-6, 31e-6], [0, 0, 1, 1, 0, 0])
+    vod = sine(t, 0.3) + sign * (0.05 * early - 0.08 * late)
+
+    value, end = baseline(t, vod, F0, 15e-6, 31e-6, 1e-9)
+    assert value == pytest.approx(-sign * 0.08, rel=1e-3)
+    assert 25.5e-6 <= end <= 27e-6
+
+
+def test_baseline_of_a_carrier_alone_is_near_zero():
+    t = uneven_time(31e-6)
+    value, _ = baseline(t, sine(t, 0.5, phase=0.7), F0, 15e-6, 31e-6, 1e-9)
+    assert abs(value) < 1e-5
+
+
+def test_baseline_of_bad_input_raises():
+    t = uneven_time(31e-6)
+    vod = sine(t, 0.3)
+    with pytest.raises(MeasurementError, match="shorter than one period"):
+        baseline(t, vod, F0, 15e-6, 15.2e-6, 1e-9)
+    with pytest.raises(MeasurementError, match="does not divide"):
+        baseline(t, vod, F0, 15e-6, 31e-6, 1e-7)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        baseline(t, vod, F0, 15e-6, 40e-6, 1e-9)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        baseline(t, np.where(t > 20e-6, np.nan, vod), F0, 15e-6, 31e-6, 1e-9)
+    with pytest.raises(MeasurementError, match="equal"):
+        baseline(t, vod[:-1], F0, 15e-6, 31e-6, 1e-9)

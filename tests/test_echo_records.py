@@ -86,7 +86,7 @@ def test_model_measured_like_the_bench():
     stimulus = Stimulus.from_deck(ROOT / "benches" / "echo.sp")
     quiet = stimulus.without_echo()
     figures = {}
-    for name, path in (("linear", make_path(clip=None)), ("clipped", make_path())):
+    for name, path in (("linear", make_path(clip=None, rs=5e3)), ("clipped", make_path(rs=5e3))):
         burst = path.simulate(quiet)[:3]
         echo = path.simulate(stimulus)[:3]
         track = er.echo_track(burst, echo, RELEASE, stimulus.carrier)
@@ -94,18 +94,34 @@ def test_model_measured_like_the_bench():
         figures[name] = er.bench_figures(burst, track, RELEASE, linear)
         assert figures[name].gain_db == pytest.approx(float(path.lna.gain_db(2e6)), abs=0.01)
 
-    # the linear path passes the echo at once; the clip holds it back by a few us
-    assert figures["linear"].recovery == pytest.approx(1e-6)
+    # blank holds the gates to the outputs until 4.5 us after the release, so with or without the clip
+    # the echo gain is back in the first whole window after it, 5 us after the release
+    assert figures["linear"].recovery == pytest.approx(5e-6)
+    assert figures["clipped"].recovery == pytest.approx(5e-6)
     assert figures["linear"].overload == 0.0
-    assert 1.5e-6 <= figures["clipped"].recovery <= 6e-6
-    assert figures["clipped"].overload > figures["clipped"].recovery
     assert figures["clipped"].ring == pytest.approx(figures["linear"].ring, abs=0.05e-6)
+
+
+def test_blank_empties_cf_after_the_clip():
+    # without blank the charge the clip leaves on Cf decays with Rf Cf; blank empties it, so the
+    # clipped output rejoins the unclipped one far sooner
+    stimulus = Stimulus.from_deck(ROOT / "benches" / "echo.sp")
+    tails = {}
+    for name, st in (("blank", stimulus), ("no blank", dataclasses.replace(stimulus, blank=()))):
+        path = make_path(rs=5e3)
+        quiet = st.without_echo()
+        burst = path.simulate(quiet)[:3]
+        track = er.echo_track(burst, path.simulate(st)[:3], RELEASE, st.carrier)
+        linear = dataclasses.replace(path, clip=None).simulate(quiet)[2]
+        tails[name] = er.bench_figures(burst, track, RELEASE, linear).overload
+    assert tails["no blank"] > 3 * tails["blank"]
 
 
 # transistor runs
 
 def bench_folder(sims, corner="tt"):
-    folder = sims / "echo" / "spec" / "echo" / corner
+    # signoff sim ... --at connection=0 names the folder after the corner and the connection
+    folder = sims / "echo" / "spec" / "echo" / f"{corner}_connection_0.0"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("* deck\n")
     (folder / "cells.spice").write_text("* The cells of bench echo\n* core, extracted by Magic\n* bias\n")

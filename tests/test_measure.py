@@ -29,11 +29,11 @@ ROOM = 300.15
 def simulated(tmp_path_factory):
     """Folder with tone.raw and rc_ac.raw, made by ngspice from the decks in tests/cases."""
     folder = tmp_path_factory.mktemp("raw")
-    for deck in ("tone.cir", "rc_ac.cir"):
+    for deck in ("tone.cir", "tone_500k.cir", "rc_ac.cir"):
         (folder / deck).write_text((CASES / deck).read_text())
         run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
         assert run.returncode == 0, run.stdout + run.stderr
-    for raw in ("tone.raw", "rc_ac.raw"):
+    for raw in ("tone.raw", "thd_500k.raw", "rc_ac.raw"):
         assert (folder / raw).stat().st_size > 0
     return folder
 
@@ -70,6 +70,10 @@ def copy_run(source, target):
 HD2_DBC = -50.0
 HD3_DBC = -60.0
 THD_DBC = 10 * np.log10(10 ** (HD2_DBC / 10) + 10 ** (HD3_DBC / 10))
+# the second tone of tests/cases/tone_500k.cir
+HD2_500K_DBC = -55.0
+HD3_500K_DBC = -70.0
+THD_500K_DBC = 10 * np.log10(10 ** (HD2_500K_DBC / 10) + 10 ** (HD3_500K_DBC / 10))
 
 
 def tone(t, amplitude=1.0, hd2_dbc=HD2_DBC, hd3_dbc=HD3_DBC, f0=F0):
@@ -546,10 +550,11 @@ def figures(stdout):
 
 
 def tone_run(folder, simulated, raw="tone.raw"):
-    """A run folder with tone.cir as its run.sp and tone.raw under the given name, newer than it."""
+    """A run folder with tone.cir as its run.sp, tone.raw under the given name and the 0.5 MHz thd_500k.raw, newer than it."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text((CASES / "tone.cir").read_text())
     (folder / raw).write_bytes((simulated / "tone.raw").read_bytes())
+    (folder / "thd_500k.raw").write_bytes((simulated / "thd_500k.raw").read_bytes())
     return folder
 
 
@@ -558,11 +563,26 @@ def test_thd_post_on_tone_raw(tmp_path, simulated):
     assert result.returncode == 0, result.stderr
 
     values = figures(result.stdout)
-    assert list(values) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "vout_pp_v"]
+    assert list(values) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "vout_pp_v",
+                            "thd_500k_dbc", "hd2_500k_dbc", "hd3_500k_dbc", "vout_500k_pp_v"]
     assert values["thd_dbc"] == pytest.approx(THD_DBC, abs=0.2)
     assert values["hd2_dbc"] == pytest.approx(HD2_DBC, abs=0.2)
     assert values["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.2)
     assert values["vout_pp_v"] == pytest.approx(2.0, rel=1e-3)
+    # the second record is read at half the frequency, with its own harmonics
+    assert values["thd_500k_dbc"] == pytest.approx(THD_500K_DBC, abs=0.2)
+    assert values["hd2_500k_dbc"] == pytest.approx(HD2_500K_DBC, abs=0.2)
+    assert values["hd3_500k_dbc"] == pytest.approx(HD3_500K_DBC, abs=0.2)
+    assert values["vout_500k_pp_v"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_post_fails_without_the_second_tone(tmp_path, simulated):
+    folder = tone_run(tmp_path, simulated, "thd.raw")
+    (folder / "thd_500k.raw").unlink()
+    result = run_post(folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "thd_500k.raw" in result.stderr
 
 
 def test_thd_post_on_default_raw_name(tmp_path, simulated):
@@ -729,7 +749,8 @@ def test_echo_post_finds_the_nested_pair(post_cases):
     assert result.returncode == 0, result.stderr
 
     values = figures("\n".join(line for line in result.stdout.splitlines() if not line.startswith("#")))
-    assert list(values) == ["gain_db", "recovery_us", "burst_pin_v", "gate_stress_v", "gate_stress_devices"]
+    assert list(values) == ["gain_db", "recovery_us", "baseline_mv", "burst_pin_v", "pin_peak_v", "pad_current_ma",
+                            "gate_stress_v", "gate_stress_devices"]
     assert values["gate_stress_v"] == pytest.approx(1.4, abs=2e-3)
     assert values["gate_stress_devices"] == 3
     assert "xdut.xstage.xmhi d-b" in result.stdout
@@ -746,6 +767,12 @@ def test_echo_post_measures_gain_recovery_and_burst(post_cases):
 
     # 1 V burst and 2 mV echo in phase; the peak falls between 5 ns samples, so it may read up to 0.05 % low
     assert values["burst_pin_v"] == pytest.approx(1.002, abs=6e-4)
+    assert values["pin_peak_v"] == pytest.approx(values["burst_pin_v"], abs=1e-9)
+
+    # the offset step in the burst-only run, and the peak current of the 1 kOhm pad on inp
+    assert values["baseline_mv"] == pytest.approx(8.0, abs=1e-3)
+    assert "-8.000 mV" in result.stdout
+    assert values["pad_current_ma"] == pytest.approx(0.5, abs=1e-3)
 
     # track from the first two-period window after the burst to the end of the settled window
     track = [line.split()[1:] for line in lines if line.startswith("# ") and len(line.split()) == 3]

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -22,9 +23,9 @@ def make_lna():
                psrr_freq=[1e5, 1e6, 1e7], psrr_db=[90.0, 89.0, 84.0], hd=(10.0, 0.007, -6.0))
 
 
-def make_path(clip=CLIP):
+def make_path(clip=CLIP, rs=math.inf):
     return ReceivePath(make_lna(), Transducer(c0=470e-12, rm=200.0, lm=127e-6, cm=49.7e-12),
-                       PinLoad(rb=20e3, cb=20e-12), clip)
+                       PinLoad(rb=20e3, cb=20e-12), clip, rs)
 
 
 def burst(level, length, stop, echo=None):
@@ -148,6 +149,45 @@ def test_stimulus_of_the_echo_deck():
     assert stimulus.envelope(np.array([2e-6, 27e-6, 40e-6])) == pytest.approx([1.0, 2e-3, 0.0])
 
 
+def test_blank_of_the_echo_deck():
+    # the deck raises blank at 5.2 us, 0.2 us after the driver's last edge, and drops it at 9.5 us
+    stimulus = Stimulus.from_deck(ROOT / "benches" / "echo.sp")
+    assert stimulus.blank == pytest.approx((5.2025e-6, 9.4975e-6))
+    assert list(stimulus.blanked(np.array([5.1e-6, 5.3e-6, 9.4e-6, 9.6e-6]))) == [False, True, True, False]
+    # the train deck has no blank
+    assert Stimulus.from_deck(ROOT / "benches" / "echo_train.sp").blank == ()
+
+
+@pytest.mark.parametrize("pwl", ["pwl(0 0 1u 1.2 2u 1.2)", "pwl(0 0 1u 1.2 2u 0 3u 1.2 4u 0)", "pwl(0 0 1u)"])
+def test_blank_that_does_not_rise_and_fall_once_fails(tmp_path, pwl):
+    deck = (ROOT / "benches" / "echo.sp").read_text()
+    lines = [f"vblank blanksrc 0 {pwl}" if line.startswith("vblank ") else line for line in deck.splitlines()]
+    (tmp_path / "echo.sp").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="vblank"):
+        Stimulus.from_deck(tmp_path / "echo.sp")
+
+
+def test_blank_ties_the_gates_to_the_output():
+    # a small burst, blank from 3 to 8 us: while blank is high the gates see G = 1/Rf + 1/Rs to the output,
+    # so vod / vid = -A s Cin / (s (Cin + Cp) + (s Cf + G) (1 + A)), about w Cin Rs; afterwards the gain is back
+    path = dataclasses.replace(make_path(clip=None), rs=5e3)
+    n, s = path.lna, 2j * math.pi * 2e6
+    a = complex(n.ota(2e6))
+    blanked = abs(-a * s * n.cin / (s * (n.cin + n.cp) + (s * n.cf + 1 / n.rf + 1 / path.rs) * (1 + a)))
+    stimulus = dataclasses.replace(burst(1e-3, 40e-6, 40e-6), blank=(3e-6, 8e-6))
+    t, vid, vod, _ = path.simulate(stimulus)
+    pins = abs(transient.demodulate(t, vid, 2e6, 5e-6, 7e-6))
+    assert abs(transient.demodulate(t, vod, 2e6, 5e-6, 7e-6)) == pytest.approx(blanked * pins, rel=0.05)
+    late = abs(transient.demodulate(t, vod, 2e6, 36e-6, 39e-6)) / abs(transient.demodulate(t, vid, 2e6, 36e-6, 39e-6))
+    assert 20 * math.log10(late) == pytest.approx(float(path.lna.gain_db(2e6)), abs=0.05)
+
+
+def test_blank_without_a_switch_fails():
+    stimulus = dataclasses.replace(burst(1e-3, 10e-6, 10e-6), blank=(3e-6, 8e-6))
+    with pytest.raises(ModelError, match="no blank switch"):
+        make_path(clip=None).simulate(stimulus)
+
+
 def test_echo_deck_without_its_echo():
     stimulus = Stimulus.from_deck(ROOT / "benches" / "echo.sp")
     quiet = stimulus.without_echo()
@@ -204,11 +244,16 @@ def test_missing_or_garbled_block_results_fail(tmp_path):
         transient.pin_load(tmp_path)
     with pytest.raises(ModelError):
         transient.clip_levels(tmp_path, 10.0)
+    with pytest.raises(ModelError):
+        transient.blank_switch(tmp_path)
     garbled = (CASES / "garbled_raw.txt").read_bytes()
-    for name in ("pins", "clip"):
-        (tmp_path / f"{name}.sp").write_text("* deck\n")
+    for name in ("pins", "clip", "blank_low", "blank_high"):
         (tmp_path / f"{name}.raw").write_bytes(garbled)
+    for name in ("pins", "clip", "blank"):
+        (tmp_path / f"{name}.sp").write_text("* deck\n")
     with pytest.raises(ModelError):
         transient.pin_load(tmp_path)
     with pytest.raises(ModelError):
         transient.clip_levels(tmp_path, 10.0)
+    with pytest.raises(ModelError):
+        transient.blank_switch(tmp_path)

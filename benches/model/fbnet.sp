@@ -3,7 +3,8 @@
 .param a_in=0 a_out=0 a_gate=0
 
 * one half driven from each of its three nodes in turn, the other nodes held at 0 V
-xfbnet inp inn gp gn outp outn 0 fbnet
+vsup vdd 0 dc {vdd}
+xfbnet inp inn gp gn outp outn 0 vdd 0 fbnet
 vin inp 0 dc 0 ac {a_in}
 vout outp 0 dc 0 ac {a_out}
 vgate gp 0 dc 0 ac {a_gate}

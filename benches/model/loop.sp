@@ -11,7 +11,7 @@ iref vdd irefpin dc 10u
 * the lna's blocks, with a 0 V probe between the feedback network's gate side (fgp, fgn) and the core's gates
 xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd 0 core
 xbias irefpin vbhead vbpc vbtail vdd 0 bias
-xfbnet inp inn fgp fgn outp outn 0 fbnet
+xfbnet inp inn fgp fgn outp outn 0 vdd 0 fbnet
 xinbias inp inn 0 inbias
 vprp fgp gp dc 0
 vprn fgn gn dc 0

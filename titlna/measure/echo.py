@@ -103,3 +103,27 @@ def recovery_time(ends, gains, settled, tolerance, release):
     if not outside.any():
         return max(ends[0] - release, 0.0)
     return float(ends[np.flatnonzero(outside)[-1]] - release)
+
+
+def baseline(time, vod, frequency, start, stop, step):
+    """Largest magnitude of the mean of vod over one period of frequency, for every window inside [start, stop].
+
+    The record is resampled onto a grid of ``step``; each window holds a whole period, so the
+    carrier averages out and what is left is the output's baseline.
+    """
+    time, vod = _checked(time, vod)
+    width = 1 / frequency
+    if stop - start < width:
+        raise MeasurementError("the span is shorter than one period")
+    samples = int(round(width / step))
+    if samples < 8 or abs(samples * step - width) > 1e-6 * width:
+        raise MeasurementError(f"a step of {step:.4g} s does not divide the period into 8 or more samples")
+    grid = start + np.arange(int(np.floor((stop - start) / step + 1e-9)) + 1) * step
+    grid[-1] = min(grid[-1], stop)  # a rounding step past the record's end
+    values = on_grid(time, vod, grid)
+
+    # trapezoidal running integral, so a window's mean is a difference of two sums
+    area = np.r_[0.0, np.cumsum((values[1:] + values[:-1]) / 2 * step)]
+    means = (area[samples:] - area[:-samples]) / width
+    worst = int(np.argmax(np.abs(means)))
+    return float(means[worst]), float(grid[worst] + width)

@@ -7,14 +7,16 @@ on Cm, the pins, the gates, the OTA's fast node and its output. With the source 
     Lm i'   = vs - vcm - Rm i - vid                                    motional arm
     Cm vcm' = i
     C0 vid' + (Cb vid' + vid / Rb + Cin (vid' - vgd')) / 2 = i          pins: C0 across, inbias and Cin per pin
-    Cin (vid' - vgd') + Cf (vod' - vgd') + (vod - vgd) / Rf = Cp vgd'   KCL at the gates
+    Cin (vid' - vgd') + Cf (vod' - vgd') + (vod - vgd) (1/Rf + b/Rs) = Cp vgd'   KCL at the gates
     vx'  / w2 = -A0 vgd - vx                                            OTA, fast pole
     vod' / w1 = vx - vod                                                OTA, dominant pole at the output
 
-so that E x' = F x + g vs, and vod = -A(s) vgd with the fitted two-pole A(s). The output
+with b = 1 while blank is high, when each side's switch Rs ties the gate to its output, and 0
+otherwise; so that E x' = F x + g vs, and vod = -A(s) vgd with the fitted two-pole A(s). The output
 holds at the swing limits: while it is clipped and the drive pushes further, its
 integrator stops (vod' = 0), so it cannot wind up, and it leaves the limit as soon as the
-drive turns. The record is integrated with the trapezoidal rule at a fixed step, which is
+drive turns. The switch's charge injection at blank's fall is not modelled; it is mostly common
+mode, and this model is differential. The record is integrated with the trapezoidal rule at a fixed step, which is
 A-stable for the OTA's second pole near 30 MHz.
 """
 
@@ -32,7 +34,7 @@ from titlna.model.lna import Lna
 
 F_REF = 2e6
 STEP = 5e-9
-BLOCK_DECKS = ("pins", "clip")
+BLOCK_DECKS = ("pins", "clip", "blank")
 STATES = ("i", "vcm", "vid", "vgd", "vx", "vod")
 PINS, OUT = STATES.index("vid"), STATES.index("vod")
 
@@ -102,6 +104,7 @@ class Stimulus:
     burst_level: np.ndarray     # V peak at the pins
     echo_time: np.ndarray
     echo_level: np.ndarray
+    blank: tuple = ()           # (on, off) in s, while the blank switches conduct
 
     @classmethod
     def from_deck(cls, path):
@@ -129,6 +132,26 @@ class Stimulus:
                 raise ModelError(f"{path}: no 'let {name} = .../pins' line")
             return spice_number(match[1])
 
+        def blank():
+            # vblank's pwl: a level of 0 is low; any other, a number or the deck's {blanked*vdd}, is high
+            for line in lines:
+                fields = line.split(None, 3)
+                if len(fields) == 4 and fields[0].lower() == "vblank":
+                    match = re.match(r"pwl\s*\(([^)]*)\)", fields[3].strip(), re.IGNORECASE)
+                    if not match:
+                        raise ModelError(f"{path}: vblank is not a pwl source")
+                    tokens = re.findall(r"\{[^}]*\}|\S+", match[1])
+                    if len(tokens) < 4 or len(tokens) % 2:
+                        raise ModelError(f"{path}: vblank has an odd or short pwl")
+                    times = [spice_number(token) for token in tokens[0::2]]
+                    high = [not re.fullmatch(r"0+(\.0*)?", token) for token in tokens[1::2]]
+                    # the switches turn at the middle of each edge
+                    edges = [(times[k] + times[k + 1]) / 2 for k in range(len(times) - 1) if high[k] != high[k + 1]]
+                    if high[0] or high[-1] or len(edges) != 2:
+                        raise ModelError(f"{path}: vblank must rise once and fall once")
+                    return tuple(edges)
+            return ()
+
         carrier = re.search(r"sin\(2\*pi\*(\S+?)\*time\)", text)
         tran = re.search(r"^tran\s+(\S+)\s+(\S+)", text, re.MULTILINE)
         if not carrier or not tran:
@@ -136,7 +159,14 @@ class Stimulus:
         burst_time, burst = pwl("vburst")
         echo_time, echo = pwl("vecho")
         return cls(spice_number(carrier[1]), spice_number(tran[2]),
-                   burst_time, pins("ab") * burst, echo_time, pins("ae") * echo)
+                   burst_time, pins("ab") * burst, echo_time, pins("ae") * echo, blank())
+
+    def blanked(self, t):
+        """True at each time while the blank switches conduct."""
+        t = np.asarray(t, dtype=float)
+        if not self.blank:
+            return np.zeros(t.shape, dtype=bool)
+        return (t >= self.blank[0]) & (t < self.blank[1])
 
     def envelope(self, t):
         """Peak amplitude at the pins that the source is calibrated for, at each time."""
@@ -213,6 +243,21 @@ def pin_load(folder):
     return PinLoad(rb=float(1 / g), cb=float(b / (2 * math.pi * F_REF)))
 
 
+def blank_switch(folder):
+    """Rs of one side's blank switch at 2 MHz: the gate's conductance with blank high less that with it low."""
+    currents = {}
+    for level in ("low", "high"):
+        raw = _raw(folder, f"blank_{level}.raw", ("frequency", "i(vfgp)"), "blank.sp")
+        freq = raw["frequency"]
+        if not freq[0] <= F_REF <= freq[-1]:
+            raise ModelError(f"blank_{level}.raw: the sweep does not cover 2 MHz")
+        currents[level] = np.interp(F_REF, freq, raw["i(vfgp)"].real)
+    g = -(currents["high"] - currents["low"])
+    if not g > 0:
+        raise ModelError(f"blank.raw: blank high does not close the switch (G {g:.3g} S)")
+    return float(1 / g)
+
+
 def clip_levels(folder, gain):
     """The extremes of the output while the burst's envelope is flat, which must be clipped."""
     raw = _raw(folder, "clip.raw", ("time", "vod", "vid", "v(burst)"), "clip.sp")
@@ -235,9 +280,10 @@ class ReceivePath:
     transducer: Transducer
     pins: PinLoad
     clip: Clip | None       # None for the small-signal path
+    rs: float = math.inf    # ohm, one side's blank switch while it conducts
 
-    def matrices(self):
-        """E, F and g of E x' = F x + g vs."""
+    def matrices(self, blanked=False):
+        """E, F and g of E x' = F x + g vs, with the blank switches open or, if blanked, closed."""
         n, d, p = self.lna, self.transducer, self.pins
         w1, w2 = 2 * math.pi * n.f1, 2 * math.pi * n.f2
         i, vcm, vid, vgd, vx, vod = range(6)
@@ -260,7 +306,8 @@ class ReceivePath:
         e[vgd, vid] = -n.cin
         e[vgd, vgd] = n.cin + n.cf + n.cp
         e[vgd, vod] = -n.cf
-        f[vgd, vgd], f[vgd, vod] = -1 / n.rf, 1 / n.rf
+        g_tie = 1 / n.rf + (1 / self.rs if blanked else 0.0)
+        f[vgd, vgd], f[vgd, vod] = -g_tie, g_tie
 
         # OTA
         e[vx, vx] = 1 / w2
@@ -291,10 +338,11 @@ class ReceivePath:
         stop = stimulus.stop if stop is None else stop
         t = np.arange(int(round(stop / step)) + 1) * step
         vs = self.source(stimulus, t)
-        return t, *self.integrate(vs, step), vs
+        return t, *self.integrate(vs, step, stimulus.blanked(t)), vs
 
-    def integrate(self, vs, step):
-        e, f, g = self.matrices()
+    def _steps(self, step, blanked):
+        """The free and the clipped trapezoidal step, with the blank switches open or closed."""
+        e, f, g = self.matrices(blanked)
 
         # free step: (E - h/2 F) x1 = (E + h/2 F) x0 + h/2 g (u0 + u1)
         left, right = e - step / 2 * f, e + step / 2 * f
@@ -312,6 +360,18 @@ class ReceivePath:
         a_held = np.linalg.solve(held, right_held)
         b_held = np.linalg.solve(held, g_held)
         c_held = np.linalg.solve(held, np.eye(6)[OUT])
+        return a_free, b_free, a_held, b_held, c_held
+
+    def integrate(self, vs, step, blanked=None):
+        """vid and vod for the source vs; blanked, one flag a sample, closes the blank switches."""
+        blanked = np.zeros(vs.size, dtype=bool) if blanked is None else np.asarray(blanked, dtype=bool)
+        if blanked.shape != vs.shape:
+            raise ModelError("the blank flags and the source differ in length")
+        steps = {False: self._steps(step, False)}
+        if blanked.any():
+            if not math.isfinite(self.rs):
+                raise ModelError("the stimulus blanks the gates, but the path has no blank switch")
+            steps[True] = self._steps(step, True)
 
         low, high = (-math.inf, math.inf) if self.clip is None else (self.clip.low, self.clip.high)
         x = np.zeros(6)
@@ -320,6 +380,7 @@ class ReceivePath:
         vid[0] = vod[0] = 0.0
         drive = vs[:-1] + vs[1:]
         for k in range(drive.size):
+            a_free, b_free, a_held, b_held, c_held = steps[bool(blanked[k + 1])]
             nxt = a_free @ x + b_free * drive[k]
             if nxt[OUT] > high:
                 nxt = a_held @ x + b_held * drive[k] + c_held * high
@@ -336,7 +397,7 @@ def load(models, folder, root, fixture="benches/fixture.inc"):
     lna = Lna.load(Path(models) / "model.json")
     block_runs(models, folder, root)
     return ReceivePath(lna, Transducer.from_fixture(Path(root) / fixture), pin_load(folder),
-                       clip_levels(folder, lna.cin / lna.cf))
+                       clip_levels(folder, lna.cin / lna.cf), blank_switch(folder))
 
 
 # measures of a record
