@@ -159,3 +159,32 @@ The head, the CMFB tails, the pull-ups and the output cascodes should keep 50 mV
 vtrip spans 0.41 to 0.51 V over the corners. The head at slow_cold and the output NMOS at fast_hot ask for opposite moves of it, so the head and tails stay short at slow_cold and the item stands in signoff/pending. The worst PSRR sample there reads 65.3 dB, which meets the psrr_1mhz_margin row. The longer node-x L also raised the output NMOS's vdsat, and its margin at fast_hot fell from 52 to 39 mV. THD there is -66.0 dBc without the feedback diodes.
 
 The planted fault cmfb_tail_halved halved the tail of 90 um. The tail is now 180 um, so the patch no longer applied and the faults check failed. The patch was made again from the new sizes.
+
+Blank after transmit
+--------------------
+
+These were met while adding the blank input and taking out the diodes across Rf. Unless a figure names another run, it is from ``signoff sim signoff/titlna.toml echo --corner CORNER --at connection=...`` with the core extracted and bias, fbnet and inbias from their schematics.
+
+After a driven burst the output's baseline stayed far off zero: the gate clamp's charge returned through Rf with the high-pass time constant, and the diodes across Rf only brought each gate to within about 0.4 V of its output. The diodes also leaked at the signal and cost THD at fast_hot. Both went for a blank switch per side that ties the gate to its output while blank is high, with the driver damping the pins for 4.5 us after its last edge (five ring-down constants of the damped arm) and blank high from 0.2 us after the last edge to the end of the damping. Baseline and recovery then held at the first try (below), and the work went into gate_stress, which at the fast corners leaves almost nothing over the supply: vdd is 1.32 V and the row's limit is 1.32 V, so any edge in the blank path that overshoots vdd or undershoots vss by a millivolt fails it. The attempts, all at fast_cold or fast_hot, connections 0 to 4:
+
+1. Switches 10/0.13 um and two inverters on vdd (0.5/1 and 1/2 um): 1.3218 V (fast_cold, connection 0) and 1.3257 V (connection 1). At blank's rise the switch shorts a gate to an output 0.4 to 0.9 V away, the output jumps by 0.4 V in 0.3 ns, and the switch's gate capacitance kicks rst 3 to 6 mV over vdd.
+2. Second inverter 4/8 um, first 1/2 um: 1.3212 V. The fast edge of blankb at blank's fall kicks rst over vdd through the second inverter's Cgd before it turns.
+3. First inverter at L 0.5 um to slow blankb: 1.3244 V. Blank's own 5 ns edge now kicks blankb over vdd through the slower first inverter.
+4. Second inverter at L 4 and 10 um to slow rst: rst went to -0.7 V (1.72 to 2.04 V across the PMOS), the gate-to-channel coupling of the long devices.
+5. Switches at 5 um (the kick of attempt 1 grows with W squared: gate capacitance and the output's slew both scale with W), first inverter 0.3/0.6 um, second 1/2 um, and a 110 kOhm bleed on rst: 1.3197 V at fast_hot but 1.3205 V at fast_cold, where rst undershot vss by 0.7 mV at blank's rise.
+6. As 5 with 30 fF on blankb: 1.3206 V, blankb 1.1 mV over vdd at blank's fall.
+7. As 5 without the rst bleed, the buffer on its own supply vddb, 10 kOhm rppd from vdd with a long diode-connected NMOS bleeding 1 to 2 uA and 100 fF on it: the buffer's nodes sit 11 to 18 mV under vdd at the fast corners, and gate_stress reads 1.3194 V at fast_cold and fast_hot, set by the blank input itself at vdd against vss. This is the design.
+
+The bench first drove blank from a pwl source at the corner's vdd parameter, which put 1.32000001 V on the first inverter's gate. The bench now drives blank as a logic output on the IP's own supply (a behavioural source at v(vdd) times a 0-to-1 pwl with 5 ns edges, through 200 Ohm).
+
+Results at every corner and connection (``signoff sim signoff/titlna.toml echo``, every corner): gate_stress 1.079 to 1.3194 V, baseline 0.85 to 4.26 mV in connections 2 and 3 (4.26 mV at slow_cold, bridge), recovery 5 us in connections 2 and 3 at every corner, the first whole gain window after blank falls. In connection 4 (blank held low) gate_stress reads 1.302 to 1.311 V, recovery 6 to 7 us and the baseline 63 to 428 mV, as without blank.
+
+The baseline depends on the ring's phase when blank falls. Outside CI, a copy of the echo bench with the end of the damping and blank's fall moved together by 0, 1/8, 1/4 and 3/8 of a period (``signoff sim signoff/titlna.toml echo --corner slow_cold --at connection=2 --at shift=0,62.5e-9,125e-9,187.5e-9`` on that copy) read 4.26, 6.48, 11.88 and 10.36 mV, against the hand estimate of 11.6 mV at the worst phase, and recovery 5, 5, 5.5 and 5.5 us. The worst phase keeps 8 mV under the row; the bench in CI keeps the first phase.
+
+With the transducer floating (connections 0 and 1) nothing damps the pins, and blank freezes the arm's ring at its fall onto Cin: the baseline reads 22 to 109 mV there (no row judges it). Blank is meant for a driven, damped transmit, and the datasheet says so.
+
+The pad diodes on each pin clamp the pin that swings below vss when one transducer terminal is on the board's ground: the pad current peaks at 0.94 to 1.69 mA (slow_cold to slow_hot and fast_hot) in connection 1 and stays at 1 to 7 uA elsewhere. The diode rectifies the burst and lifts the positive peak, so the burst row reads 1.11 to 1.27 V in connection 1.
+
+Without the diodes across Rf THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 dBc at 0.5 MHz without mismatch (``signoff sim signoff/titlna.toml thd --corner fast_hot``, the final blank network), where it read -55.5 dBc at 1 MHz with them; the off switches, their gate at 0 V under sources near vtrip, add nothing that shows.
+
+The first thd deck ran its 0.5 MHz tone for exactly eight periods, and the post script refused it as shorter than eight periods by a rounding step. The second tone now runs 16.5 us, of which the last eight periods are read.

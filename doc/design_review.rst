@@ -173,3 +173,60 @@ The drawn core and the model were then reviewed by measurement on the extracted 
      - blocks the main job
      - ``make echo`` and ``make plots`` build the venv and the layout first.
      - ``make echo`` in a fresh clone with an empty HOME (closing run of this change).
+
+That design was reviewed by measurement once more, on the noise across the band at the two-channel current and on the gate clamp, the feedback diodes, the pins and the headroom (TC1 to TC7), and the revised plan was then worked by hand (PR1 and PR2). "Echo bench" means ``signoff sim signoff/titlna.toml echo --corner CORNER``, which now runs five connections (0 to 3 as above, the drivers damping the pins for 4.5 us after their last edge, and 4, the bridge driver with blank held low). Every figure below is on the extracted core with bias, fbnet and inbias from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - TC1
+     - After a driven burst the output's one-period mean stayed far off zero long after the echo gain was back: 648 mV at 10 us after release and 409 mV at 15 us (slow_cold, bridge, burst alone), against 20 mV for a 2 mV echo. The gates carried the clamp's charge back through Rf with the high-pass time constant.
+     - blocks the echo after a driven burst
+     - Input blank: while it is high a 5/0.13 um NMOS per side ties each gate to its output, through a two-inverter buffer on its own supply 11 to 18 mV under vdd. The driver damps the pins for 4.5 us after its last edge; blank is high from 0.2 us after that edge to the end of the damping.
+     - Echo bench, every corner, project row baseline (connections 2 and 3, at most 20 mV): 0.85 to 4.26 mV, worst at slow_cold, bridge. Project row recovery, now at most 6 us: 5 us at every corner.
+   * - TC2
+     - The diodes across Rf conducted at the signal and cost THD at fast_hot (-56.5 against -67.0 dBc at 1 MHz and 400 mVpp, -50.4 against -67.2 dBc at 0.5 MHz).
+     - costs margin
+     - The diodes are gone; the blank switch of TC1 does their work after a transmit, and the gate clamp alone guards a burst without blank.
+     - ``signoff sim signoff/titlna.toml thd --corner fast_hot``: THD -66.0 dBc at 1 MHz and -66.2 dBc at 0.5 MHz without mismatch. Project row thd_mismatch, now at most -60 dBc on its 30 samples at fast_hot; the thd bench prints THD at 0.5 MHz (thd_500k_dbc). Figures of the closing run are in the README table.
+   * - TC3
+     - The benches had no pad diodes, and a pin went to -1.03 V with one transducer terminal on the board's ground.
+     - hides a failure mode
+     - The shared fixture puts the kit's diodevdd_2kv and diodevss_2kv on each pin behind a 0 V source that reads the pad current; the pins' model block run carries them too.
+     - Echo bench, every corner: the pad current peaks at 0.94 to 1.69 mA in connection 1 and at 1 to 7 uA in the others (pad_current_ma). The datasheet states the first.
+   * - TC4
+     - Headroom at slow_cold (head 12 mV, CMFB tail 30 mV and slow-path tail 11 mV over vdsat) and the output NMOS at fast_hot (39 mV), which the pending entry left out.
+     - costs margin
+     - Not fixed in this change. The planned fix is the tails fix tried by the reviewers and a head bias whose current falls toward cold.
+     - Open in signoff/pending (headroom), which now names the output NMOS at fast_hot.
+   * - TC5
+     - noise_band at fast_hot, 0.5 MHz: input PMOS 43 % of the noise power, node x 15 %, Rf 15 %, gate clamp 13 %.
+     - against the main figure
+     - Not fixed in this change. The planned fix is Cin and Cf twice as large with Rf halved, at the channel current that two channels can afford. Taking out the diodes (TC2) removed their 3 % share.
+     - Open in signoff/pending (noise_band); the closing run's figure is in the README table.
+   * - TC6
+     - The locked limits of bias, fbnet, inbias and lna were in no configuration and not in signoff/pending.
+     - hides an open item
+     - Each stands in signoff/pending under its own key with no colon, until its block is drawn and its configuration includes it.
+     - The pending list that CI prints.
+   * - TC7
+     - The burst row read the pins only until release, while the pins' largest differential came 0.27 us after it (1.60 V for the bridge).
+     - hides a figure
+     - The damped driver of TC1 ends the swing after the last edge; the burst row's text says that it reads up to release, and the echo bench prints the pins' peak over the whole record (pin_peak_v).
+     - Echo bench, every corner: pin_peak_v equals burst_pin_v in every connection (1.027 to 1.269 V), so the damped pins no longer swing past the burst.
+   * - PR1
+     - Whatever the pins still ring when blank falls is held on Cin and appears up to ten times at the output, decaying with Rf and Cf. After 3 us of damping the pins ring at about 15 mV, worth up to 50 mV of baseline.
+     - blocks the baseline row
+     - Damping and blank for five ring-down constants of the damped arm (4.5 us); the echo gain is judged about 1 us after blank falls.
+     - Baseline and recovery rows as in TC1. Outside CI the end of the damping and blank's fall were moved by up to 3/8 of a period on a copy of the echo bench (slow_cold, bridge): baseline 4.26 to 11.88 mV, recovery 5 to 5.5 us (design notes, Blank after transmit). With the transducer floating and undamped (connections 0 and 1) the baseline reads 22 to 109 mV, which is why blank is specified for a damped transmit.
+   * - PR2
+     - A driver edge pulls the gate nets below vss, so a blank switch with its gate at vdd during an edge would see 1.36 to 1.50 V.
+     - blocks gate_stress
+     - Blank rises only once the pins have settled after the last edge and falls when the damping ends, never during an edge.
+     - Project row gate_stress over connections 0 to 4, the switches and their buffer included: 1.079 to 1.3194 V. In connection 4 the switches stay off through every edge, at most 1.311 V.

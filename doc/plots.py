@@ -15,7 +15,8 @@ RUNS = Path("build/signoff")
 
 
 def echo():
-    data = read_raw(RUNS / "titlna.sim.echo/spec/echo/tt/echo.raw", require=("time", "vod", "vid"))
+    # connection 2: the bridge driver's burst, its damping and blank, then the echo
+    data = read_raw(RUNS / "titlna.sim.echo/spec/echo/tt_connection_2/echo.raw", require=("time", "vod", "vid"))
     time = data["time"] * 1e6
     figure, (pins, output) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 3.6), dpi=100)
     pins.plot(time, data["vid"] * 1e3, lw=0.6)
@@ -25,7 +26,10 @@ def echo():
     output.set_ylabel("output mV")
     output.set_xlabel("time (us)")
     output.axvspan(26.5, 29.5, color="0.9")
-    figure.suptitle("echo bench, tt, core extracted, transducer in balance: 1 V burst, then a 2 mV echo", fontsize=9)
+    for axis in (pins, output):
+        axis.axvspan(5.2, 9.5, color="tab:green", alpha=0.12, lw=0)
+    figure.suptitle("echo bench, tt, core extracted, bridge driver (connection 2): 1 V burst, damping and blank\n"
+                    "(green, 5.2 to 9.5 us), then a 2 mV echo; grey: window of the settled gain", fontsize=8)
     figure.tight_layout()
     figure.savefig("doc/echo_tt.png")
 

@@ -402,7 +402,7 @@ def departure(record):
 
 def sweep_command(corners, peaks, out=RUNS):
     return ["signoff", "sim", "signoff/titlna.toml", "thd", "--corner", ",".join(corners), "--samples", "0",
-            "-j", "2", "--at", "out_peak=" + ",".join(f"{p:g}" for p in peaks), "--out", str(out)]
+            "-j", "3", "--at", "out_peak=" + ",".join(f"{p:g}" for p in peaks), "--out", str(out)]
 
 
 def simulate(corners, peaks, out, log):

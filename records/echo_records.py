@@ -461,14 +461,18 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
         f"stops, so nothing winds up and the output leaves the limit as soon as the drive turns. The record is "
         f"integrated with the trapezoidal rule at a fixed 5 ns step, which is stable with the OTA's second pole "
         f"near 30 MHz.",
-        "The model leaves out the gate clamp and the diodes across Rf (spice/fbnet.spice). They are off at the "
-        "signal swing and conduct only while the loop is overloaded, so of these records they touch only the "
-        "bursts and the recovery after each.",
+        "While the stimulus holds blank high, the model holds the gates and the output at 0 (differential): "
+        "each switch ties its gate to its output through Rs, and Rs (Cin + Cf + Cp) is short against the "
+        "microseconds of blank (the recovery table gives both). The model leaves out the gate clamp (spice/fbnet.spice), which is off at "
+        "the signal swing and conducts only while the loop is overloaded, so of these records it touches only "
+        "the bursts and the recovery after each, and the switches' charge injection at blank's fall.",
         f"Every parameter comes from a run at the corner. Cin, Cf, Rf, Cp, A0, f1 and f2 are read from the "
         f"model.json that ``signoff sim {CONFIG} model --corner CORNER`` left in build/models/CORNER "
         f"(``make models``). Rb and Cb come from the pins block run (benches/model/pins.sp, an ac sweep of "
-        f"inbias), and the swing limits from the clip block run (benches/model/clip.sp, the extremes of the "
-        f"output while the envelope of a 1.0 V burst is flat). Both run on the header and netlists of that model "
+        f"inbias and the pad diodes), the swing limits from the clip block run (benches/model/clip.sp, the extremes "
+        f"of the output while the envelope of a 1.0 V burst is flat), and Rs from the blank block run "
+        f"(benches/model/blank.sp, the gate's conductance at 2 MHz with blank high less that with it low, at the "
+        f"gates' operating point). All three run on the header and netlists of that model "
         f"run, with the core extracted. The source is calibrated for its stated amplitude at the pins at 2 MHz "
         f"by the model's own small-signal solution, as the decks do with an ac point. The model reads its "
         f"stimulus from the deck itself, so it sees the same stimulus as the transistors.",
@@ -545,8 +549,8 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
         f"transducer connections. This record takes the balanced one (connection 0, the transducer floating "
         f"between the pins), which is the one the differential model describes. Blank is high from "
         f"{echo_stimulus.blank[0] * 1e6:.2f} to {echo_stimulus.blank[1] * 1e6:.2f} us (the middle of its edges), "
-        f"and the model ties each gate to its output through the blank switch's resistance, read by its own "
-        f"block run at each corner, while it is high; the switch's charge injection is not modelled. "
+        f"and the model holds the gates and the output at 0 while it is high; the switch's resistance is read "
+        f"by its own block run at each corner, and its charge injection is not modelled. "
         f"The extracted figures come from "
         f"``signoff sim {CONFIG} echo --corner CORNER --at {SIM_AT['echo'][0]}`` ({', '.join(tags) or 'not run'}), "
         f"the model figures from the time-domain model at the same corner on the same stimulus.{took}",
@@ -563,7 +567,8 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
                            us(theirs.recovery, NOT_RECOVERED) if theirs else "not run",
                            difference_us(mine.recovery, theirs.recovery) if theirs else "–",
                            us(mine.ring, NOT_RECOVERED), us(theirs.ring, NOT_RECOVERED) if theirs else "not run",
-                           us(mine.overload, NOT_RECOVERED), f"{m.path.rs / 1e3:.2f}"])
+                           us(mine.overload, NOT_RECOVERED), f"{m.path.rs / 1e3:.2f}",
+                           f"{m.path.rs * (m.path.lna.cin + m.path.lna.cf + m.path.lna.cp) * 1e9:.1f}"])
     measured = {corner: run for corner, run in echo_runs.items() if run.figures and corner in model}
     headers, rows = track_rows(model, measured)
     parts += [
@@ -571,7 +576,7 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
                "burst peak extracted V"], gains),
         peak_note(model, measured),
         table(["corner", "recovery model us", "recovery extracted us", "difference us", "ring-down model us",
-               "ring-down extracted us", "overload tail model us", "blank switch Rs kOhm (block run)"], recoveries),
+               "ring-down extracted us", "overload tail model us", "blank switch Rs kOhm (block run)", "Rs (Cin + Cf + Cp) ns"], recoveries),
         "The echo gain against the delay after the burst's end, in dB, from the gain track of each run (the delay "
         "is the end of each window of two periods):",
         table(headers, rows),

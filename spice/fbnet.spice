@@ -43,8 +43,9 @@ xkp gp gp gn vss sg13_lv_nmos w=5u l=0.13u ng=1
 xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
 
 * blank switches, gate to output while blank is high, so Cf empties and the gates sit together
-* 5/0.13 um settles the 17 pF on each gate (Cin, Cf and the core's gate) well inside the 4.3 us of blank
-* at slow_cold, where vtrip is highest and the gate sees 1.08 V (model block run blank.sp gives Rs).
+* 5/0.13 um reads 0.23 to 8.1 kOhm, the most at slow_cold, where vtrip is highest and the gate sees 1.08 V
+* (model block run benches/model/blank.sp), so the 17 pF on each gate (Cin, Cf and the core's gate) settle
+* within 4 to 160 ns, against 4.3 us of blank.
 * At 10 um the source's jump at turn-on kicked rst over vdd at the fast corners; the kick grows with W squared.
 * Off, the gate sits at 0 V under sources near vtrip, so at fast_hot it leaks far less than Rf carries.
 xsp gp rst outp vss sg13_lv_nmos w=5u l=0.13u ng=1

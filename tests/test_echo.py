@@ -69,6 +69,17 @@ def test_gain_without_a_tone_raises():
         gain_db(t, sine(t, 1.0), np.zeros_like(t), F0, 1e-6, 4e-6)
 
 
+def test_output_held_at_zero_has_no_gain():
+    # an output held at exactly 0 V passes nothing: -inf dB, outside any tolerance
+    t = uneven_time(10e-6)
+    assert gain_db(t, np.zeros_like(t), sine(t, 1.0), F0, 1e-6, 4e-6) == -np.inf
+    ends = 5e-6 + np.arange(2, 12) * 0.5e-6
+    gains = np.where(ends < 7.1e-6, -np.inf, 20.0)
+    assert recovery_time(ends, gains, 20.0, 0.5, 5e-6) == pytest.approx(2e-6)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        recovery_time(ends, np.where(ends < 7.1e-6, np.inf, 20.0), 20.0, 0.5, 5e-6)
+
+
 @pytest.mark.parametrize("start,stop", [(1e-6, 3.9e-6), (1e-6, 1.2e-6), (1e-6, 1e-6), (2e-6, 1e-6)])
 def test_window_of_no_whole_periods_raises(start, stop):
     t = uneven_time(10e-6)

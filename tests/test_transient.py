@@ -167,17 +167,15 @@ def test_blank_that_does_not_rise_and_fall_once_fails(tmp_path, pwl):
         Stimulus.from_deck(tmp_path / "echo.sp")
 
 
-def test_blank_ties_the_gates_to_the_output():
-    # a small burst, blank from 3 to 8 us: while blank is high the gates see G = 1/Rf + 1/Rs to the output,
-    # so vod / vid = -A s Cin / (s (Cin + Cp) + (s Cf + G) (1 + A)), about w Cin Rs; afterwards the gain is back
-    path = dataclasses.replace(make_path(clip=None), rs=5e3)
-    n, s = path.lna, 2j * math.pi * 2e6
-    a = complex(n.ota(2e6))
-    blanked = abs(-a * s * n.cin / (s * (n.cin + n.cp) + (s * n.cf + 1 / n.rf + 1 / path.rs) * (1 + a)))
+def test_blank_holds_the_gates_and_the_output():
+    # a small burst, blank from 3 to 8 us: while it is high the gates and the output sit at 0 and Cin
+    # follows the pins; afterwards the gain is back, and what the pins held at blank's fall decays away
+    path = dataclasses.replace(make_path(clip=None), rs=500.0)
     stimulus = dataclasses.replace(burst(1e-3, 40e-6, 40e-6), blank=(3e-6, 8e-6))
     t, vid, vod, _ = path.simulate(stimulus)
-    pins = abs(transient.demodulate(t, vid, 2e6, 5e-6, 7e-6))
-    assert abs(transient.demodulate(t, vod, 2e6, 5e-6, 7e-6)) == pytest.approx(blanked * pins, rel=0.05)
+    inside = (t > 3e-6 + 5e-9) & (t < 8e-6)
+    assert np.all(vod[inside] == 0.0)
+    assert np.max(np.abs(vid[inside])) > 0.5e-3
     late = abs(transient.demodulate(t, vod, 2e6, 36e-6, 39e-6)) / abs(transient.demodulate(t, vid, 2e6, 36e-6, 39e-6))
     assert 20 * math.log10(late) == pytest.approx(float(path.lna.gain_db(2e6)), abs=0.05)
 

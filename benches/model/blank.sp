@@ -22,7 +22,10 @@ vfbl fblank 0 dc 0
 set num_threads=1
 op
 let vg = v(xlna.gp)
-let vo = v(xlna.outp)
+let vo = v(outp)
+* the supply as a control variable, since the ac run makes a new plot whose v(vdd) is the small-signal 0
+let vsupply = v(vdd)
+set vhigh = $&vsupply
 echo "gate_op_v = $&vg"
 alter vfgp dc = $&vg
 alter vfgn dc = $&vg
@@ -32,8 +35,8 @@ alter vfon dc = $&vo
 * the gate's admittance with blank low, then high; the difference is the switch
 ac lin 3 1e6 3e6
 write blank_low.raw i(vfgp)
-let vb = v(vdd)
-alter vfbl dc = $&vb
+alter vfbl dc = $vhigh
+echo "blank_v = $vhigh"
 ac lin 3 1e6 3e6
 write blank_high.raw i(vfgp)
 .endc

@@ -70,11 +70,17 @@ def phasor(time, values, frequency, start, stop):
 
 
 def gain_db(time, vod, vid, frequency, start, stop):
-    """Gain from vid to vod at frequency over one window, in dB."""
+    """Gain from vid to vod at frequency over one window, in dB; -inf where the output holds exactly no tone.
+
+    An output held at exactly zero, as the time-domain model holds it while blank is high, passes
+    nothing: its gain is -inf dB, which lies outside any tolerance. No tone at the pins has no gain.
+    """
     output = abs(phasor(time, vod, frequency, start, stop))
     source = abs(phasor(time, vid, frequency, start, stop))
-    if source == 0 or output == 0:
-        raise MeasurementError(f"no tone at {frequency:.4g} Hz in the window from {start:.4g} s")
+    if source == 0:
+        raise MeasurementError(f"no tone at {frequency:.4g} Hz at the input in the window from {start:.4g} s")
+    if output == 0:
+        return -np.inf
     return 20 * np.log10(output / source)
 
 
@@ -95,7 +101,8 @@ def recovery_time(ends, gains, settled, tolerance, release):
     gains = np.asarray(gains, dtype=float)
     if ends.size == 0 or ends.shape != gains.shape:
         raise MeasurementError("gain track is empty or uneven")
-    if not np.all(np.isfinite(gains)) or not np.isfinite(settled):
+    # -inf is a window that passed nothing (gain_db); NaN or +inf is garbage
+    if np.any(np.isnan(gains) | (gains == np.inf)) or not np.isfinite(settled):
         raise MeasurementError("gain track has non-finite values")
     outside = np.abs(gains - settled) > tolerance
     if outside[-1]:

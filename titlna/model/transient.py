@@ -7,12 +7,16 @@ on Cm, the pins, the gates, the OTA's fast node and its output. With the source 
     Lm i'   = vs - vcm - Rm i - vid                                    motional arm
     Cm vcm' = i
     C0 vid' + (Cb vid' + vid / Rb + Cin (vid' - vgd')) / 2 = i          pins: C0 across, inbias and Cin per pin
-    Cin (vid' - vgd') + Cf (vod' - vgd') + (vod - vgd) (1/Rf + b/Rs) = Cp vgd'   KCL at the gates
+    Cin (vid' - vgd') + Cf (vod' - vgd') + (vod - vgd) / Rf = Cp vgd'   KCL at the gates
     vx'  / w2 = -A0 vgd - vx                                            OTA, fast pole
     vod' / w1 = vx - vod                                                OTA, dominant pole at the output
 
-with b = 1 while blank is high, when each side's switch Rs ties the gate to its output, and 0
-otherwise; so that E x' = F x + g vs, and vod = -A(s) vgd with the fitted two-pole A(s). The output
+so that E x' = F x + g vs, and vod = -A(s) vgd with the fitted two-pole A(s). While blank is
+high each side's switch ties its gate to its output through Rs, 0.2 to 8 kOhm over the corners,
+and the OTA holds the pair at its common mode, so the model holds vgd = vod = 0: Rs (Cin + Cf + Cp)
+is 4 to 160 ns against microseconds of blank. An OTA held as a voltage source behind Rs would put a pole at
+1 / (Rs Cgate) inside its unity-gain band, which the transistors do not have, because the gates'
+capacitance loads the real output stage. The output
 holds at the swing limits: while it is clipped and the drive pushes further, its
 integrator stops (vod' = 0), so it cannot wind up, and it leaves the limit as soon as the
 drive turns. The switch's charge injection at blank's fall is not modelled; it is mostly common
@@ -36,7 +40,7 @@ F_REF = 2e6
 STEP = 5e-9
 BLOCK_DECKS = ("pins", "clip", "blank")
 STATES = ("i", "vcm", "vid", "vgd", "vx", "vod")
-PINS, OUT = STATES.index("vid"), STATES.index("vod")
+PINS, GATES, OUT = STATES.index("vid"), STATES.index("vgd"), STATES.index("vod")
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
@@ -282,8 +286,8 @@ class ReceivePath:
     clip: Clip | None       # None for the small-signal path
     rs: float = math.inf    # ohm, one side's blank switch while it conducts
 
-    def matrices(self, blanked=False):
-        """E, F and g of E x' = F x + g vs, with the blank switches open or, if blanked, closed."""
+    def matrices(self):
+        """E, F and g of E x' = F x + g vs."""
         n, d, p = self.lna, self.transducer, self.pins
         w1, w2 = 2 * math.pi * n.f1, 2 * math.pi * n.f2
         i, vcm, vid, vgd, vx, vod = range(6)
@@ -306,8 +310,7 @@ class ReceivePath:
         e[vgd, vid] = -n.cin
         e[vgd, vgd] = n.cin + n.cf + n.cp
         e[vgd, vod] = -n.cf
-        g_tie = 1 / n.rf + (1 / self.rs if blanked else 0.0)
-        f[vgd, vgd], f[vgd, vod] = -g_tie, g_tie
+        f[vgd, vgd], f[vgd, vod] = -1 / n.rf, 1 / n.rf
 
         # OTA
         e[vx, vx] = 1 / w2
@@ -341,13 +344,23 @@ class ReceivePath:
         return t, *self.integrate(vs, step, stimulus.blanked(t)), vs
 
     def _steps(self, step, blanked):
-        """The free and the clipped trapezoidal step, with the blank switches open or closed."""
-        e, f, g = self.matrices(blanked)
+        """The free and the clipped trapezoidal step as (a_free, b_free, a_held, b_held, c_held).
+
+        Blanked, the gate and output rows become vgd1 = 0 and vod1 = 0, where the clip never acts.
+        """
+        e, f, g = self.matrices()
 
         # free step: (E - h/2 F) x1 = (E + h/2 F) x0 + h/2 g (u0 + u1)
-        left, right = e - step / 2 * f, e + step / 2 * f
-        a_free = np.linalg.solve(left, right)
-        b_free = np.linalg.solve(left, step / 2 * g)
+        left, right, drive = e - step / 2 * f, e + step / 2 * f, step / 2 * g
+        if blanked:
+            for row in (GATES, OUT):
+                left[row] = 0.0
+                left[row, row] = 1.0
+                right[row] = 0.0
+                drive[row] = 0.0
+            a_free, b_free = np.linalg.solve(left, right), np.linalg.solve(left, drive)
+            return a_free, b_free, a_free, b_free, np.zeros(6)
+        a_free, b_free = np.linalg.solve(left, right), np.linalg.solve(left, drive)
 
         # clipped step: the output row becomes vod1 = limit
         held = left.copy()
@@ -355,7 +368,7 @@ class ReceivePath:
         held[OUT, OUT] = 1.0
         right_held = right.copy()
         right_held[OUT] = 0.0
-        g_held = step / 2 * g
+        g_held = drive.copy()
         g_held[OUT] = 0.0
         a_held = np.linalg.solve(held, right_held)
         b_held = np.linalg.solve(held, g_held)
@@ -363,7 +376,7 @@ class ReceivePath:
         return a_free, b_free, a_held, b_held, c_held
 
     def integrate(self, vs, step, blanked=None):
-        """vid and vod for the source vs; blanked, one flag a sample, closes the blank switches."""
+        """vid and vod for the source vs; blanked, one flag a sample, holds the gates and the output at 0."""
         blanked = np.zeros(vs.size, dtype=bool) if blanked is None else np.asarray(blanked, dtype=bool)
         if blanked.shape != vs.shape:
             raise ModelError("the blank flags and the source differ in length")

@@ -1,17 +1,28 @@
 # titlna
 
-titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst.
+titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst. While the input `blank` is high, as the chip's logic raises it after transmit, a switch on each side ties each gate to its output, which empties the feedback capacitors and holds the gates together.
 
 Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn by a klayout.db script, DRC and LVS clean, and every row below is simulated with the core extracted at five corners. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  transducer ─┬─ inp ──┤Cin├──┬── gp ──►┌─────────────┐ outp ─┬──► ADC (2 pF)
  (BVD model) │        inbias │  ┌┤Cf├┐ │ ota         │       │
-             └─ inn ──┤Cin├──┼──┤Rf  ├─│ inverters,  │ outn ─┼──► ADC (2 pF)
-                             └── gn ──►│ head, boost │◄─ cmc, cmn ─ cmfb ◄─ vtrip ◄─ replica
+             │               │  ├┤Rf├┤ │             │       │
+             │               │  └─sw─┘ │             │       │
+             └─ inn ──┤Cin├──┴── gn ──►│ inverters,  │ outn ─┴──► ADC (2 pF)
+                    (the same network) │ head, boost │◄─ cmc, cmn ─ cmfb ◄─ vtrip ◄─ replica
                                        └─────────────┘
+   blank ──► two inverters ──► rst, the gate of each switch sw (gate to output while blank is high)
    iref 10 uA ──► bias ──► vbhead, vbpc, vbtail
 ```
+
+| pin | direction | what it is |
+|---|---|---|
+| inp, inn | input | transducer, through the on-chip Cin; 2 kOhm and 10 pF to vss each (inbias); the chip's pad diodes sit on them |
+| outp, outn | output | differential output into the ADC's 2 pF sampling load each, common mode at the replica's trip point |
+| blank | input | vdd logic level, high from about 0.2 us after a transmit driver's last edge until its damping of the pins ends; low otherwise |
+| iref | input | 10 uA reference current |
+| vdd, vss | supply | 1.2 V shared with the digital logic, and ground |
 
 ## Blocks
 
@@ -21,12 +32,14 @@ Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn 
 | cmfb | spice/cmfb.spice | senp senn vtrip cmc cmn vbtail vdd vss | 4.4 MOhm rhigh sense with bypass, a 1:2 PMOS pair against vtrip driving the pull-ups through the cmc diode (the fast path), and a 1 uA OTA integrating on cmn that drives the sinks (the slow path) |
 | replica | spice/replica.spice | vtrip vbhead vdd vss | a quarter of one input half with its gate on its own node x, which sets vtrip |
 | bias | spice/bias.spice | iref vbhead vbpc vbtail vdd vss | self-cascoded NMOS mirrors from the 10 uA reference |
-| fbnet | spice/fbnet.spice | inp inn gp gn outp outn vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 4.4 MOhm, a diode-connected NMOS clamp between the gates and long NMOS diodes across each Rf |
+| fbnet | spice/fbnet.spice | inp inn gp gn outp outn blank vdd vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 4.4 MOhm, a diode-connected NMOS clamp between the gates, and a 5/0.13 um blank switch per side from gate to output, driven by two inverters on their own supply node a few mV under vdd |
 | inbias | spice/inbias.spice | inp inn vss | 2 kOhm rppd and 10 pF cap_cmim from each pin to vss |
 | core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
-| lna | spice/lna.spice | inp inn outp outn iref vdd vss | top level, with senp and senn tied to outp and outn |
+| lna | spice/lna.spice | inp inn outp outn blank iref vdd vss | top level, with senp and senn tied to outp and outn |
 
-The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, released with one pin high). A diode-connected NMOS pair between the gates shares a gate's excess with the other gate, and long NMOS diodes across each Rf pull the gates back to the outputs after the burst; both are off while the loop holds. The `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier below 1.32 V, the highest supply of the lv devices, in every connection; its post script finds the devices in the netlist of the run, so the row covers the extracted core. The `burst` row holds the burst at the pins at 1.0 V or more, and the `recovery` row holds the time until the echo gain is back within 0.5 dB after a driven burst at 10 us. The bench runs the burst alone and the burst with a 2 mV echo from its end, and reads the echo through the recovering amplifier as the difference of the two; its post script prints the echo gain against the delay after the burst.
+The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, 4 the bridge driver with blank held low, a sequencing slip of the chip's logic). After its last edge the driver damps the pins, both low through its 50 Ohm, for 4.5 us, five ring-down constants of the damped transducer, and blank is high from 0.2 us after that edge until the damping ends, in every connection but 4. A diode-connected NMOS pair between the gates shares a gate's excess with the other gate during any burst; it is off while the loop holds. Every bench carries the kit's pad diodes on each pin: with one transducer terminal on the board's ground they carry the negative half of the burst, up to about 1.7 mA peak at fast_hot and slow_hot (echo bench, connection 1).
+
+The `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier, the blank switches and their buffer included, at or below 1.32 V, the highest supply of the lv devices, in every connection; its post script finds the devices in the netlist of the run, so the row covers the extracted core. The `burst` row holds the burst at the pins up to its end at 1.0 V or more, and the bench also prints the pins' peak over the whole record (`pin_peak_v`). The `recovery` row holds the time until the echo gain is back within 0.5 dB after a driven burst's last edge at 6 us, and the `baseline` row the output's one-period mean from 10 us after that edge to the end of the record, burst alone, at 20 mV. The bench runs the burst alone and the burst with a 2 mV echo from its end, and reads the echo through the recovering amplifier as the difference of the two; its post script prints the echo gain against the delay after the burst.
 
 The noise row is referred to the input pins (inp − inn), as the gain row is. The noise bench also prints the density referred to the transducer's source (`vn_source_2mhz_nv`), which is higher because Rm and C0 divide the source voltage before it reaches the pins (8.87 nV/rtHz at tt against 5.48 nV/rtHz at the pins, extracted core). It also prints the highest density from 0.5 to 5 MHz (`noise_band`), the noise integrated over that band and the SNR of a 2 mV peak echo.
 
@@ -34,7 +47,7 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 `titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs two block decks of its own in `benches/model/` through signoff's header and netlist at each corner (the OTA's gain and gate admittance read in the closed loop through 0 V probes, and an AC run of the feedback network), and the noise, psrr and thd benches as they stand: the noise bench's sweep leaves every device's share, the psrr bench sweeps 10 kHz to 20 MHz, and the thd bench runs at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
 
-The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
+The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank; the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
 
 ## Layout
 
@@ -44,7 +57,7 @@ The model runs the long echo trains and the dynamic-range sweep (`make echo-reco
 
 ## Results
 
-The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gate_stress and burst show the worst of the four transducer connections, and recovery the worse of the two driven ones. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
+The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gate_stress and burst show the worst of the five transducer connections, and recovery and baseline the worse of the two driven ones that blank. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
 
 <!-- results begin -->
 | configuration | row | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | tag |
