@@ -108,12 +108,20 @@ The clip deck wrote ``let envelope = v(burst)`` to its raw file as ``v(envelope)
 
 The echo record was rebuilt for the echo bench's two runs (``make echo-records``, doc/echo_records.rst), and both are now measured alike with titlna.measure.echo. At fast_hot the model's echo gain is back within 0.5 dB 3.0 us after the burst and the extracted core's only after 4.0 us, one step more than the record's 0.5 us tolerance, so the record lists a failure and ``make datasheet`` stops on it. The extracted gain stays 0.6 dB low while the burst-only output still peaks at 0.65 V and 0.16 dB low at 0.50 V, so the transistors lose small-signal gain over the top of the swing at the hot corner, where the model keeps full gain up to a hard clip. This is the likely cause and was not isolated by its own run. The model also has no gate clamp and no diodes across Rf. A soft knee in the model's output stage would be the fix. Until then the datasheet is not regenerated and stands in signoff/pending.
 
+With blank, the echo bench's recovery in connection 0 agrees exactly at every corner (5.00 us on the model and the extracted core, ``make echo-records``), and the earlier miss at fast_hot is gone. The model first tied each gate to its output through the switch's resistance from its block run (0.2 to 8 kOhm). That put a pole at 1 / (Rs Cgate) inside the fitted OTA's unity-gain band and the blanked model was unstable (an eigenvalue at +76e6 1/s at tt), while the transistors are not, because the gates' capacitance loads the real output stage. The model now holds the gates and the output at 0 while blank is high, and reads Rs only to show that Rs times the gate's capacitance (4 to 160 ns) is short against blank. A window whose output is held at exactly zero reads -inf dB in the gain track. The blank block deck first read the supply for its high level from the ac plot, where v(vdd) is the small-signal 0, and the record's first run found the switch open; the deck keeps the operating point's supply in a control variable.
+
+The echo train has no blank, since its bursts are received, not transmitted. Without the diodes across Rf its output falls below 20 mV 12.79 us after each burst on transistors at tt and 7.86 us after it in the model (``make echo-records``). During the overload the gate clamp moves charge onto the gates that only Rf returns, and the model has no clamp. The record lists the ten bursts as misses, and the datasheet prints them. The fix would be the clamp's current against the gate voltage in the model's gate row, from a block run of the clamp. The echoes come 20 to 30 us after their bursts, and their gain on transistors holds to within 0.046 dB.
+
+The first rerun of the record ran the echo bench with ``--at connection=0``, which judges every row at that connection, so the baseline row failed there and the sim's exit status stopped the record. The record runs the bench without ``--at`` again and reads its default run.
+
 Dynamic-range record
 --------------------
 
 These were met while building the dynamic-range record (``make dynamic-range``, doc/dynamic_range.rst).
 
 The record could not read the noise block run from a copy of the model bench's folder in build/models. The prepared decks included the header and netlist by their path in signoff's run folder, which the next corner's run empties, and ``cp -r`` gave the copies new times in any order, so a raw file could look older than its deck. The decks now include the header and netlist by name from their own folder, and ``make models`` copies with ``cp -rp``.
+
+Without the diodes across Rf the -45 dBc point rose at every corner, most at fast_hot (0.684 to 0.865 Vpp) and tt (1.176 to 1.359 Vpp), and the range at fast_hot from 63.9 to 65.9 dB (``make dynamic-range``, doc/dynamic_range.rst).
 
 The cubic fitted at 400 and 800 mVpp cannot carry HD2 at small tones where the transistors' HD2 does not follow a square law. At slow_cold it reads HD2 14.6 dB low at 50 mVpp (HD2 of -89.8, -90.7 and -93.3 dBc on transistors from the small tones up to the fitted ones), and THD 10.8 dB low there. Above about 1 Vpp the transistors clip, HD3 rises 4.7 to 8 dB per dB of output against 2 for a cubic, and the model's -45 dBc point lies 2.7 to 9.7 dB too high. The datasheet takes the -45 dBc point from the transistor sweep.
 

@@ -37,8 +37,6 @@ COMMAND = "make echo-records"
 
 # cores of the echo bench's connections; the train's one ngspice runs beside them
 ECHO_CORES = 3
-# the record takes the balanced transducer, connection 0, and runs the echo bench there alone
-SIM_AT = {"echo": ("connection=0", "_connection_0.0"), "echo_train": None}
 
 # echo bench: the windows of benches/echo_post.py
 SETTLED = (26.5e-6, 29.5e-6)
@@ -112,8 +110,6 @@ def start_sim(bench, corner, out, sims, cores):
     handle = (out / f"{bench}_sim.txt").open("w")
     started = time.monotonic()
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(cores), "--out", str(sims / bench)]
-    if SIM_AT[bench]:
-        command += ["--at", SIM_AT[bench][0]]
     process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
     return process, handle, started
 
@@ -131,7 +127,7 @@ def finish_sim(bench, corner, out, sims, raws, logs, process, handle, started):
 def collect(bench, corner, out, raws, logs, sims=None, seconds=None):
     """Copy what the record needs out of the run folder, which the next sim of the bench empties."""
     if sims is not None:
-        folder = sims / bench / "spec" / bench / (corner + (SIM_AT[bench][1] if SIM_AT[bench] else ""))
+        folder = sims / bench / "spec" / bench / corner
         for name in (*raws, *logs, "run.sp", "cells.spice"):
             if not (folder / name).is_file():
                 raise RecordError(f"{folder / name}: no such file after signoff sim {bench} --corner {corner}")
@@ -538,8 +534,9 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
     # echo bench
     tags = sorted({run.tag for run in echo_runs.values()})
     times = [run.seconds for run in echo_runs.values() if run.seconds]
-    took = (f" A corner took {min(times) / 60:.1f} to {max(times) / 60:.1f} minutes for the one run of "
-            f"connection 0 (``--at {SIM_AT['echo'][0]}``)."
+    took = (f" A corner took {min(times) / 60:.1f} to {max(times) / 60:.1f} minutes on {ECHO_CORES} cores for "
+            f"the bench's six runs, the default run (connection 0) and each connection from 0 to 4 again; "
+            f"the record reads the default run."
             if times else "")
     parts += [
         heading("Echo bench at the corners", "-"),
@@ -552,7 +549,7 @@ def write_record(model, echo_runs, train_run, train_figures, failures, echo_stim
         f"and the model holds the gates and the output at 0 while it is high; the switch's resistance is read "
         f"by its own block run at each corner, and its charge injection is not modelled. "
         f"The extracted figures come from "
-        f"``signoff sim {CONFIG} echo --corner CORNER --at {SIM_AT['echo'][0]}`` ({', '.join(tags) or 'not run'}), "
+        f"``signoff sim {CONFIG} echo --corner CORNER`` ({', '.join(tags) or 'not run'}), "
         f"the model figures from the time-domain model at the same corner on the same stimulus.{took}",
     ]
     gains, recoveries = [], []

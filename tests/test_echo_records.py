@@ -120,8 +120,7 @@ def test_blank_empties_cf_after_the_clip():
 # transistor runs
 
 def bench_folder(sims, corner="tt"):
-    # signoff sim ... --at connection=0 names the folder after the corner and the connection
-    folder = sims / "echo" / "spec" / "echo" / f"{corner}_connection_0.0"
+    folder = sims / "echo" / "spec" / "echo" / corner
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text("* deck\n")
     (folder / "cells.spice").write_text("* The cells of bench echo\n* core, extracted by Magic\n* bias\n")
