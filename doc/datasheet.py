@@ -161,7 +161,10 @@ def characteristics(specs, values):
         count = len(found)
         corners = sorted({w.split(" ")[0] for w, _ in found}, key=CORNERS.index)
         where = ", ".join(corners) if len(corners) < len(CORNERS) else "5 corners"
-        if count > len(corners):
+        connections = sorted({w.split("connection=")[1] for w, _ in found if "connection=" in w})
+        if connections:
+            where += f", connections {', '.join(connections)}"
+        elif count > len(corners):
             where += f", {count} samples"
         tag = "model against extracted" if name == "model_gain" else TAG
         label = name + (" (stretch)" if spec.get("stretch") else "")
@@ -602,7 +605,8 @@ Listed misses
 ~~~~~~~~~~~~~
 
 Each miss that a long record lists stands here as the record gives it; a record that lists
-one is still read into the tables above.
+one is still read into the tables above. Their causes are in doc/design_notes.rst
+(Time-domain model, Dynamic-range record).
 
 {listed_misses()}
 Area

@@ -195,4 +195,6 @@ The pad diodes on each pin clamp the pin that swings below vss when one transduc
 
 Without the diodes across Rf THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 dBc at 0.5 MHz without mismatch (``signoff sim signoff/titlna.toml thd --corner fast_hot``, the final blank network), where it read -55.5 dBc at 1 MHz with them; the off switches, their gate at 0 V under sources near vtrip, add nothing that shows.
 
+The diodes across Rf had also tied the gates to the outputs during power-up. Without them start-up takes 19 to 67 us (42 us at tt, 67 us at slow_cold) against 12 to 35 us before, inside the 100 us of the startup row but with less margin; a chip that holds blank high during power-up would tie the gates as the diodes did, which no run has tried. Their leakage had also raised bw_low at fast_hot (64.2 kHz now, 77.4 kHz with them) and noise_band there (11.05 nV/rtHz now, 11.23 with them). All from the CI run of commit 34a7ad4 (``bash .ci/run`` in a fresh clone, core extracted).
+
 The first thd deck ran its 0.5 MHz tone for exactly eight periods, and the post script refused it as shorter than eight periods by a rounding step. The second tone now runs 16.5 us, of which the last eight periods are read.

@@ -194,7 +194,7 @@ That design was reviewed by measurement once more, on the noise across the band 
      - The diodes across Rf conducted at the signal and cost THD at fast_hot (-56.5 against -67.0 dBc at 1 MHz and 400 mVpp, -50.4 against -67.2 dBc at 0.5 MHz).
      - costs margin
      - The diodes are gone; the blank switch of TC1 does their work after a transmit, and the gate clamp alone guards a burst without blank.
-     - ``signoff sim signoff/titlna.toml thd --corner fast_hot``: THD -66.0 dBc at 1 MHz and -66.2 dBc at 0.5 MHz without mismatch. Project row thd_mismatch, now at most -60 dBc on its 30 samples at fast_hot; the thd bench prints THD at 0.5 MHz (thd_500k_dbc). Figures of the closing run are in the README table.
+     - ``signoff sim signoff/titlna.toml thd --corner fast_hot``: THD -66.0 dBc at 1 MHz and -66.2 dBc at 0.5 MHz without mismatch. CI run of commit 34a7ad4: project row thd_mismatch, now at most -60 dBc on its 30 samples at fast_hot, worst sample -63.85 dBc; thd_1mhz -65.99 dBc at fast_hot. The thd bench prints THD at 0.5 MHz (thd_500k_dbc): -66.19 dBc at fast_hot, -64.22 dBc worst of the 30 samples.
    * - TC3
      - The benches had no pad diodes, and a pin went to -1.03 V with one transducer terminal on the board's ground.
      - hides a failure mode
@@ -209,7 +209,7 @@ That design was reviewed by measurement once more, on the noise across the band 
      - noise_band at fast_hot, 0.5 MHz: input PMOS 43 % of the noise power, node x 15 %, Rf 15 %, gate clamp 13 %.
      - against the main figure
      - Not fixed in this change. The planned fix is Cin and Cf twice as large with Rf halved, at the channel current that two channels can afford. Taking out the diodes (TC2) removed their 3 % share.
-     - Open in signoff/pending (noise_band); the closing run's figure is in the README table.
+     - Open in signoff/pending (noise_band): 11.05 nV/rtHz at fast_hot in the CI run of commit 34a7ad4, 11.23 with the diodes.
    * - TC6
      - The locked limits of bias, fbnet, inbias and lna were in no configuration and not in signoff/pending.
      - hides an open item
