@@ -438,7 +438,8 @@ Operating conditions
     ["blank edges", "", "5", "", "ns"],
 ])}
 The transducer's arm rings down with a time constant of about 0.93 us while the driver damps
-it, so 4.5 us of damping is five ring-down constants. Blank rises once the pins have settled
+it (hand estimate: 2 Lm over the arm's resistance with the damping), so 4.5 us of damping is
+five ring-down constants. Blank rises once the pins have settled
 low after the last edge and falls when the damping ends, and never while a driver edge moves
 the pins. Whatever the pins still carry when blank falls is held on Cin and appears ten times
 at the output, decaying with Rf and Cf, so a shorter damping leaves a larger baseline. The

@@ -47,7 +47,8 @@ xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
 * (model block run benches/model/blank.sp), so the 17 pF on each gate (Cin, Cf and the core's gate) settle
 * within 4 to 160 ns, against 4.3 us of blank.
 * At 10 um the source's jump at turn-on kicked rst over vdd at the fast corners; the kick grows with W squared.
-* Off, the gate sits at 0 V under sources near vtrip, so at fast_hot it leaks far less than Rf carries.
+* Off, the gate sits at 0 V under sources near vtrip; THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 dBc
+* at 0.5 MHz with it (thd bench), as it did with nothing across Rf.
 xsp gp rst outp vss sg13_lv_nmos w=5u l=0.13u ng=1
 xsn gn rst outn vss sg13_lv_nmos w=5u l=0.13u ng=1
 
@@ -55,13 +56,14 @@ xsn gn rst outn vss sg13_lv_nmos w=5u l=0.13u ng=1
 * The first is small, so blankb's edge into the second stays slow and kicks rst little through its Cgd.
 xbn1 blankb blank vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbp1 blankb blank vddb vddb sg13_lv_pmos w=0.6u l=0.13u ng=1
-* The second drives both switch gates (about 15 fF) within a few ns.
+* The second drives both switch gates, about 15 fF estimated from their gate area.
 xbn2 rst blankb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbp2 rst blankb vddb vddb sg13_lv_pmos w=2u l=0.13u ng=1
 
 * the buffer's supply vddb, 10 kOhm from vdd with a bleed, so every buffer node sits a few mV under vdd
-* At 1.32 V any edge that overshoots vdd by 1 mV passes gate_stress; the bleed, a long diode-connected NMOS of
-* 1 to 2 uA at the fast corners and less when slow, drops 11 to 18 mV there, and 100 fF carry each edge's charge.
+* At 1.32 V an edge that overshoots vdd by 1 mV exceeds the gate_stress limit; the bleed, a long diode-connected
+* NMOS of 1 to 2 uA at the fast corners and less when slow, drops 11 to 18 mV there (vddb in the echo bench at
+* fast_hot and fast_cold), and 100 fF carry each edge's charge.
 xrvb vdd vddb vss rppd w=0.5u l=19u
 xdvb vddb vddb vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 xcvb vddb vss cap_cmim w=8u l=8u

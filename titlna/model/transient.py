@@ -12,7 +12,7 @@ on Cm, the pins, the gates, the OTA's fast node and its output. With the source 
     vod' / w1 = vx - vod                                                OTA, dominant pole at the output
 
 so that E x' = F x + g vs, and vod = -A(s) vgd with the fitted two-pole A(s). While blank is
-high each side's switch ties its gate to its output through Rs, 0.2 to 8 kOhm over the corners,
+high each side's switch ties its gate to its output through Rs, 0.2 to 8 kOhm over the corners (blank block run),
 and the OTA holds the pair at its common mode, so the model holds vgd = vod = 0: Rs (Cin + Cf + Cp)
 is 4 to 160 ns against microseconds of blank. An OTA held as a voltage source behind Rs would put a pole at
 1 / (Rs Cgate) inside its unity-gain band, which the transistors do not have, because the gates'

@@ -37,7 +37,7 @@ Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn 
 | core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
 | lna | spice/lna.spice | inp inn outp outn blank iref vdd vss | top level, with senp and senn tied to outp and outn |
 
-The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, 4 the bridge driver with blank held low, a sequencing slip of the chip's logic). After its last edge the driver damps the pins, both low through its 50 Ohm, for 4.5 us, five ring-down constants of the damped transducer, and blank is high from 0.2 us after that edge until the damping ends, in every connection but 4. A diode-connected NMOS pair between the gates shares a gate's excess with the other gate during any burst; it is off while the loop holds. Every bench carries the kit's pad diodes on each pin: with one transducer terminal on the board's ground they carry the negative half of the burst, up to about 1.7 mA peak at fast_hot and slow_hot (echo bench, connection 1).
+The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, 4 the bridge driver with blank held low, a sequencing slip of the chip's logic). After its last edge the driver damps the pins, both low through its 50 Ohm, for 4.5 us, five ring-down constants of the damped transducer, and blank is high from 0.2 us after that edge until the damping ends, in every connection but 4. A diode-connected NMOS pair between the gates shares a gate's excess with the other gate during any burst; it is off while the loop holds. Every bench carries the kit's pad diodes on each pin: with one transducer terminal on the board's ground they carry the negative half of the burst, up to 1.69 mA peak at slow_hot and 1.68 mA at fast_hot (echo bench, connection 1, in the CI run of 34a7ad4, core extracted).
 
 The `gate_stress` row holds every terminal pair (d, g, s, b) of every MOS device in the amplifier, the blank switches and their buffer included, at or below 1.32 V, the highest supply of the lv devices, in every connection; its post script finds the devices in the netlist of the run, so the row covers the extracted core. The `burst` row holds the burst at the pins up to its end at 1.0 V or more, and the bench also prints the pins' peak over the whole record (`pin_peak_v`). The `recovery` row holds the time until the echo gain is back within 0.5 dB after a driven burst's last edge at 6 us, and the `baseline` row the output's one-period mean from 10 us after that edge to the end of the record, burst alone, at 20 mV. The bench runs the burst alone and the burst with a 2 mV echo from its end, and reads the echo through the recovering amplifier as the difference of the two; its post script prints the echo gain against the delay after the burst.
 
@@ -47,7 +47,7 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 `titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs two block decks of its own in `benches/model/` through signoff's header and netlist at each corner (the OTA's gain and gate admittance read in the closed loop through 0 V probes, and an AC run of the feedback network), and the noise, psrr and thd benches as they stand: the noise bench's sweep leaves every device's share, the psrr bench sweeps 10 kHz to 20 MHz, and the thd bench runs at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
 
-The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank; the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
+The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank (block runs at the five corners, doc/echo_records.rst); the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
 
 ## Layout
 
