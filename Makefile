@@ -91,7 +91,7 @@ model-fault: models
 	@rm -rf build/fault_copy build/records/model_fault_tt.txt; mkdir -p build/fault_copy/build/gds build/records
 	git archive HEAD | tar -x -C build/fault_copy
 	cp -r $(VENV) build/fault_copy/build/
-	cd build/fault_copy && patch -p1 < tests/faults/cin_unit_missing.patch && $(MAKE) -s layout
+	cd build/fault_copy && patch -p1 < tests/faults/cf_unit_missing.patch && $(MAKE) -s layout
 	cd build/fault_copy && signoff sim signoff/titlna.toml model --corner tt > ../records/model_fault_tt.txt
 	$(PYTHON) records/model_fault.py
 

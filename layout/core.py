@@ -6,30 +6,30 @@ import pya
 SIZES = {
     # ota
     "head": ("pmos", 29.6, 0.5, 24),
-    "input_p": ("pmos", 12.0, 0.3, 32),
+    "input_p": ("pmos", 17.2, 0.43, 32),
     "input_n": ("nmos", 1.36, 1.0, 4),
     "diode": ("nmos", 1.36, 1.0, 4),
     "cross": ("nmos", 1.29, 1.0, 4),
-    "output": ("nmos", 1.36, 1.0, 3),
-    "pullup": ("pmos", 4.0, 0.5, 5),
+    "output": ("nmos", 0.82, 0.6, 3),
+    "pullup": ("pmos", 5.66, 0.71, 4),
     "cascode": ("pmos", 12.0, 0.3, 2),
     "sink": ("nmos", 12.0, 4.0, 4),
     # replica
     "replica_head": ("pmos", 29.6, 0.5, 3),
-    "replica_p": ("pmos", 12.0, 0.3, 8),
+    "replica_p": ("pmos", 17.2, 0.43, 8),
     "replica_n": ("nmos", 1.36, 1.0, 1),
     "replica_diode": ("nmos", 1.36, 1.0, 1),
     "replica_cross": ("nmos", 1.29, 1.0, 1),
     # cmfb fast path
     "tail": ("pmos", 15.0, 0.5, 12),
-    "pair_sense": ("pmos", 11.25, 0.5, 4),
-    "pair_trip": ("pmos", 11.25, 0.5, 8),
+    "pair_sense": ("pmos", 11.25, 0.5, 8),
+    "pair_trip": ("pmos", 11.25, 0.5, 16),
     "load_diode": ("nmos", 3.0, 1.0, 1),
     "cmc_sink": ("nmos", 3.0, 1.0, 1),
-    "cmc_diode": ("pmos", 4.0, 0.5, 1),
+    "cmc_diode": ("pmos", 5.66, 0.71, 1),
     # cmfb slow path
     "slow_tail": ("pmos", 3.0, 0.5, 2),
-    "slow_pair": ("pmos", 4.0, 2.0, 1),
+    "slow_pair": ("pmos", 4.0, 2.0, 4),
     "slow_mirror": ("nmos", 2.0, 4.0, 1),
 }
 SENSE = {"w": 0.5, "segment": 50.0, "segments": 27, "pitch": 1.4}
@@ -248,14 +248,17 @@ for index in range(groups):
         units.append(unit("replica_head", 1, "vbhead", "headr", "vdd"))
 stack.append(row("head", units, "vdd", taps=("below", "above")))
 
-# pull-ups on either side of their cmc diode, cascodes, then the cmfb tails
+# pull-ups on either side of their cmc diode, then the cmfb tails
 stack.append(row("pullup", [
     unit("pullup", SIZES["pullup"][3], "cmc", "pcp", "vdd"), unit("cmc_diode", SIZES["cmc_diode"][3], "cmc", "cmc", "vdd"),
     unit("pullup", SIZES["pullup"][3], "cmc", "pcn", "vdd"),
-    unit("cascode", SIZES["cascode"][3], "vbpc", "outp", "pcp"), unit("cascode", SIZES["cascode"][3], "vbpc", "outn", "pcn"),
     2.0, unit("tail", SIZES["tail"][3], "vbtail", "tail", "vdd"),
     unit("slow_tail", SIZES["slow_tail"][3], "vbtail", "tails", "vdd"),
 ], "vdd"))
+
+# each cascode in its own n-well tied to its source, so an output pulled under vss never reaches vdd across it
+stack.append(row("cascode_p", [unit("cascode", SIZES["cascode"][3], "vbpc", "outp", "pcp")], "pcp"))
+stack.append(row("cascode_n", [unit("cascode", SIZES["cascode"][3], "vbpc", "outn", "pcn")], "pcn"))
 
 y = 0.0
 for built in stack:

@@ -1,8 +1,10 @@
 * fbnet: capacitive feedback of gain 10 with rhigh DC path
 .subckt fbnet inp inn gp gn outp outn blank vdd vss
 
-* Cin, ten 1 pF units and a trim unit of about 0.46 pF each side
-* The trim centres the gain, which the finite loop gain at 2 MHz holds 0.2 to 0.45 dB below the cap ratio.
+* Cin, twenty 1 pF units and two trim units of about 0.46 pF each side
+* Twice the plan's 10 pF with Cf doubled as well: Rf halves for the same high-pass corner, so Rf's and the clamp's
+* input-referred noise fall, and the OTA's noise gain (Cin + Cf + Cp)/Cin falls with Cp held. The trim centres the
+* gain, which the finite loop gain at 2 MHz holds 0.1 to 0.4 dB below the cap ratio.
 xcip1 inp gp cap_cmim w=25.82u l=25.82u
 xcip2 inp gp cap_cmim w=25.82u l=25.82u
 xcip3 inp gp cap_cmim w=25.82u l=25.82u
@@ -13,7 +15,18 @@ xcip7 inp gp cap_cmim w=25.82u l=25.82u
 xcip8 inp gp cap_cmim w=25.82u l=25.82u
 xcip9 inp gp cap_cmim w=25.82u l=25.82u
 xcip10 inp gp cap_cmim w=25.82u l=25.82u
-xcip11 inp gp cap_cmim w=17.5u l=17.5u
+xcip11 inp gp cap_cmim w=25.82u l=25.82u
+xcip12 inp gp cap_cmim w=25.82u l=25.82u
+xcip13 inp gp cap_cmim w=25.82u l=25.82u
+xcip14 inp gp cap_cmim w=25.82u l=25.82u
+xcip15 inp gp cap_cmim w=25.82u l=25.82u
+xcip16 inp gp cap_cmim w=25.82u l=25.82u
+xcip17 inp gp cap_cmim w=25.82u l=25.82u
+xcip18 inp gp cap_cmim w=25.82u l=25.82u
+xcip19 inp gp cap_cmim w=25.82u l=25.82u
+xcip20 inp gp cap_cmim w=25.82u l=25.82u
+xcip21 inp gp cap_cmim w=17.5u l=17.5u
+xcip22 inp gp cap_cmim w=17.5u l=17.5u
 xcin1 inn gn cap_cmim w=25.82u l=25.82u
 xcin2 inn gn cap_cmim w=25.82u l=25.82u
 xcin3 inn gn cap_cmim w=25.82u l=25.82u
@@ -24,28 +37,43 @@ xcin7 inn gn cap_cmim w=25.82u l=25.82u
 xcin8 inn gn cap_cmim w=25.82u l=25.82u
 xcin9 inn gn cap_cmim w=25.82u l=25.82u
 xcin10 inn gn cap_cmim w=25.82u l=25.82u
-xcin11 inn gn cap_cmim w=17.5u l=17.5u
+xcin11 inn gn cap_cmim w=25.82u l=25.82u
+xcin12 inn gn cap_cmim w=25.82u l=25.82u
+xcin13 inn gn cap_cmim w=25.82u l=25.82u
+xcin14 inn gn cap_cmim w=25.82u l=25.82u
+xcin15 inn gn cap_cmim w=25.82u l=25.82u
+xcin16 inn gn cap_cmim w=25.82u l=25.82u
+xcin17 inn gn cap_cmim w=25.82u l=25.82u
+xcin18 inn gn cap_cmim w=25.82u l=25.82u
+xcin19 inn gn cap_cmim w=25.82u l=25.82u
+xcin20 inn gn cap_cmim w=25.82u l=25.82u
+xcin21 inn gn cap_cmim w=17.5u l=17.5u
+xcin22 inn gn cap_cmim w=17.5u l=17.5u
 
-* Cf, one unit each side
-xcfp outp gp cap_cmim w=25.82u l=25.82u
-xcfn outn gn cap_cmim w=25.82u l=25.82u
+* Cf, two units each side
+xcfp1 outp gp cap_cmim w=25.82u l=25.82u
+xcfp2 outp gp cap_cmim w=25.82u l=25.82u
+xcfn1 outn gn cap_cmim w=25.82u l=25.82u
+xcfn2 outn gn cap_cmim w=25.82u l=25.82u
 
-* Rf, 4.4 MOhm at tt for a 35 kHz corner with Cf, 22 to 77 kHz over the corners
+* Rf, 2.2 MOhm at tt for a 35 kHz corner with the doubled Cf, 21.6 to 65 kHz over the corners (ac bench, schematic)
 * Its noise current sets much of the input noise at 0.5 MHz, so it is as long as slow_cold's 20 kHz floor allows.
-xrfp outp gp vss rhigh w=0.5u l=1360u
-xrfn outn gn vss rhigh w=0.5u l=1360u
+xrfp outp gp vss rhigh w=0.5u l=680u
+xrfn outn gn vss rhigh w=0.5u l=680u
 
 * gate clamp, off while the loop holds gp and gn together
-* A burst on one pin or from a driver couples about 0.8 V through Cin; the pair shares it with the other gate,
-* so neither gate passes 1.32 V. At 5 um its channel at zero bias gives 13 % of the input noise power at 0.5 MHz
-* and fast_hot, and 3 um lets the gates reach 1.32 V at slow_cold.
-xkp gp gp gn vss sg13_lv_nmos w=5u l=0.13u ng=1
-xkn gn gn gp vss sg13_lv_nmos w=5u l=0.13u ng=1
+* A burst on one pin or from a driver couples about 0.8 V through Cin; the pair shares it with the other gate.
+* With one pin on the board's ground the pins' common mode lifts both gates as well, and with the doubled Cin
+* a 5 um pair let gp reach 1.347 V at slow_hot, 10 um 1.317 V and 12 um 1.309 V (echo bench, schematic).
+* Its channel at zero bias is a noise source between the gates: 12 um is 8 % of the input noise power at
+* 0.5 MHz and fast_hot (noise bench, schematic). Longer L leaks more at the hot corners, so L stays 0.13 um.
+xkp gp gp gn vss sg13_lv_nmos w=12u l=0.13u ng=1
+xkn gn gn gp vss sg13_lv_nmos w=12u l=0.13u ng=1
 
 * blank switches, gate to output while blank is high, so Cf empties and the gates sit together
 * 5/0.13 um reads 0.23 to 8.1 kOhm, the most at slow_cold, where vtrip is highest and the gate sees 1.08 V
-* (model block run benches/model/blank.sp), so the 17 pF on each gate (Cin, Cf and the core's gate) settle
-* within 4 to 160 ns, against 4.3 us of blank.
+* (model block run benches/model/blank.sp), so the 32 pF on each gate (Cin, Cf and the core's gate) settle
+* within 8 to 260 ns, against 4.3 us of blank.
 * At 10 um the source's jump at turn-on kicked rst over vdd at the fast corners; the kick grows with W squared.
 * Off, the gate sits at 0 V under sources near vtrip; THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 dBc
 * at 0.5 MHz with it (thd bench), as it did with nothing across Rf.
