@@ -384,7 +384,7 @@ transducer's signal at two pins, gives 20 dB of gain from 0.5 to 5 MHz into the 
 2 pF sampling load on each output, and shares the chip's 1.2 V supply with its digital logic.
 Its gain is set by capacitors. The transducer drives two input capacitors Cin of
 {tt.cin * 1e12:.1f} pF (model bench, tt) into the gates of an inverter-based current-mirror OTA with cross-coupled gain
-boost, and 1 pF feedback capacitors Cf return the outputs to the gates. An rhigh resistor
+boost, and feedback capacitors Cf of {tt.cf * 1e12:.1f} pF return the outputs to the gates. An rhigh resistor
 Rf across each Cf gives the DC path and a high-pass corner near {f_low / 1e3:.0f} kHz
 (model, tt), so the amplifier comes back quickly after each transmit burst. While the input
 blank is high, an NMOS switch on each side ties each gate to its output, which empties Cf and
@@ -417,7 +417,7 @@ Pins
 
 {table(["pin", "direction", "description"], [
     ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 2 kOhm and 10 pF each (inbias)"],
-    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.41 to 0.51 V over the corners (op table, schematic)"],
+    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.39 to 0.50 V over the corners (op table, schematic)"],
     ["blank", "input", "vdd logic level, high while the chip blanks the receiver after transmit (operating conditions); hold low otherwise"],
     ["iref", "input", "10 uA reference current into the bias generator"],
     ["vdd", "supply", "1.2 V shared with the digital logic"],
@@ -614,8 +614,10 @@ Area
 ----
 
 The drawn core measures {area():,.0f} um² (`signoff run signoff/core.toml`, core.area_um2).
-The feedback network, pin bias and bias generator are not drawn yet. Area is reported,
-never binding.
+The feedback network, pin bias and bias generator are not drawn yet. We estimate the
+feedback network at about 42,000 um²: its MIM plates take 30,558 um² (twenty-two units and
+two trims a side), 1.31 times that for spacing and straps, and Rf about 2,200 um². Area is
+reported, never binding.
 """
     return text
 

@@ -153,7 +153,7 @@ The highest input noise density from 0.5 to 5 MHz (noise_band, at most 10 nV/rtH
 2. Rf 1.6 times longer and a 3 um clamp: 10.87 nV/rtHz, but the bridge connection reached 1.32 V at slow_cold.
 3. Rf 1.6 times longer and a 5 um clamp: 11.23 nV/rtHz, the present design. At 0.5 MHz the input PMOS carry 43 % of the noise power, Rf 15 %, the clamp 13 %, node x 16 % and the pull-ups 7 %.
 
-Rf is at the bw_low floor, and the input PMOS would need more gate area, which raises Cp and the noise at 2 MHz. The row stays in signoff/pending. slow_hot reads 10.0 nV/rtHz and the other corners 6.4 to 8.1.
+Rf is at the bw_low floor, and the input PMOS would need more gate area, which raises Cp and the noise at 2 MHz. The row stays in signoff/pending. slow_hot reads 10.0 nV/rtHz and the other corners 6.4 to 8.1. The row was met later by the resize under Two channels' power.
 
 Headroom
 --------
@@ -164,7 +164,7 @@ The head, the CMFB tails, the pull-ups and the output cascodes should keep 50 mV
 2. Twice the width on the head, on both tails and on their bias diodes: 5 mV more on each at slow_cold. The wider tails stay, since they bring the slow-path tail at slow_hot to 54 mV. A long cascode bias diode at W/L 1 instead of 0.5 gives the cascodes and the pull-ups 70 mV or more at every corner.
 3. NMOS at node x at twice the width at L 0.7: vtrip at slow_cold 0.470 V, with 48, 59 and 40 mV on the head and the two tails. But vtrip at fast_hot fell to 0.336 V and the output NMOS kept only 14 mV over vdsat at the negative peak, so the L 1 design stays.
 
-vtrip spans 0.41 to 0.51 V over the corners. The head at slow_cold and the output NMOS at fast_hot ask for opposite moves of it, so the head and tails stay short at slow_cold and the item stands in signoff/pending. The worst PSRR sample there reads 65.3 dB, which meets the psrr_1mhz_margin row. The longer node-x L also raised the output NMOS's vdsat, and its margin at fast_hot fell from 52 to 39 mV. THD there is -66.0 dBc without the feedback diodes.
+vtrip spans 0.41 to 0.51 V over the corners. The head at slow_cold and the output NMOS at fast_hot ask for opposite moves of it, so the head and tails stayed short at slow_cold and the item stood in signoff/pending until the resize under Two channels' power, which gave the head a current that falls toward cold. The worst PSRR sample there reads 65.3 dB, which meets the psrr_1mhz_margin row. The longer node-x L also raised the output NMOS's vdsat, and its margin at fast_hot fell from 52 to 39 mV. THD there is -66.0 dBc without the feedback diodes.
 
 The planted fault cmfb_tail_halved halved the tail of 90 um. The tail is now 180 um, so the patch no longer applied and the faults check failed. The patch was made again from the new sizes.
 
@@ -198,3 +198,26 @@ Without the diodes across Rf THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 
 The diodes across Rf had also tied the gates to the outputs during power-up. Without them start-up takes 19 to 67 us (42 us at tt, 67 us at slow_cold) against 12 to 35 us before, inside the 100 us of the startup row but with less margin; a chip that holds blank high during power-up would tie the gates as the diodes did, which no run has tried. Their leakage had also raised bw_low at fast_hot (64.2 kHz now, 77.4 kHz with them) and noise_band there (11.05 nV/rtHz now, 11.23 with them). All from the CI run of commit 34a7ad4 (``bash .ci/run`` in a fresh clone, core extracted).
 
 The first thd deck ran its 0.5 MHz tone for exactly eight periods, and the post script refused it as shorter than eight periods by a rounding step. The second tone now runs 16.5 us, of which the last eight periods are read.
+
+Two channels' power
+-------------------
+
+These were met while bringing the channel to the current that two channels on one reference can afford (power_channel, at most 0.48 mW at tt) with noise_band at 9.5 nV/rtHz or less and 50 mV of headroom at every corner. Unless a figure names another run, it is from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --schematic`` on a copy of the tree, with the core from its schematic.
+
+Cin and Cf doubled with Rf at l 680 um read 9.43 nV/rtHz at fast_hot, but the 5 um gate clamp let gp reach 1.347 V against vss at slow_hot in connection 1 (echo bench): with one pin on the board's ground the pins' common mode lifts both gates, and the larger Cin passes more of it, so the clamp between the gates must hold the difference lower. A 10 um clamp gave 1.317 V there and 12 um 1.309 V; 12 um costs 0.2 nV/rtHz at fast_hot against 10 um (9.30 against 9.11), which we spent for the 11 mV of margin.
+
+In the same runs the output went 28 mV under vss on a driver edge at fast_hot (connections 2 and 3), because the doubled Cf pulls it there, and the cascode PMOS, drain on the output and bulk at vdd, saw 1.348 V. Each cascode now sits in its own n-well tied to its source (two rows of their own in layout/core.py), and the row reads at most 1.3195 V at the fast corners, set by the blank input itself at vdd. Without the body effect the cascode's vsg fell, pcp sat lower and the cascode kept only 4 mV over vdsat at slow_hot (op bench); the cascode bias diode went from W/L 1 to 1.5 (3/2 um), which gives the cascodes 81 mV and the pull-ups 56 mV at their worst corners.
+
+The head's current must fall toward cold. A Widlar leg in weak inversion, fed by one finger of the tail reference (2.5 uA) and with an rppd of l 28 um alone, gave the head 124 uA at slow_cold, 180 uA at tt and 221 to 254 uA at the hot corners: the log term in n Ut ln(K I1 / I2) / R holds the cold current up. With part of R in rhigh (12 um of rppd and 3 um of rhigh), whose -2300 ppm/K raises R toward cold, the head reads 99, 163 and 240 to 277 uA, the head keeps 67 mV over vdsat at slow_hot and 99 mV at slow_cold, and vtrip spans 0.39 to 0.50 V.
+
+The output stage first came down by its mirror ratio: K = 0.5 at L 1 and pull-ups of three fingers read 9.93 nV/rtHz at fast_hot, worse than before, because a lower K lowers the OTA's transconductance and raises the input-referred noise of every device at the output (the pull-ups' share rose from 7.3 to 8.6 % while their current fell from 60 to 38 uA). K went back to 0.75 and only the pull-ups and sinks came down: four fingers of the cmc diode instead of five, at L 0.71 for twice the gate area at the same W/L, 9.59 nV/rtHz.
+
+The output NMOS at md's L 1 kept 41 mV over vdsat at the negative peak at fast_hot, and 49 mV at L 0.7. At L 0.5 it kept 58 mV, but as a mirror of md at L 1 it carried 3.6 uA at slow_cold against 19 uA at fast_hot, and gain_band fell to 19.44 dB at slow_cold (ac bench). It is at L 0.6: 54 mV at fast_hot, 7 to 31 uA over the corners, gain_band 19.93 dB at slow_cold.
+
+The input PMOS at 1, 2 and 3 times the gate area of 384/0.3 um at the same W/L read 9.59, 9.07 and 9.02 nV/rtHz at fast_hot, with Cp at 5.1, 8.4 and 11.4 pF there and noise_2mhz at 6.49, 6.37 and 6.47 nV/rtHz; three times the area also left the head only 43 mV at slow_hot, so it is twice. Node x at 1.5 times its gate area (L 1.22) gave 9.12 nV/rtHz but lowered vtrip and left the output NMOS 51 mV at fast_hot, so node x stays at L 1.
+
+The first drawing of the larger input PMOS at L 0.425 um failed DRC with 304 contacts off the 5 nm grid and two short contact bars: the gate bar's contacts sit at each gate's centre, half of 0.425 um off the grid. The input PMOS and the replica's are at L 0.43 um with 17.2 um fingers, the same W/L.
+
+The planted fault cin_unit_missing took one 1 pF unit from each Cin. With twenty units a side that moves the gain by 0.43 dB, and slow_cold would still read 19.6 dB, inside the gain_2mhz row. It is replaced by cf_unit_missing, each Cf drawn with one unit instead of two, a slip in the unit count of the same block, which raises the gain by about 6 dB.
+
+Results with the core extracted (``signoff run signoff/titlna.toml`` on commit 28804c4, the circuit as it stands): noise_band 6.15 to 9.30 nV/rtHz, the worst at fast_hot; power 0.425 mW at tt; gate_stress at most 1.3195 V over the five connections; recovery 5 us and baseline at most 4.67 mV; bw_high at least 15.9 MHz (slow_cold); thd_mismatch at worst -66.78 dBc of 30 samples at fast_hot; psrr_1mhz at worst 67.06 dB (slow_cold); startup 17.9 to 67.2 us. In the noise bench at 0.5 MHz and fast_hot (same run) the clamp's two devices carry 17 % of the noise power, Rf 11 %, and the blank switches in their off state under 0.01 %.

@@ -174,7 +174,7 @@ The drawn core and the model were then reviewed by measurement on the extracted 
      - ``make echo`` and ``make plots`` build the venv and the layout first.
      - ``make echo`` in a fresh clone with an empty HOME (closing run of this change).
 
-That design was reviewed by measurement once more, on the noise across the band at the two-channel current and on the gate clamp, the feedback diodes, the pins and the headroom (TC1 to TC7), and the revised plan was then worked by hand (PR1 and PR2). "Echo bench" means ``signoff sim signoff/titlna.toml echo --corner CORNER``, which now runs five connections (0 to 3 as above, the drivers damping the pins for 4.5 us after their last edge, and 4, the bridge driver with blank held low). Every figure below is on the extracted core with bias, fbnet and inbias from their schematics.
+That design was reviewed by measurement once more, on the noise across the band at the two-channel current and on the gate clamp, the feedback diodes, the pins and the headroom (TC1 to TC7), and the revised plan was then worked by hand (PR1 to PR4). TC4 and TC5 were fixed afterwards by resizing the channel for two channels' power (design notes, Two channels' power), and on that design the rows behind TC1 to TC3 still hold (signoff run of commit 28804c4: baseline at most 4.67 mV, recovery 5 us, gate_stress at most 1.3195 V, thd_mismatch at worst -66.78 dBc). "Echo bench" means ``signoff sim signoff/titlna.toml echo --corner CORNER``, which now runs five connections (0 to 3 as above, the drivers damping the pins for 4.5 us after their last edge, and 4, the bridge driver with blank held low). Every figure below is on the extracted core with bias, fbnet and inbias from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -203,13 +203,13 @@ That design was reviewed by measurement once more, on the noise across the band 
    * - TC4
      - Headroom at slow_cold (head 12 mV, CMFB tail 30 mV and slow-path tail 11 mV over vdsat) and the output NMOS at fast_hot (39 mV), which the pending entry left out.
      - costs margin
-     - Not fixed in this change. The planned fix is the tails fix tried by the reviewers and a head bias whose current falls toward cold.
-     - Open in signoff/pending (headroom), which now names the output NMOS at fast_hot.
+     - The head's bias leg is a Widlar leg in weak inversion with rppd and a part of rhigh, whose current is nearly proportional to absolute temperature: the head carries 99 uA at slow_cold, 163 uA at tt and 240 to 277 uA at the hot corners, and vtrip spans 0.39 to 0.50 V. The fast CMFB pair is twice as wide and the slow pair four times. The output NMOS is at L 0.6, a shorter channel than md's L 1. Each cascode sits in its own n-well on its source, and the cascode bias diode is at W/L 1.5.
+     - ``make op-table`` (doc/op_table.rst, schematic): at least 67 mV on the head (slow_hot), 105 and 114 mV on the two CMFB tails (slow_cold), 56 mV on the pull-ups (fast_cold), 81 mV on the cascodes (slow_hot) and 54 mV on the output NMOS at the negative peak (fast_hot). The headroom entry left signoff/pending. psrr_1mhz_margin at worst 67.06 dB (slow_cold, signoff run of commit 28804c4).
    * - TC5
      - noise_band at fast_hot, 0.5 MHz: input PMOS 43 % of the noise power, node x 15 %, Rf 15 %, gate clamp 13 %.
      - against the main figure
-     - Not fixed in this change. The planned fix is Cin and Cf twice as large with Rf halved, at the channel current that two channels can afford. Taking out the diodes (TC2) removed their 3 % share.
-     - Open in signoff/pending (noise_band): 11.05 nV/rtHz at fast_hot in the CI run of commit 34a7ad4, 11.23 with the diodes.
+     - Cin and Cf twice as large (twenty 1 pF units and two trims, two units) with Rf halved; the input PMOS at twice the gate area at the same W/L (550.4/0.43 um) and the pull-ups too (L 0.71); the gate clamp at 12 um, so gate_stress holds with the larger Cin; the channel's current down from the head's fall toward cold and from the pull-ups and sinks (four fingers of the cmc diode instead of five), never from the input pair at the hot corners (139 uA a side at fast_hot against 126). The clamp and the blank switch in its off state count in the noise bench like every other device.
+     - Signoff run of commit 28804c4 (core extracted): noise_band 6.15 to 9.30 nV/rtHz, the worst at fast_hot, where the clamp carries 17 % of the noise power at 0.5 MHz, Rf 11 % and the blank switches under 0.01 %. Project row power_channel (at most 0.48 mW at tt): 0.425 mW. The noise_band entry left signoff/pending.
    * - TC6
      - The locked limits of bias, fbnet, inbias and lna were in no configuration and not in signoff/pending.
      - hides an open item
@@ -230,3 +230,13 @@ That design was reviewed by measurement once more, on the noise across the band 
      - blocks gate_stress
      - Blank rises only once the pins have settled after the last edge and falls when the damping ends, never during an edge.
      - Project row gate_stress over connections 0 to 4, the switches and their buffer included: 1.079 to 1.3194 V. In connection 4 the switches stay off through every edge, at most 1.311 V.
+   * - PR3
+     - In the two-channel top a power-down hold of one NMOS on each gate net leaks 239 nA at fast_hot when off, 5.6 nV/rtHz at 0.5 MHz through the doubled Cin, which would put noise_band near 11.1 nV/rtHz and set the gates 0.23 V under the output common mode through Rf (the reviewer's one-device runs).
+     - blocks noise_band in the two-channel top
+     - Not built in this change, since the channel has no power-down yet. The series pair of the titlna architecture (Modes), with its middle node on the output, comes with the power-down pin, and the noise bench will count it with the clamp and the blank switch.
+     - None yet. The two-channel top is not built.
+   * - PR4
+     - A power-down hold with its gate at vdd sees 1.322 to 1.336 V when a driver edge takes the gate net under vss at fast_hot.
+     - blocks gate_stress in power-down
+     - Not built in this change, as PR3. The hold's gate will sit one PMOS diode below vdd.
+     - None yet.

@@ -1,6 +1,6 @@
 # titlna
 
-titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 10.46 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 1 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst. While the input `blank` is high, as the chip's logic raises it after transmit, a switch on each side ties each gate to its output, which empties the feedback capacitors and holds the gates together.
+titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 20.9 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 2 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst. While the input `blank` is high, as the chip's logic raises it after transmit, a switch on each side ties each gate to its output, which empties the feedback capacitors and holds the gates together.
 
 Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn by a klayout.db script, DRC and LVS clean, and every row below is simulated with the core extracted at five corners. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -28,11 +28,11 @@ Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn 
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, all at L 1, output NMOS at K = 0.75, cascoded pull-ups on cmc and sinks on cmn |
+| ota | spice/ota.spice | gp gn outp outn cmc cmn vbhead vbpc vdd vss | two input inverters under one PMOS head, diode md and cross-coupled mcc (r = 0.95) at node x, all at L 1, output NMOS at W/L 0.75 of md and L 0.6, cascoded pull-ups on cmc (each cascode in its own n-well on its source) and sinks on cmn |
 | cmfb | spice/cmfb.spice | senp senn vtrip cmc cmn vbtail vdd vss | 4.4 MOhm rhigh sense with bypass, a 1:2 PMOS pair against vtrip driving the pull-ups through the cmc diode (the fast path), and a 1 uA OTA integrating on cmn that drives the sinks (the slow path) |
 | replica | spice/replica.spice | vtrip vbhead vdd vss | a quarter of one input half with its gate on its own node x, which sets vtrip |
-| bias | spice/bias.spice | iref vbhead vbpc vbtail vdd vss | self-cascoded NMOS mirrors from the 10 uA reference |
-| fbnet | spice/fbnet.spice | inp inn gp gn outp outn blank vdd vss | Cin ten 1 pF cap_cmim units and a trim unit, Cf one unit, Rf rhigh 4.4 MOhm, a diode-connected NMOS clamp between the gates, and a 5/0.13 um blank switch per side from gate to output, driven by two inverters on their own supply node a few mV under vdd |
+| bias | spice/bias.spice | iref vbhead vbpc vbtail vdd vss | self-cascoded NMOS mirrors from the 10 uA reference for the CMFB tails and the cascode gate, and a Widlar leg in weak inversion for the head, whose current falls toward cold (nearly proportional to absolute temperature) |
+| fbnet | spice/fbnet.spice | inp inn gp gn outp outn blank vdd vss | Cin twenty 1 pF cap_cmim units and two trim units, Cf two units, Rf rhigh 2.2 MOhm, a 12/0.13 um diode-connected NMOS clamp pair between the gates, and a 5/0.13 um blank switch per side from gate to output, driven by two inverters on their own supply node a few mV under vdd |
 | inbias | spice/inbias.spice | inp inn vss | 2 kOhm rppd and 10 pF cap_cmim from each pin to vss |
 | core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
 | lna | spice/lna.spice | inp inn outp outn blank iref vdd vss | top level, with senp and senn tied to outp and outn |
@@ -47,11 +47,11 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 `titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs two block decks of its own in `benches/model/` through signoff's header and netlist at each corner (the OTA's gain and gate admittance read in the closed loop through 0 V probes, and an AC run of the feedback network), and the noise, psrr and thd benches as they stand: the noise bench's sweep leaves every device's share, the psrr bench sweeps 10 kHz to 20 MHz, and the thd bench runs at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
 
-The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank (block runs at the five corners, doc/echo_records.rst); the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cin fault.
+The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank (block runs at the five corners, doc/echo_records.rst); the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cf fault.
 
 ## Layout
 
-`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 105.6 x 177.1 um, 18,698 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). `doc/layout.rst` describes the arrangement.
+`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 109.5 x 220.6 um, 24,159 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). The feedback network is not drawn yet; with its doubled capacitors we estimate it at about 42,000 um², 30,558 um² of MIM plates for the units of both sides taken 1.31 times for spacing and straps, the ratio of the titlna architecture's estimate for the first sizes (Whole macro), and about 2,200 um² for Rf. `doc/layout.rst` describes the arrangement.
 
 ![core layout](doc/core_layout.png)
 
@@ -94,9 +94,9 @@ The table is generated by `make results` (doc/results.py) from the values.csv of
 
 noise_band misses its 10 nV/rtHz limit at fast_hot (11.05 nV/rtHz) and stands in `signoff/pending` after three recorded attempts (doc/design_notes.rst, In-band noise). Every other row is met at every corner. The table is from the CI run of commit 34a7ad4 in a fresh clone; the commit after it adds only this table, the datasheet and their text.
 
-signoff also applies three planted faults, each a patch in `tests/faults/` applied to a copy: cmfb_tail_halved (the CMFB tail at half width, caught on startup) and cin_unit_missing (nine Cin units a side, caught on gain_2mhz) in titlna, and sense_end_open (a sense resistor end left open in the layout, caught by LVS) in core.
+signoff also applies three planted faults, each a patch in `tests/faults/` applied to a copy: cmfb_tail_halved (the CMFB tail at half width, caught on startup) and cf_unit_missing (one Cf unit a side instead of two, caught on gain_2mhz) in titlna, and sense_end_open (a sense resistor end left open in the layout, caught by LVS) in core.
 
-`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget, the offset spread, the blank and damping timing that the IP needs, and the misses that the long records list; it was made from the same CI run as the table, with the records of `make echo-records` and `make dynamic-range` on the same design. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`); it was made before the transducer connections, the gate clamp and the node-x change, and has not been run again, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
+`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget, the offset spread, the blank and damping timing that the IP needs, and the misses that the long records list; it was made from the same CI run as the table, with the records of `make echo-records` and `make dynamic-range` on the same design. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`), run on the present design, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
 
 ![echo at tt](doc/echo_tt.png)
 
