@@ -65,8 +65,8 @@ xrfn outn gn vss rhigh w=0.5u l=680u
 * A burst on one pin or from a driver couples about 0.8 V through Cin; the pair shares it with the other gate.
 * With one pin on the board's ground the pins' common mode lifts both gates as well, and with the doubled Cin
 * a 5 um pair let gp reach 1.347 V at slow_hot, 10 um 1.317 V and 12 um 1.309 V (echo bench, schematic).
-* Its channel at zero bias is a noise source between the gates: 12 um is 8 % of the input noise power at
-* 0.5 MHz and fast_hot (noise bench, schematic). Longer L leaks more at the hot corners, so L stays 0.13 um.
+* Its channel at zero bias is a noise source between the gates: at 12 um the pair carries 17 % of the noise power at
+* 0.5 MHz and fast_hot (noise bench, core extracted). Longer L leaks more at the hot corners, so L stays 0.13 um.
 xkp gp gp gn vss sg13_lv_nmos w=12u l=0.13u ng=1
 xkn gn gn gp vss sg13_lv_nmos w=12u l=0.13u ng=1
 
