@@ -110,7 +110,7 @@ The echo record was rebuilt for the echo bench's two runs (``make echo-records``
 
 With blank, the echo bench's recovery in connection 0 agrees exactly at every corner (5.00 us on the model and the extracted core, ``make echo-records``), and the earlier miss at fast_hot is gone. The model first tied each gate to its output through the switch's resistance from its block run (0.2 to 8 kOhm). That put a pole at 1 / (Rs Cgate) inside the fitted OTA's unity-gain band and the blanked model was unstable (an eigenvalue at +76e6 1/s at tt), while the transistors are not, because the gates' capacitance loads the real output stage. The model now holds the gates and the output at 0 while blank is high, and reads Rs only to show that Rs times the gate's capacitance (4 to 160 ns) is short against blank. A window whose output is held at exactly zero reads -inf dB in the gain track. The blank block deck first read the supply for its high level from the ac plot, where v(vdd) is the small-signal 0, and the record's first run found the switch open; the deck keeps the operating point's supply in a control variable.
 
-The echo train has no blank, since its bursts are received, not transmitted. Without the diodes across Rf its output falls below 20 mV 12.79 us after each burst on transistors at tt and 7.86 us after it in the model (``make echo-records``). During the overload the gate clamp moves charge onto the gates that only Rf returns, and the model has no clamp. The record lists the ten bursts as misses, and the datasheet prints them. The fix would be the clamp's current against the gate voltage in the model's gate row, from a block run of the clamp. The echoes come 20 to 30 us after their bursts, and their gain on transistors holds to within 0.046 dB.
+The echo train has no blank, since its bursts are received, not transmitted. Without the diodes across Rf its output falls below 20 mV 12.79 us after each burst on transistors at tt and 7.86 us after it in the model (``make echo-records``). With the channel resized for two channels' power (doubled Cf, 12 um clamp) the transistors recover in 8.56 us and the model in 7.85 us, still 0.21 us outside the record's tolerance. During the overload the gate clamp moves charge onto the gates that only Rf returns, and the model has no clamp. The record lists the ten bursts as misses, and the datasheet prints them. The fix would be the clamp's current against the gate voltage in the model's gate row, from a block run of the clamp. The echoes come 20 to 30 us after their bursts, and their gain on transistors holds to within 0.046 dB.
 
 The first rerun of the record ran the echo bench with ``--at connection=0``, which judges every row at that connection, so the baseline row failed there and the sim's exit status stopped the record. The record runs the bench without ``--at`` again and reads its default run.
 
@@ -219,5 +219,7 @@ The input PMOS at 1, 2 and 3 times the gate area of 384/0.3 um at the same W/L r
 The first drawing of the larger input PMOS at L 0.425 um failed DRC with 304 contacts off the 5 nm grid and two short contact bars: the gate bar's contacts sit at each gate's centre, half of 0.425 um off the grid. The input PMOS and the replica's are at L 0.43 um with 17.2 um fingers, the same W/L.
 
 The planted fault cin_unit_missing took one 1 pF unit from each Cin. With twenty units a side that moves the gain by 0.43 dB, and slow_cold would still read 19.6 dB, inside the gain_2mhz row. It is replaced by cf_unit_missing, each Cf drawn with one unit instead of two, a slip in the unit count of the same block, which raises the gain by about 6 dB.
+
+The lower output current costs range at slow_cold, where the output NMOS carries 7 uA: the -45 dBc point there fell from 1.643 to 0.854 Vpp and thd_1mhz at 400 mVpp reads -64.0 dBc against -86.4 dBc before (``make dynamic-range``, doc/dynamic_range.rst, and the signoff run below). Every other corner keeps at least 1.03 Vpp, and the -45 dBc of the specification holds at 400 mVpp everywhere.
 
 Results with the core extracted (``signoff run signoff/titlna.toml`` on commit 28804c4, the circuit as it stands): noise_band 6.15 to 9.30 nV/rtHz, the worst at fast_hot; power 0.425 mW at tt; gate_stress at most 1.3195 V over the five connections; recovery 5 us and baseline at most 4.67 mV; bw_high at least 15.9 MHz (slow_cold); thd_mismatch at worst -66.78 dBc of 30 samples at fast_hot; psrr_1mhz at worst 67.06 dB (slow_cold); startup 17.9 to 67.2 us. In the noise bench at 0.5 MHz and fast_hot (same run) the clamp's two devices carry 17 % of the noise power, Rf 11 %, and the blank switches in their off state under 0.01 %.

@@ -71,12 +71,12 @@ xkp gp gp gn vss sg13_lv_nmos w=12u l=0.13u ng=1
 xkn gn gn gp vss sg13_lv_nmos w=12u l=0.13u ng=1
 
 * blank switches, gate to output while blank is high, so Cf empties and the gates sit together
-* 5/0.13 um reads 0.23 to 8.1 kOhm, the most at slow_cold, where vtrip is highest and the gate sees 1.08 V
-* (model block run benches/model/blank.sp), so the 32 pF on each gate (Cin, Cf and the core's gate) settle
-* within 8 to 260 ns, against 4.3 us of blank.
+* 5/0.13 um reads 0.20 to 2.5 kOhm, the most at slow_cold, where the gate sees 1.08 V (model block run
+* benches/model/blank.sp, make echo-records), so the 29 to 35 pF on each gate (Cin, Cf and the core's gate)
+* settle within 6 to 88 ns, against 4.3 us of blank.
 * At 10 um the source's jump at turn-on kicked rst over vdd at the fast corners; the kick grows with W squared.
-* Off, the gate sits at 0 V under sources near vtrip; THD at fast_hot reads -66.0 dBc at 1 MHz and -66.2 dBc
-* at 0.5 MHz with it (thd bench), as it did with nothing across Rf.
+* Off, the gate sits at 0 V under sources near vtrip; THD at fast_hot reads -69.1 dBc at 1 MHz and -69.2 dBc
+* at 0.5 MHz with it (thd bench, core extracted).
 xsp gp rst outp vss sg13_lv_nmos w=5u l=0.13u ng=1
 xsn gn rst outn vss sg13_lv_nmos w=5u l=0.13u ng=1
 

@@ -47,7 +47,7 @@ The noise row is referred to the input pins (inp − inn), as the gain row is. T
 
 `titlna/model/` holds one module per effect: the closed-loop gain from Cin, Cf, Rf, Cp and the OTA's two-pole A(s) (`gain.py`), the input noise density with each group's share (`noise.py`), supply coupling (`supply.py`) and the HD2 and HD3 polynomial (`distortion.py`). `lna.py` gathers one corner's parameters. The model bench (`python3 -m titlna.model.bench`, the command bench `model` in `signoff/titlna.toml`) runs two block decks of its own in `benches/model/` through signoff's header and netlist at each corner (the OTA's gain and gate admittance read in the closed loop through 0 V probes, and an AC run of the feedback network), and the noise, psrr and thd benches as they stand: the noise bench's sweep leaves every device's share, the psrr bench sweeps 10 kHz to 20 MHz, and the thd bench runs at 400 and 800 mVpp. It fits the model, runs the transistor ac deck in the same folder and prints `gain_error_db`, the row model_gain (at most 0.3 dB), with the model's other figures beside it. It leaves `model.json` in its run folder, and `make models` keeps each corner's in `build/models/`.
 
-The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 4 to 160 ns against 4.3 us of blank (block runs at the five corners, doc/echo_records.rst); the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cf fault.
+The time-domain model (`titlna/model/transient.py`) reads the pins' load, the clip levels and the blank switch's resistance from three block runs of its own (`benches/model/pins.sp`, `clip.sp`, `blank.sp`), and while the stimulus holds blank high it holds the gates and the output at 0, since that resistance times the gate's capacitance is 6 to 88 ns against 4.3 us of blank (block runs at the five corners, doc/echo_records.rst); the switch's charge injection is not modelled. The model runs the long echo trains and the dynamic-range sweep (`make echo-records`, `make dynamic-range`), recorded in `doc/echo_records.rst` and `doc/dynamic_range.rst` with the transistor runs that check them. `doc/model_fault.rst` (`make model-fault`) shows the model following the planted Cf fault.
 
 ## Layout
 
@@ -115,4 +115,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone with an empty HOME took 18 minutes here on 8 cores, with nothing else running. core ends SIGNOFF PASS and titlna SIGNOFF OPEN, with noise_band open in `signoff/pending`: the highest input noise density from 0.5 to 5 MHz reads 11.05 nV/rtHz at fast_hot against 10 (doc/design_notes.rst, In-band noise). The pending list also holds the headroom of the head and the CMFB tails at slow_cold and of the output NMOS at fast_hot, which no row judges (doc/op_table.rst), and, under keys of their own, the four locked limit files of blocks not drawn yet (bias, fbnet, inbias, lna). The long records are make targets outside CI: `make models` took 16 minutes, the echo record (records/echo_records.py after it) 11 and the dynamic-range sweep 38 on three cores, each beside other runs on the machine. `make model-fault` (about 10 minutes) was made on the circuit before the transducer connections and has not been run again.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone with an empty HOME took 18 minutes here on 8 cores, with nothing else running. core ends SIGNOFF PASS and titlna SIGNOFF OPEN, with noise_band open in `signoff/pending`: the highest input noise density from 0.5 to 5 MHz reads 11.05 nV/rtHz at fast_hot against 10 (doc/design_notes.rst, In-band noise). The pending list also holds the headroom of the head and the CMFB tails at slow_cold and of the output NMOS at fast_hot, which no row judges (doc/op_table.rst), and, under keys of their own, the four locked limit files of blocks not drawn yet (bias, fbnet, inbias, lna). The long records are make targets outside CI: `make models` took 16 minutes, the echo record (records/echo_records.py after it) 11 and the dynamic-range sweep 38 on three cores, each beside other runs on the machine. `make model-fault` took 4 minutes on the present design.
