@@ -29,12 +29,14 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-# drawn core into build/gds/core.gds, with IHP's PCells
+# drawn leaves into build/gds/CELL.gds, with IHP's PCells
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/core.py
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/inbias.py
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/bias.py
 
 layout-png: layout
 	$(KLAYOUT_PCELLS) klayout -zz -r doc/layout_png.py

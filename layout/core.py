@@ -1,6 +1,12 @@
 # core: ota, replica and cmfb drawn as one cell with IHP's PCells, written to build/gds/core.gds
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import box, boxes, dummy, pcell, row, unit, via  # noqa: E402
+import draw  # noqa: E402
 
 # Device sizes: kind, finger width (um), length (um), fingers
 SIZES = {
@@ -39,133 +45,8 @@ CMN_CAP = (45.0, 45.0)
 PORTS = "gp gn outp outn senp senn vbhead vbpc vbtail vdd vss".split()
 SPINE_PITCH = 0.6
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("core")
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-          "topvia1": (125, 0), "tm1": (126, 0), "m4_label": (50, 25)}
-LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
-pcells = {}
+layout, top = draw.start("core", SIZES)
 tracks = {}  # net: [(x of the end nearest the spine, y, metal)] in the top cell
-
-
-# drawing helpers
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(LAYER[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def via(cell, x, y, lower, upper):
-    """Stacked vias from metal `lower` to metal `upper`. Inner pads of a stack stand alone, so they
-    are drawn at 0.4 um to meet the minimum metal area."""
-    for metal in range(lower, upper + 1):
-        half = 0.2 if lower < metal < upper else 0.145
-        box(cell, f"m{metal}", x - half, y - half, x + half, y + half)
-    for metal in range(lower, upper):
-        box(cell, f"via{metal}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def pcell(cell, name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    device = pcells[key]
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
-    return device
-
-
-def boxes(device, layer):
-    return sorted((s.dbbox() for s in device.each_shape(layout.layer(*LAYERS[layer]))), key=lambda b: b.left)
-
-
-def unit(size, fingers, gate, drain, source, tie=None):
-    return {"size": size, "ng": fingers, "g": gate, "d": drain, "s": source, "tie": tie}
-
-
-def dummy(size, rail, side):
-    return unit(size, 1, rail, rail, rail, side)
-
-
-# strapped row of fingers over its tap row
-
-def row(name, units, rail, taps=("below",), gap=0.9):
-    """Each unit is one PCell. Sources and drains on the rail drop to it in Metal1; the other
-    terminals rise in Metal2 to one Metal3 strap per net above the row. A float is extra space."""
-    cell = layout.create_cell(name)
-    kind = next(SIZES[one["size"]][0] for one in units if isinstance(one, dict))
-    x, rises, tops = 1.5, [], []
-    for one in units:
-        if not isinstance(one, dict):
-            x += one
-            continue
-        _, finger, length, _ = SIZES[one["size"]]
-        device = pcell(cell, kind, x, 0.0, model=f"sg13_lv_{kind}", w=f"{round(finger * one['ng'], 4):g}u",
-                       l=f"{length:g}u", ng=one["ng"])
-        active = max(boxes(device, "activ"), key=lambda b: b.area())
-        # the PCell draws some stripes twice
-        stripes = sorted({round(b.center().x, 3) + x for b in boxes(device, "m1") if b.height() > 0.5 * active.height()})
-        gates = boxes(device, "poly")
-        width = active.height()
-        tops.append(width)
-
-        # gate bar
-        left, right = gates[0].left + x, gates[-1].right + x
-        box(cell, "poly", left, width + 0.14, right, width + 0.54)
-        for g in gates:
-            centre = g.center().x + x
-            box(cell, "cont", centre - 0.08, width + 0.26, centre + 0.08, width + 0.42)
-        if one["tie"]:
-            edge = x - 0.6 if one["tie"] == "left" else x + active.right + 0.6
-            box(cell, "m1", min(left, edge), width + 0.195, max(right, edge), width + 0.485)
-            box(cell, "m1", edge, -0.75, edge + (0.3 if one["tie"] == "left" else -0.3), width + 0.485)
-        else:
-            # gate via over a source on the rail, where no Metal2 rises, else just left of the unit
-            spot = stripes[2] if one["s"] == rail and len(stripes) > 2 else x - 0.45
-            box(cell, "m1", min(left, spot - 0.145), width + 0.195, max(right, spot + 0.145), width + 0.485)
-            via(cell, spot, width + 0.34, 1, 2)
-            rises.append((spot, width + 0.34, one["g"]))
-
-        # source and drain straps
-        for index, stripe in enumerate(stripes):
-            net = one["s"] if index % 2 == 0 else one["d"]
-            if net == rail:
-                box(cell, "m1", stripe - 0.08, -0.75, stripe + 0.08, 0.1)
-            else:
-                via(cell, stripe, width - 0.25, 1, 2)
-                rises.append((stripe, width - 0.25, net))
-        x += active.right + gap
-    end = x - gap + 1.5
-
-    # tap rows, rail straps on Metal1 and Metal3
-    tap = "ntap1" if kind == "pmos" else "ptap1"
-    levels = [-1.6]
-    if "above" in taps:
-        levels.append(max(tops) + 1.1)
-    for level in levels:
-        pcell(cell, tap, 0.0, level, w=f"{end:g}u", l="1u")
-        box(cell, "m1", 0.0, level + 0.08, end, level + 0.92)
-        box(cell, "m3", 0.0, level + 0.25, end, level + 0.75)
-        for spot in (0.5, end - 0.5):
-            via(cell, spot, level + 0.5, 1, 3)
-    if kind == "pmos":
-        box(cell, "nwell", -0.31, -1.91, end + 0.31, levels[-1] + 1.31 if len(levels) > 1 else max(tops) + 0.31)
-
-    # one strap per net
-    straps = {}
-    base = (levels[-1] + 1.0 if len(levels) > 1 else max(tops) + 0.54) + 0.8
-    for _, _, net in rises:
-        if net not in straps:
-            straps[net] = base + 0.6 * len(straps)
-    for spot, y, net in rises:
-        box(cell, "m2", spot - 0.1, y, spot + 0.1, straps[net])
-        via(cell, spot, straps[net], 2, 3)
-    for net, y in straps.items():
-        box(cell, "m3", 0.0, y - 0.15, end, y + 0.15)
-    height = max(straps.values(), default=base) + 0.5
-    return {"cell": cell, "width": end, "height": height, "bottom": -2.0, "rail": rail,
-            "straps": list(straps.items()) + [(rail, level + 0.5) for level in levels]}
 
 
 RIGHT = 20.0
@@ -414,7 +295,7 @@ for net, (low, high) in spans.items():
         via(top, x, level, *((3, 4) if metal == "m3" else (4, 5)))
     box(top, "m4", x - 0.15, low - 0.145, x + 0.15, high + 0.5)
     if net in PORTS:
-        top.shapes(LAYER["m4_label"]).insert(pya.DText(net, pya.DTrans(x, low)))
+        top.shapes(draw.LAYER["m4_label"]).insert(pya.DText(net, pya.DTrans(x, low)))
 
 levels = sorted(metal5)
 assert all(upper - lower > 0.59 for lower, upper in zip(levels, levels[1:])), "Metal5 runs too close"

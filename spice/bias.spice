@@ -32,10 +32,4 @@ xpt vbtail vbtail vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
 xm30 s3 iref vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm3c vbpc iref s3 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpc vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=2u ng=1
-
-* estimated wire loads
-cwr iref vss 10f
-cwh vbhead vss 20f
-cwt vbtail vss 10f
-cwc vbpc vss 10f
 .ends bias
