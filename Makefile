@@ -35,6 +35,7 @@ KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/core.py
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/fbnet.py
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/inbias.py
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/bias.py
 
@@ -93,7 +94,7 @@ model-fault: models
 	@rm -rf build/fault_copy build/records/model_fault_tt.txt; mkdir -p build/fault_copy/build/gds build/records
 	git archive HEAD | tar -x -C build/fault_copy
 	cp -r $(VENV) build/fault_copy/build/
-	cd build/fault_copy && patch -p1 < tests/faults/cf_unit_missing.patch && $(MAKE) -s layout
+	cd build/fault_copy && patch -p1 < tests/faults/cf_trim_size.patch && $(MAKE) -s layout
 	cd build/fault_copy && signoff sim signoff/titlna.toml model --corner tt > ../records/model_fault_tt.txt
 	$(PYTHON) records/model_fault.py
 

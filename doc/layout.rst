@@ -1,7 +1,7 @@
-Layout of the core
-==================
+Layout
+======
 
-The core (ota, replica and cmfb) is drawn as one cell, ``core``, by ``layout/core.py``. The script places IHP's PCells (library SG13_dev) one at a time and wires them itself. ``make layout`` writes ``build/gds/core.gds``, which is never committed, and ``make layout-png`` renders ``doc/core_layout.png`` from it.
+The core (ota, replica and cmfb) is drawn as one cell, ``core``, by ``layout/core.py``. The script places IHP's PCells (library SG13_dev) one at a time and wires them itself. ``make layout`` writes ``build/gds/core.gds``, which is never committed, and ``make layout-png`` renders ``doc/core_layout.png`` from it. The feedback network is drawn the same way by ``layout/fbnet.py`` (Feedback network, below).
 
 .. image:: core_layout.png
 
@@ -81,3 +81,70 @@ Area
 ----
 
 The cell is 109.5 x 220.6 um, 24,159 um² (18,698 um² before the input PMOS and the pull-ups took twice their gate area and the cascodes their own rows), against 9,000 um² estimated for the first sizes side by side. The sense array (57 x 81 um) takes a quarter of it and the three capacitors an eighth, while the spine is 9 um wide. The rest is the wiring of the rows, because every row keeps its own straps and tap row, and the rows of the stack differ in width, which leaves empty space to their right (most of all beside replica_p).
+
+Feedback network
+----------------
+
+fbnet is drawn as one cell, ``fbnet``, by ``layout/fbnet.py``, and ``make layout`` writes ``build/gds/fbnet.gds``. Most of it is one array of cap_cmim units, which holds Cin and Cf of both sides. A column on its right holds the transistors, vddb's rppd and capacitor, and the two Rf. Between them an M4 spine of 12 lines joins the array's tracks, which arrive in M5, to the column's M3 straps, and every port is labelled on its spine line (50/25). The lines are ordered outp, inp, gp, vss, gn, inn, outn, then the buffer's nets, so each gate has its own pin beside it and the gates are two lines apart.
+
+The array is 10 x 8 slots at a pitch of 27.82 um across, 48 active slots in a ring of 32 dummies, all 25.82 um units except the four trim units (17.5 um, centred in their slots). Written top row first, with d for a dummy::
+
+   d  d  d  d  d  d  d  d  d  d
+   d  B  B  A  A  B  B  A  A  d      row 5
+      . . . . . channel . . . . .
+   d  B  B  A  A  B  B  A  A  d      row 4
+   d  B  B  a  C  D  b  A  A  d      row 3
+      . . . . . channel . . . . .
+   d  A  A  b  D  C  a  B  B  d      row 2
+   d  A  A  B  B  A  A  B  B  d      row 1
+      . . . . . channel . . . . .
+   d  A  A  B  B  A  A  B  B  d      row 0
+   d  d  d  d  d  d  d  d  d  d
+
+=======  ======================  =========  ============
+letter   unit                    top plate  bottom plate
+=======  ======================  =========  ============
+A, B     Cin, 1 pF (20 a side)   gp, gn     inp, inn
+a, b     Cin trim (2 a side)     gp, gn     inp, inn
+C, D     Cf, 1 pF (2 a side)     gp, gn     outp, outn
+d        dummy (32)              vss        vss
+=======  ======================  =========  ============
+
+Every letter is point-symmetric about the centre of the array: turned by 180 degrees, the array puts every A on an A, every C on a C, and so on. The rows are 27.82 um apart across a gap and 32.02 um across a channel, but that spacing is symmetric about the centre as well, so the centroid of each letter lies exactly at the centre, which the script asserts. A cap density that changes linearly over the array, C0 (1 + gx x + gy y), therefore scales each group by the same factor, its value at the centre, and Cin of gp against Cin of gn, Cf against Cf, and Cf against Cin of each side keep their drawn ratios. Mirrored left to right, the array turns every gp unit into a gn unit of the same kind, so the two sides also see mirrored neighbours.
+
+The units of a gate sit in pairs of columns, and the two rows on either side of a narrow gap agree, because the capacitance between gp and gn loads the virtual ground as Cp does, twice over in the differential half circuit. A checkerboard with the same centroids read 211 fF between gp and gn. The column pairs with an empty track between the two gate tracks read 98 fF, and with the spine and the device row in their present order 66 fF (each from ``signoff extract signoff/fbnet.toml``, the extracted capacitors between the two nets summed).
+
+Each unit's top plate (TopMetal1, the schematic's first terminal) is on its gate, so the bottom plate's parasitic to substrate sits on a pin or an output. The rows are paired across a wiring channel of 6.2 um, and 2.0 um separate all other rows and the columns. A unit in the lower row of a pair reaches up into the channel and one in the upper row reaches down, with a TopMetal1 tab from its top plate to a TopVia1 over its gate's M4 track, and an M5 tab from its bottom plate to its own track. From the bottom up the tracks are outn, inn, gn, an empty one, gp, inp and outp. The gate tracks must be in the middle, the only height that the TopMetal1 tabs of both rows reach while keeping 1.64 um from the other row's top plates. The tracks leave the array on the right under the dummy ring and climb to M5 into the spine. No M5 is wider than a bottom plate's 27 um, under the 30 um that would need slits, because the dummies' joints are 1 um wide.
+
+Each dummy's top plate is tied to its bottom plate by a TopVia1 beyond its outer edge, and the ring's bottom plates are joined in M5 across the gaps and tied to vss at the spine. We checked what the kit's LVS does with such a unit on a trial cell with one cap_cmim whose plates both sat on vss: Magic extracts it as a cap_cmim from vss to vss, and signoff's LVS drops it as a shorted device (``signoff extract`` on the trial cell). The extracted netlist keeps the 32 dummies as shorted capacitors, which carry nothing in a simulation.
+
+Each Rf is 10 series rhigh segments of 68 um (w 0.5 um), rfp and rfn interleaved at a 1.4 um pitch with a dummy segment at each edge, drawn as the core's sense resistors. rfp is chained in M1 and rfn in M2. With an even count both ends of each chain come down to the bottom, onto M3 collectors for gp, outp, outn and gn below the vss collector, and each signal collector ends at its own drop. LVS merges the segments against the schematic's l of 680 um.
+
+The transistors are in one NMOS row over a vss tap row: the switch and clamp of gp, the buffer's two NMOS, the clamp and switch of gn, and the bleed (0.15/20 um). The buffer's PMOS stand right above their NMOS in a row of their own, whose n-well and tap are on vddb. Both clamps and the switch of gn are drawn with source and drain swapped, which LVS permutes, so that no stripe of a gate faces the other side's output. The row's straps are ordered gp, blank, outp, rst, outn, blankb, gn and vddb, so a static net runs between every two signal straps. Below the rows sit vddb's 8 um cap_cmim (top plate on vddb) and its rppd of 0.5/19 um.
+
+``signoff/fbnet.toml`` (kind analog, with the locked ``signoff/fbnet.limits.toml``) lists fbnet alone, with ``spice/fbnet.spice`` as its schematic. Its ac bench includes core, bias and inbias from their schematics, and the configuration adds the ota, cmfb and replica files that the core's schematic needs, so only fbnet is extracted. The figures below are from ``signoff run signoff/fbnet.toml -j 2 -v``, which ended SIGNOFF PASS.
+
+==========================  ==============================================
+figure                      value
+==========================  ==============================================
+DRC                         0 errors
+LVS                         match, 61 devices and 9 ports after merging
+wiring capacitance          1310 fF (``fbnet.wiring_fF``, extracted)
+area                        77,848 um² (``fbnet.area_um2``)
+==========================  ==============================================
+
+==========  ==========================  =================  ===============
+corner      fbnet_gain_2mhz, extracted  schematic          limit
+==========  ==========================  =================  ===============
+tt          20.11 dB                    20.05 dB           19.5 to 20.5 dB
+slow_cold   20.04 dB                    19.99 dB
+slow_hot    20.19 dB                    20.13 dB
+fast_hot    20.11 dB                    20.03 dB
+fast_cold   20.09 dB                    20.02 dB
+==========  ==========================  =================  ===============
+
+The schematic column is from ``signoff sim signoff/fbnet.toml ac --schematic --corner CORNER``. The extracted gain is 0.05 to 0.07 dB higher, mostly because the wiring adds 151 fF between each gate and its own pin, about 0.7 % of Cin. In the same extraction each gate has 65 to 68 fF to vss, 11 fF to its own output (which adds to Cf) and 1 fF to the other output.
+
+The cell is 325.4 x 239.2 um, 77,848 um². The MIM array takes 276.2 x 233.2 um of it (64,400 um², two fifths of the slots being dummies), the spine with its margins 11 um of the width, and the column 34 x 133 um beside the lower half of the array, which leaves the space above the column empty.
+
+The planted fault ``tests/faults/cin_strap_open.patch`` stops the loop that takes the top plates to the gate tracks one unit short, so the last Cin unit of gp keeps its top plate off the gp track, and LVS catches it (faults check of the same run).

@@ -47,12 +47,13 @@ def pcell(cell, name, x, y, **params):
     if key not in pcells:
         pcells[key] = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     device = pcells[key]
-    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(float(x), float(y))))
     return device
 
 
-def boxes(device, layer):
-    return sorted((s.dbbox() for s in device.each_shape(layout.layer(*LAYERS[layer]))), key=lambda b: b.left)
+def boxes(device, layer, x=0.0, y=0.0):
+    found = (s.dbbox().moved(x, y) for s in device.each_shape(layout.layer(*LAYERS[layer])))
+    return sorted(found, key=lambda b: b.left)
 
 
 def unit(size, fingers, gate, drain, source, tie=None):
@@ -65,29 +66,34 @@ def dummy(size, rail, side):
 
 # strapped row of fingers over its tap row
 
-def row(name, units, rail, taps=("below",), gap=0.9):
+def row(name, units, rail, taps=("below",), gap=0.9, order=()):
     """Each unit is one PCell. Sources and drains on the rail drop to it in Metal1; the other
-    terminals rise in Metal2 to one Metal3 strap per net above the row. A float is extra space."""
+    terminals rise in Metal2 to one Metal3 strap per net above the row, the nets in `order` lowest.
+    A float is extra space."""
     cell = layout.create_cell(name)
     kind = next(SIZES[one["size"]][0] for one in units if isinstance(one, dict))
-    x, rises, tops = 1.5, [], []
+    x, rises, tops, places = 1.5, [], [], []
     for one in units:
         if not isinstance(one, dict):
             x += one
             continue
         _, finger, length, _ = SIZES[one["size"]]
+        places.append(x)
         device = pcell(cell, kind, x, 0.0, model=f"sg13_lv_{kind}", w=f"{round(finger * one['ng'], 4):g}u",
                        l=f"{length:g}u", ng=one["ng"])
         active = max(boxes(device, "activ"), key=lambda b: b.area())
+        metal = [b for b in boxes(device, "m1") if b.height() > 0.5 * active.height()]
         # the PCell draws some stripes twice
-        stripes = sorted({round(b.center().x, 3) + x for b in boxes(device, "m1") if b.height() > 0.5 * active.height()})
+        stripes = sorted({round(b.center().x, 3) + x for b in metal})
         gates = boxes(device, "poly")
-        width = active.height()
+        # a finger under 0.3 um keeps 0.3 um of diffusion under its contacts
+        width = max(active.height(), max(b.top for b in metal))
         tops.append(width)
 
-        # gate bar
-        left, right = gates[0].left + x, gates[-1].right + x
-        box(cell, "poly", left, width + 0.14, right, width + 0.54)
+        # gate bar, wider than a short gate where it holds the contact
+        left = min(gates[0].left, gates[0].center().x - 0.15) + x
+        right = max(gates[-1].right, gates[-1].center().x + 0.15) + x
+        box(cell, "poly", left, min(width + 0.14, min(g.top for g in gates) - 0.04), right, width + 0.54)
         for g in gates:
             centre = g.center().x + x
             box(cell, "cont", centre - 0.08, width + 0.26, centre + 0.08, width + 0.42)
@@ -130,7 +136,7 @@ def row(name, units, rail, taps=("below",), gap=0.9):
     # one strap per net
     straps = {}
     base = (levels[-1] + 1.0 if len(levels) > 1 else max(tops) + 0.54) + 0.8
-    for _, _, net in rises:
+    for net in list(order) + [net for _, _, net in rises]:
         if net not in straps:
             straps[net] = base + 0.6 * len(straps)
     for spot, y, net in rises:
@@ -139,5 +145,5 @@ def row(name, units, rail, taps=("below",), gap=0.9):
     for net, y in straps.items():
         box(cell, "m3", 0.0, y - 0.15, end, y + 0.15)
     height = max(straps.values(), default=base) + 0.5
-    return {"cell": cell, "width": end, "height": height, "bottom": -2.0, "rail": rail,
+    return {"cell": cell, "width": end, "height": height, "top": height, "bottom": -2.0, "rail": rail, "x": places,
             "straps": list(straps.items()) + [(rail, level + 0.5) for level in levels]}

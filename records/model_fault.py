@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/model_fault.rst: the model bench at tt on the design and on a copy with the planted fault cf_unit_missing."""
+"""Writes doc/model_fault.rst: the model bench at tt on the design and on a copy with the planted fault cf_trim_size."""
 import re
 import sys
 from pathlib import Path
@@ -35,8 +35,8 @@ def main():
         "Model under the planted Cf fault",
         "================================",
         "",
-        "The planted fault cf_unit_missing (tests/faults/cf_unit_missing.patch) draws each feedback",
-        "capacitor with one 1 pF unit instead of two. signoff catches it on the gain_2mhz row. Here",
+        "The planted fault cf_trim_size (tests/faults/cf_trim_size.patch) draws the feedback units",
+        "at the trim size in the layout and the schematic. signoff catches it on the gain_2mhz row. Here",
         "the model bench runs at tt on the design and on a copy of the project with the",
         "patch applied (`signoff sim signoff/titlna.toml model --corner tt` in each, core",
         "extracted), to show that the fault moves the model's fitted Cf and gain and that the",

@@ -2,59 +2,61 @@
 .subckt fbnet inp inn gp gn outp outn blank vdd vss
 
 * Cin, twenty 1 pF units and two trim units of about 0.46 pF each side
+* Every unit here and in Cf has its top plate, the first terminal, on the gate, so the bottom plate's parasitic
+* to substrate sits on the pin or the output rather than on the virtual ground.
 * Twice the plan's 10 pF with Cf doubled as well: Rf halves for the same high-pass corner, so Rf's and the clamp's
 * input-referred noise fall, and the OTA's noise gain (Cin + Cf + Cp)/Cin falls with Cp held. The trim centres the
 * gain, which the finite loop gain at 2 MHz holds 0.1 to 0.4 dB below the cap ratio.
-xcip1 inp gp cap_cmim w=25.82u l=25.82u
-xcip2 inp gp cap_cmim w=25.82u l=25.82u
-xcip3 inp gp cap_cmim w=25.82u l=25.82u
-xcip4 inp gp cap_cmim w=25.82u l=25.82u
-xcip5 inp gp cap_cmim w=25.82u l=25.82u
-xcip6 inp gp cap_cmim w=25.82u l=25.82u
-xcip7 inp gp cap_cmim w=25.82u l=25.82u
-xcip8 inp gp cap_cmim w=25.82u l=25.82u
-xcip9 inp gp cap_cmim w=25.82u l=25.82u
-xcip10 inp gp cap_cmim w=25.82u l=25.82u
-xcip11 inp gp cap_cmim w=25.82u l=25.82u
-xcip12 inp gp cap_cmim w=25.82u l=25.82u
-xcip13 inp gp cap_cmim w=25.82u l=25.82u
-xcip14 inp gp cap_cmim w=25.82u l=25.82u
-xcip15 inp gp cap_cmim w=25.82u l=25.82u
-xcip16 inp gp cap_cmim w=25.82u l=25.82u
-xcip17 inp gp cap_cmim w=25.82u l=25.82u
-xcip18 inp gp cap_cmim w=25.82u l=25.82u
-xcip19 inp gp cap_cmim w=25.82u l=25.82u
-xcip20 inp gp cap_cmim w=25.82u l=25.82u
-xcip21 inp gp cap_cmim w=17.5u l=17.5u
-xcip22 inp gp cap_cmim w=17.5u l=17.5u
-xcin1 inn gn cap_cmim w=25.82u l=25.82u
-xcin2 inn gn cap_cmim w=25.82u l=25.82u
-xcin3 inn gn cap_cmim w=25.82u l=25.82u
-xcin4 inn gn cap_cmim w=25.82u l=25.82u
-xcin5 inn gn cap_cmim w=25.82u l=25.82u
-xcin6 inn gn cap_cmim w=25.82u l=25.82u
-xcin7 inn gn cap_cmim w=25.82u l=25.82u
-xcin8 inn gn cap_cmim w=25.82u l=25.82u
-xcin9 inn gn cap_cmim w=25.82u l=25.82u
-xcin10 inn gn cap_cmim w=25.82u l=25.82u
-xcin11 inn gn cap_cmim w=25.82u l=25.82u
-xcin12 inn gn cap_cmim w=25.82u l=25.82u
-xcin13 inn gn cap_cmim w=25.82u l=25.82u
-xcin14 inn gn cap_cmim w=25.82u l=25.82u
-xcin15 inn gn cap_cmim w=25.82u l=25.82u
-xcin16 inn gn cap_cmim w=25.82u l=25.82u
-xcin17 inn gn cap_cmim w=25.82u l=25.82u
-xcin18 inn gn cap_cmim w=25.82u l=25.82u
-xcin19 inn gn cap_cmim w=25.82u l=25.82u
-xcin20 inn gn cap_cmim w=25.82u l=25.82u
-xcin21 inn gn cap_cmim w=17.5u l=17.5u
-xcin22 inn gn cap_cmim w=17.5u l=17.5u
+xcip1 gp inp cap_cmim w=25.82u l=25.82u
+xcip2 gp inp cap_cmim w=25.82u l=25.82u
+xcip3 gp inp cap_cmim w=25.82u l=25.82u
+xcip4 gp inp cap_cmim w=25.82u l=25.82u
+xcip5 gp inp cap_cmim w=25.82u l=25.82u
+xcip6 gp inp cap_cmim w=25.82u l=25.82u
+xcip7 gp inp cap_cmim w=25.82u l=25.82u
+xcip8 gp inp cap_cmim w=25.82u l=25.82u
+xcip9 gp inp cap_cmim w=25.82u l=25.82u
+xcip10 gp inp cap_cmim w=25.82u l=25.82u
+xcip11 gp inp cap_cmim w=25.82u l=25.82u
+xcip12 gp inp cap_cmim w=25.82u l=25.82u
+xcip13 gp inp cap_cmim w=25.82u l=25.82u
+xcip14 gp inp cap_cmim w=25.82u l=25.82u
+xcip15 gp inp cap_cmim w=25.82u l=25.82u
+xcip16 gp inp cap_cmim w=25.82u l=25.82u
+xcip17 gp inp cap_cmim w=25.82u l=25.82u
+xcip18 gp inp cap_cmim w=25.82u l=25.82u
+xcip19 gp inp cap_cmim w=25.82u l=25.82u
+xcip20 gp inp cap_cmim w=25.82u l=25.82u
+xcip21 gp inp cap_cmim w=17.5u l=17.5u
+xcip22 gp inp cap_cmim w=17.5u l=17.5u
+xcin1 gn inn cap_cmim w=25.82u l=25.82u
+xcin2 gn inn cap_cmim w=25.82u l=25.82u
+xcin3 gn inn cap_cmim w=25.82u l=25.82u
+xcin4 gn inn cap_cmim w=25.82u l=25.82u
+xcin5 gn inn cap_cmim w=25.82u l=25.82u
+xcin6 gn inn cap_cmim w=25.82u l=25.82u
+xcin7 gn inn cap_cmim w=25.82u l=25.82u
+xcin8 gn inn cap_cmim w=25.82u l=25.82u
+xcin9 gn inn cap_cmim w=25.82u l=25.82u
+xcin10 gn inn cap_cmim w=25.82u l=25.82u
+xcin11 gn inn cap_cmim w=25.82u l=25.82u
+xcin12 gn inn cap_cmim w=25.82u l=25.82u
+xcin13 gn inn cap_cmim w=25.82u l=25.82u
+xcin14 gn inn cap_cmim w=25.82u l=25.82u
+xcin15 gn inn cap_cmim w=25.82u l=25.82u
+xcin16 gn inn cap_cmim w=25.82u l=25.82u
+xcin17 gn inn cap_cmim w=25.82u l=25.82u
+xcin18 gn inn cap_cmim w=25.82u l=25.82u
+xcin19 gn inn cap_cmim w=25.82u l=25.82u
+xcin20 gn inn cap_cmim w=25.82u l=25.82u
+xcin21 gn inn cap_cmim w=17.5u l=17.5u
+xcin22 gn inn cap_cmim w=17.5u l=17.5u
 
 * Cf, two units each side
-xcfp1 outp gp cap_cmim w=25.82u l=25.82u
-xcfp2 outp gp cap_cmim w=25.82u l=25.82u
-xcfn1 outn gn cap_cmim w=25.82u l=25.82u
-xcfn2 outn gn cap_cmim w=25.82u l=25.82u
+xcfp1 gp outp cap_cmim w=25.82u l=25.82u
+xcfp2 gp outp cap_cmim w=25.82u l=25.82u
+xcfn1 gn outn cap_cmim w=25.82u l=25.82u
+xcfn2 gn outn cap_cmim w=25.82u l=25.82u
 
 * Rf, 2.2 MOhm at tt for a 35 kHz corner with the doubled Cf, 21.6 to 65 kHz over the corners (ac bench, schematic)
 * Its noise current sets much of the input noise at 0.5 MHz, so it is as long as slow_cold's 20 kHz floor allows.
@@ -95,8 +97,4 @@ xbp2 rst blankb vddb vddb sg13_lv_pmos w=2u l=0.13u ng=1
 xrvb vdd vddb vss rppd w=0.5u l=19u
 xdvb vddb vddb vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 xcvb vddb vss cap_cmim w=8u l=8u
-
-* estimated wire loads
-cwgp gp vss 10f
-cwgn gn vss 10f
 .ends fbnet
