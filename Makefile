@@ -29,7 +29,7 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-# drawn leaves into build/gds/CELL.gds, with IHP's PCells
+# drawn leaves into build/gds/CELL.gds with IHP's PCells, then the macro lna with its LEF in build/lef
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -38,6 +38,7 @@ layout:
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/fbnet.py
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/inbias.py
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/bias.py
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/lna.py
 
 layout-png: layout
 	$(KLAYOUT_PCELLS) klayout -zz -r doc/layout_png.py

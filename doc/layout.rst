@@ -8,7 +8,7 @@ The core (ota, replica and cmfb) is drawn as one cell, ``core``, by ``layout/cor
 How it is drawn
 ---------------
 
-Every MOS device sits in a row of PCell units over its own tap row. A unit's gates are joined by a poly bar with an M1 strap above the diffusion. Sources and drains on the row's rail (the tap net) drop to it in M1. Every other terminal rises in M2 to one M3 strap per net above the row. A vertical M4 line per net on the left edge (the spine) joins the straps of different rows, and the ports are labelled on those M4 lines (50/25). All sizes come from the ``SIZES`` table at the top of the script, so a change of finger width, count or L needs no edit below it.
+Every MOS device sits in a row of PCell units over its own tap row. A unit's gates are joined by a poly bar with an M1 strap above the diffusion. Sources and drains on the row's rail (the tap net) drop to it in M1. Every other terminal rises in M2 to one M3 strap per net above the row. A vertical M4 line per net on the left edge (the spine) joins the straps of different rows, and the ports are labelled on those M4 lines (50/25). All sizes come from the ``SIZES`` table at the top of the script, so a change of finger width, count or L needs no edit below it. The helpers that place a PCell, stack vias and draw a strapped row of fingers with its tap row live in ``layout/draw.py``, which every leaf script imports.
 
 Most rows are stacked beside the spine and reach it with their M3 straps. The three CMFB rows sit to the right, over the bypass caps, where an M3 strap would cross the straps of the stack. Each of their straps climbs to M5 at the row's left end and runs over the stack to the spine instead, and the sense-array straps do the same. The script lifts each of these rows until its M5 runs are at least 0.6 um from every other M5 run, and it stops with an assertion if two runs still come closer. Nets whose straps never overlap in height share one spine line, so the 25 nets of the spine take 12 lines (with pcp and pcn, which now join the pull-up row to the cascode rows).
 
@@ -148,3 +148,27 @@ The schematic column is from ``signoff sim signoff/fbnet.toml ac --schematic --c
 The cell is 325.4 x 239.2 um, 77,848 um². The MIM array takes 276.2 x 233.2 um of it (64,400 um², two fifths of the slots being dummies), the spine with its margins 11 um of the width, and the column 34 x 133 um beside the lower half of the array, which leaves the space above the column empty.
 
 The planted fault ``tests/faults/cin_strap_open.patch`` stops the loop that takes the top plates to the gate tracks one unit short, so the last Cin unit of gp keeps its top plate off the gp track, and LVS catches it (faults check of the same run).
+
+Pin bias
+--------
+
+The pin bias, ``inbias``, is drawn by ``layout/inbias.py`` as one row of its four 5 pF cap_cmim units (57.74 um square) in the order inp, inn, inn, inp, so the capacitors of the two pins share one centroid. The two rppd resistors (2/15.4 um) stand upright in a 16 um gap at the middle of the row, xrp just left of the centre line and xrn just right of it, with a shorted dummy rppd on each side and a substrate tap below them. Every top plate (TopMetal1) is on its pin. The inn plates are joined by a TopMetal1 bridge across the gap, which also picks up the upper end of xrn, and the inp plates by a TopMetal1 strap under the row, which xrp reaches through a Metal4 line. The bottom plates are joined on Metal5 and dropped to the tap.
+
+``signoff run signoff/inbias.toml`` (kind analog, with the locked ``signoff/inbias.limits.toml``) ends SIGNOFF PASS: 0 DRC errors, an LVS match of 6 devices and 3 ports, 85 fF of wiring (``inbias.wiring_fF``), and the gain at 2 MHz with inbias extracted of 20.05, 19.99, 20.13, 20.03 and 20.02 dB at tt, slow_cold, slow_hot, fast_hot and fast_cold. The schematic reads the same to 0.001 dB, since the pins' bias network hardly loads the pins at 2 MHz. The cell is 254.2 x 63.3 um, 16,098 um² (``inbias.area_um2``).
+
+Bias generator
+--------------
+
+The bias generator, ``bias``, is drawn by ``layout/bias.py`` in three rows beside a spine of five Metal4 lines, on which the ports are labelled. The bottom row holds the three self-cascoded stacks, each a 2/4 um floor device and its 4/0.5 um cascode, with the reference (xmr0, xmrc) between the two copies and a dummy at each end. The middle row holds the Widlar pair: xmwb as two units of 11 fingers with xmwa between them, so the pair shares one centroid, and a dummy at each end. The Widlar resistors (rppd and rhigh) stand beside this row on their own tap. The top row is the PMOS row in an n-well on vdd, with taps above and below because xph's 29.6 um finger needs a tie at each end (LU.a): xpt as two units of two fingers with xpw between them, then xph and xpc. Every finger has the schematic's width.
+
+``signoff run signoff/bias.toml`` ends SIGNOFF PASS: 0 DRC errors, an LVS match of 14 devices and 6 ports, 190 fF of wiring (``bias.wiring_fF``), and the same gain row as the pin bias to 0.001 dB, since the bias nets are DC. The op bench with the bias extracted against its schematic agreed to four or five digits at every corner (head 163.3, 98.6, 239.5, 277.0 and 161.6 uA). The cell is 53.3 x 66.3 um, 3,533 um² (``bias.area_um2``).
+
+Macro
+-----
+
+``layout/lna.py`` reads the four leaves' GDS, places them and joins them with straps into the cell ``lna``. The feedback network, the core and the bias generator stand in one row, with a channel of 13 horizontal TopMetal2 trunks under them, one per net, and the pin bias under the channel. No leaf uses TopMetal2, so the trunks may pass under any leaf's ports, and every vertical in the channel is on TopMetal1, which crosses the trunks without touching them. Each port of the core and the bias generator leaves its spine line on its own track's metal to the left of the leaf, steps down in Metal4 and climbs to a TopMetal1 drop onto its trunk, each in its own column. The feedback network's ports leave the bottom of its spine in Metal4 at depths 1.2 um apart and fan out in Metal5 to their columns. The pin bias's ports reach the channel on TopMetal2 over the leaf and change to TopMetal1 under the channel. The core's CMFB sense ports (senp, senn) drop onto the outp and outn trunks, which joins them to the outputs as in the schematic. The eight ports of lna are the left ends of their trunks, labelled on TopMetal2 (134/25).
+
+The script also writes the LEF abstract ``build/lef/lna.lef``: the macro's size, each pin as the 4 um end of its trunk on TopMetal2, obstructions over the whole macro on Metal1 to TopMetal1, and the rest of the TopMetal2 straps as obstructions.
+
+.. image:: lna_layout.png
+

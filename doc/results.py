@@ -66,11 +66,14 @@ def extracted_cells(run):
 
 
 def tag_of(netlist, extracted):
-    # values.csv names the weakest netlist of a run; a run with schematic blocks beside an extracted core says schematic
+    # values.csv names the weakest netlist of a run: schematic where some block stays schematic beside an
+    # extracted one, configured where every listed cell comes from its own layout key
     if netlist == "layout":
         return "extracted"
     if netlist == "schematic" and extracted:
         return f"{', '.join(extracted)} extracted, rest schematic"
+    if netlist == "configured" and extracted:
+        return f"{', '.join(extracted)} extracted"
     return netlist
 
 
