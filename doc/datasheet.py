@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.rst from the last `signoff run` of signoff/titlna.toml and signoff/core.toml.
+"""Writes doc/datasheet.rst from the last `signoff run` of signoff/titlna.toml and the leaves' and macro's configurations.
 
 The prose lives here; every figure is read from the runs' folders, so `make datasheet` after
 `make signoff` remakes the whole sheet.
@@ -22,7 +22,7 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
 RUNS = Path("build/signoff")
 SPEC = RUNS / "titlna" / "spec"
 RUN = "`signoff run signoff/titlna.toml`"
-TAG = "extracted core"
+TAG = "all four leaves extracted"
 RECORDS = Path("build/records")
 
 
@@ -272,14 +272,28 @@ def supply_budget(lnas, values):
                   "median of samples dB", "worst sample dB"], rows)
 
 
-def area():
-    report = RUNS / "core" / "report.json"
+def area(cell):
+    report = RUNS / cell / "report.json"
     if not report.is_file():
         fail(f"{report} is missing; run `make signoff` first")
     figures = json.loads(report.read_text()).get("figures", {})
-    if "core.area_um2" not in figures:
-        fail(f"{report} has no core.area_um2")
-    return figures["core.area_um2"]
+    if f"{cell}.area_um2" not in figures:
+        fail(f"{report} has no {cell}.area_um2")
+    return figures[f"{cell}.area_um2"]
+
+
+def macro_pins():
+    """The macro's size and each pin's rectangle, from the LEF abstract that layout/lna.py writes."""
+    lef = Path("build/lef/lna.lef")
+    if not lef.is_file():
+        fail(f"{lef} is missing; run `make layout` first")
+    text = lef.read_text()
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    pins = re.findall(r"PIN (\w+)\n.*?LAYER (\w+) ;\s+RECT (\S+) (\S+) (\S+) (\S+) ;", text, re.S)
+    if not size or len(pins) != 8:
+        fail(f"{lef}: no SIZE or not eight pins")
+    rows = [[name, layer, f"{float(x0):.2f}", f"{(float(y0) + float(y1)) / 2:.2f}"] for name, layer, x0, y0, x1, y1 in pins]
+    return float(size[1]), float(size[2]), table(["pin", "layer", "left edge x um", "centre y um"], rows)
 
 
 # misses that a record lists, printed in the sheet as they stand in the record
@@ -364,6 +378,7 @@ def range_table():
 
 
 def render():
+    width, height, pin_table = macro_pins()
     specs = limits()
     values = row_values()
     lnas = models()
@@ -392,8 +407,8 @@ holds the gates together after the chip has transmitted. A CMFB holds
 the output common mode at the trip point of a replica input inverter, which also sets the
 gates' DC level through Rf. The OTA, CMFB and replica form the drawn core.
 
-Every figure below comes from {RUN} with the core simulated from its Magic extraction
-(wiring capacitance) and the bias, feedback network and pin bias from their schematics,
+Every figure below comes from {RUN} with the core, the feedback network, the pin bias and
+the bias generator each simulated from its Magic extraction (wiring capacitance),
 tagged "{TAG}", unless it is marked as the model's or its section names another run. The model is the Python model of
 titlna.model, fitted at each corner from block runs on the same netlists (the model bench).
 
@@ -613,11 +628,15 @@ one is still read into the tables above. Their causes are in doc/design_notes.rs
 Area
 ----
 
-The drawn core measures {area():,.0f} um² (`signoff run signoff/core.toml`, core.area_um2).
-The feedback network, pin bias and bias generator are not drawn yet. We estimate the
-feedback network at about 42,000 um²: its MIM plates take 30,558 um² (twenty-two units and
-two trims a side), 1.31 times that for spacing and straps, and Rf about 2,200 um². Area is
-reported, never binding.
+Every block is drawn. The leaves measure {area("core"):,.0f} um² (core),
+{area("fbnet"):,.0f} um² (feedback network), {area("inbias"):,.0f} um² (pin bias) and {area("bias"):,.0f} um²
+(bias generator), each from `signoff run signoff/CELL.toml` (CELL.area_um2). The macro lna, which
+layout/lna.py assembles from them, is {width:.1f} x {height:.1f} um, {area("lna"):,.0f} um²
+(`signoff run signoff/lna.toml`, lna.area_um2), with its pins on TopMetal2 at its left edge. Its LEF
+abstract is build/lef/lna.lef. Area is reported, never binding.
+
+{pin_table}
+.. image:: lna_layout.png
 """
     return text
 
