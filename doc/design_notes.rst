@@ -221,3 +221,16 @@ The first drawing of the larger input PMOS at L 0.425 um failed DRC with 304 con
 The planted fault cin_unit_missing took one 1 pF unit from each Cin. With twenty units a side that moves the gain by 0.43 dB, and slow_cold would still read 19.6 dB, inside the gain_2mhz row. It is replaced by cf_unit_missing, each Cf drawn with one unit instead of two, a slip in the unit count of the same block, which raises the gain by about 6 dB.
 
 Results with the core extracted (``signoff run signoff/titlna.toml`` on commit 28804c4, the circuit as it stands): noise_band 6.15 to 9.30 nV/rtHz, the worst at fast_hot; power 0.425 mW at tt; gate_stress at most 1.3195 V over the five connections; recovery 5 us and baseline at most 4.67 mV; bw_high at least 15.9 MHz (slow_cold); thd_mismatch at worst -66.78 dBc of 30 samples at fast_hot; psrr_1mhz at worst 67.06 dB (slow_cold); startup 17.9 to 67.2 us. In the noise bench at 0.5 MHz and fast_hot (same run) the clamp's two devices carry 17 % of the noise power, Rf 11 %, and the blank switches in their off state under 0.01 %.
+
+Whole macro
+-----------
+
+These were met while drawing the feedback network, the pin bias and the bias generator and assembling the macro lna. Each figure names its run.
+
+The leaves' own configurations first stopped with "unknown subckt ota" in the ac bench: the bench includes spice/core.spice, which instantiates ota, cmfb and replica from files of their own, and only the core's configuration listed them. Each leaf configuration now adds them under ``[spice] include``.
+
+The first array of the feedback network was a checkerboard of gp and gn units with the same centroids, and it read 211 fF between gp and gn (``signoff extract signoff/fbnet.toml``, the extracted capacitors between the two nets summed). That capacitance loads the virtual ground as Cp does. Units of one gate in pairs of columns with an empty track between the two gate tracks read 98 fF, and with the spine and the device row reordered 66 fF. The extracted gain at 2 MHz sits 0.05 to 0.07 dB above the schematic's (``signoff run signoff/fbnet.toml``), mostly from 151 fF between each gate and its own pin.
+
+Once the titlna configuration simulates the feedback network from its layout, the planted fault cf_unit_missing, a patch of the schematic alone, no longer changed the simulated netlist. The fault is now cf_trim_size, the Cf units drawn at the trim size in the unit table of layout/fbnet.py and in the schematic alike, which raises the gain by about 7 dB.
+
+The macro's first Metal5 jog under the feedback network put its TopMetal1 pad 1.16 um from the dummy ring's TopMetal1 (TM1.b asks 1.64 um, ``signoff run signoff/lna.toml --only drc``). The jogs start 1 um lower now.
