@@ -129,8 +129,8 @@ The model was then read against the transistors of the same runs (M1 to M4). "Mo
    * - M4
      - A model whose Cin came from a table would not move under a slip in the feedback network.
      - hides a fault
-     - Cin, Cf and Rf are read from an AC run of the feedback network at the corner. The planted fault cin_unit_missing drops one Cin unit a side.
-     - ``make model-fault``: the model's Cin and gain follow the fault (doc/model_fault.rst), and signoff catches it on gain_2mhz.
+     - Cin, Cf and Rf are read from an AC run of the feedback network at the corner. The planted fault cin_unit_missing dropped one Cin unit a side; with the doubled Cin it is cf_trim_size, the Cf units drawn at the trim size in layout and schematic.
+     - ``make model-fault``: the model's Cf and gain follow the fault (doc/model_fault.rst), and signoff catches it on gain_2mhz.
 
 The drawn core and the model were then reviewed by measurement on the extracted core with other transducer connections, drivers and supply steps, and the README's main job was run in a fresh clone (LN1 to LN6). "Echo bench" means ``signoff sim signoff/titlna.toml echo --corner CORNER``, which runs every connection (0 transducer floating in balance, 1 inn on the board's ground, 2 square driver on both pins, 3 square driver on inp alone).
 
