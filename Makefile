@@ -31,7 +31,8 @@ signoff: layout
 
 # drawn leaves into build/gds/CELL.gds with IHP's PCells, then the macro lna with its LEF in build/lef
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_PCELLS = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes preprocessed modules into TMPDIR under fixed names, so every build gets its own
+KLAYOUT_PCELLS = mkdir -p build/tmp && TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/core.py

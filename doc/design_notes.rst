@@ -236,3 +236,8 @@ The first array of the feedback network was a checkerboard of gp and gn units wi
 Once the titlna configuration simulates the feedback network from its layout, the planted fault cf_unit_missing, a patch of the schematic alone, no longer changed the simulated netlist. The fault is now cf_trim_size, the Cf units drawn at the trim size in the unit table of layout/fbnet.py and in the schematic alike, which raises the gain by about 7 dB.
 
 The macro's first Metal5 jog under the feedback network put its TopMetal1 pad 1.16 um from the dummy ring's TopMetal1 (TM1.b asks 1.64 um, ``signoff run signoff/lna.toml --only drc``). The jogs start 1 um lower now.
+
+With all four leaves extracted the CI run of commit 80db3fd failed two rows. psrr_1mhz_margin read 61.1 dB at slow_cold (96 of 150 samples under 65 dB): in the feedback network's device row the straps of blankb and vddb, which follow vdd, lay beside gn's strap and not gp's, 12.6 fF against 0.4 fF (``signoff extract signoff/fbnet.toml``), which puts the supply on the gates differentially. With gp and gn at the two ends of the strap order, each beside its own output, and blankb and vddb in the middle, the difference is 1.3 fF and the worst of six samples read 66.1 dB (``signoff sim signoff/titlna.toml psrr --corner slow_cold --samples 6`` on a copy). gate_stress read 1.3207 V at fast_cold and 1.3217 V at fast_hot, blankb kicked over vdd at blank's rising edge through 2.6 fF between the neighbouring spine lines of blank and blankb. With blank's line moved to the end of the spine the two share 0.98 fF and the echo bench read at most 1.3196 V at fast_cold and fast_hot in connections 0 and 2 (same copy).
+
+In the same run the planted fault cf_trim_size failed to build: the kit's PCell library writes preprocessed modules into the temporary folder under fixed names, so two layout builds at once (the faults of one run, or a run beside another) took each other's files. ``make layout`` now gives every build its own temporary folder, build/tmp.
+

@@ -85,7 +85,7 @@ The cell is 109.5 x 220.6 um, 24,159 um² (18,698 um² before the input PMOS and
 Feedback network
 ----------------
 
-fbnet is drawn as one cell, ``fbnet``, by ``layout/fbnet.py``, and ``make layout`` writes ``build/gds/fbnet.gds``. Most of it is one array of cap_cmim units, which holds Cin and Cf of both sides. A column on its right holds the transistors, vddb's rppd and capacitor, and the two Rf. Between them an M4 spine of 12 lines joins the array's tracks, which arrive in M5, to the column's M3 straps, and every port is labelled on its spine line (50/25). The lines are ordered outp, inp, gp, vss, gn, inn, outn, then the buffer's nets, so each gate has its own pin beside it and the gates are two lines apart.
+fbnet is drawn as one cell, ``fbnet``, by ``layout/fbnet.py``, and ``make layout`` writes ``build/gds/fbnet.gds``. Most of it is one array of cap_cmim units, which holds Cin and Cf of both sides. A column on its right holds the transistors, vddb's rppd and capacitor, and the two Rf. Between them an M4 spine of 12 lines joins the array's tracks, which arrive in M5, to the column's M3 straps, and every port is labelled on its spine line (50/25). The lines are ordered outp, inp, gp, vss, gn, inn, outn, then rst, blankb, vddb, vdd and blank, so each gate has its own pin beside it, the gates are two lines apart, and blank stands apart from blankb.
 
 The array is 10 x 8 slots at a pitch of 27.82 um across, 48 active slots in a ring of 32 dummies, all 25.82 um units except the four trim units (17.5 um, centred in their slots). Written top row first, with d for a dummy::
 
@@ -120,7 +120,7 @@ Each dummy's top plate is tied to its bottom plate by a TopVia1 beyond its outer
 
 Each Rf is 10 series rhigh segments of 68 um (w 0.5 um), rfp and rfn interleaved at a 1.4 um pitch with a dummy segment at each edge, drawn as the core's sense resistors. rfp is chained in M1 and rfn in M2. With an even count both ends of each chain come down to the bottom, onto M3 collectors for gp, outp, outn and gn below the vss collector, and each signal collector ends at its own drop. LVS merges the segments against the schematic's l of 680 um.
 
-The transistors are in one NMOS row over a vss tap row: the switch and clamp of gp, the buffer's two NMOS, the clamp and switch of gn, and the bleed (0.15/20 um). The buffer's PMOS stand right above their NMOS in a row of their own, whose n-well and tap are on vddb. Both clamps and the switch of gn are drawn with source and drain swapped, which LVS permutes, so that no stripe of a gate faces the other side's output. The row's straps are ordered gp, blank, outp, rst, outn, blankb, gn and vddb, so a static net runs between every two signal straps. Below the rows sit vddb's 8 um cap_cmim (top plate on vddb) and its rppd of 0.5/19 um.
+The transistors are in one NMOS row over a vss tap row: the switch and clamp of gp, the buffer's two NMOS, the clamp and switch of gn, and the bleed (0.15/20 um). The buffer's PMOS stand right above their NMOS in a row of their own, whose n-well and tap are on vddb. Both clamps and the switch of gn are drawn with source and drain swapped, which LVS permutes, so that no stripe of a gate faces the other side's output. The row's straps are ordered gp, outp, rst, blankb, vddb, blank, outn and gn, so each gate lies at an end beside its own output and the two nets that follow vdd (blankb and vddb) sit in the middle, as far from one gate as from the other. Below the rows sit vddb's 8 um cap_cmim (top plate on vddb) and its rppd of 0.5/19 um.
 
 ``signoff/fbnet.toml`` (kind analog, with the locked ``signoff/fbnet.limits.toml``) lists fbnet alone, with ``spice/fbnet.spice`` as its schematic. Its ac bench includes core, bias and inbias from their schematics, and the configuration adds the ota, cmfb and replica files that the core's schematic needs, so only fbnet is extracted. The figures below are from ``signoff run signoff/fbnet.toml -j 2 -v``, which ended SIGNOFF PASS.
 

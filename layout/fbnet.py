@@ -44,7 +44,8 @@ KINDS = {"A": ("gp", "inp", UNIT), "B": ("gn", "inn", UNIT), "C": ("gp", "outp",
 TRACKS = ["outn", "inn", "gn", None, "gp", "inp", "outp"]
 
 PORTS = "inp inn gp gn outp outn blank vdd vss".split()
-SPINE = "outp inp gp vss gn inn outn rst blankb blank vddb vdd".split()
+# blank apart from blankb: their neighbouring lines kicked blankb over vdd at blank's rising edge
+SPINE = "outp inp gp vss gn inn outn rst blankb vddb vdd blank".split()
 SPINE_PITCH = 0.6
 
 layout, top = draw.start("fbnet", SIZES)
@@ -188,13 +189,14 @@ arrivals = []  # (net, y, metal) at the column's left edge
 
 # switches and clamps of both sides around the buffer's NMOS, then the bleed. Both clamps and the switch of
 # gn are drawn with source and drain swapped (LVS permutes them), so that no stripe of a gate faces the
-# other side's output
+# other side's output. The straps put each gate at an end beside its own output and the nets that follow vdd
+# in the middle, so the supply reaches both gates alike.
 devices = row("devices_n", [
     unit("switch", 1, "rst", "gp", "outp"), unit("clamp", 1, "gp", "gn", "gp"),
     unit("buffer_n2", 1, "blankb", "rst", "vss"), unit("buffer_n1", 1, "blank", "blankb", "vss"),
     unit("clamp", 1, "gn", "gp", "gn"), unit("switch", 1, "rst", "outn", "gn"),
     unit("bleed", 1, "vddb", "vddb", "vss"),
-], "vss", order=["gp", "blank", "outp", "rst", "outn", "blankb", "gn"])
+], "vss", order=["gp", "outp", "rst", "blankb", "vddb", "blank", "outn", "gn"])
 buffer = row("devices_p", [devices["x"][2] - 1.5, unit("buffer_p2", 1, "blankb", "rst", "vddb"),
                            unit("buffer_p1", 1, "blank", "blankb", "vddb")], "vddb")
 

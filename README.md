@@ -2,7 +2,7 @@
 
 titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 20.9 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 2 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst. While the input `blank` is high, as the chip's logic raises it after transmit, a switch on each side ties each gate to its output, which empties the feedback capacitors and holds the gates together.
 
-Every analog block is in transistors. The core (OTA, CMFB and replica) is drawn by a klayout.db script, DRC and LVS clean, and every row below is simulated with the core extracted at five corners. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Every analog block is in transistors and drawn. Four leaves (the core of OTA, CMFB and replica, the feedback network, the pin bias and the bias generator) are drawn by klayout.db scripts, each DRC and LVS clean, every titlna row below is simulated with all four extracted at five corners, and the macro lna, assembled from them with a LEF abstract, is signed off as one extracted cell. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  transducer ─┬─ inp ──┤Cin├──┬── gp ──►┌─────────────┐ outp ─┬──► ADC (2 pF)
@@ -51,13 +51,25 @@ The time-domain model (`titlna/model/transient.py`) reads the pins' load, the cl
 
 ## Layout
 
-`layout/core.py` draws the core with IHP's PCells: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, and the sense resistors as interleaved 50 um segments with dummy segments. `make layout` writes `build/gds/core.gds` (never committed). `signoff/core.toml` signs the cell off alone: zero DRC errors, an LVS match, and the gain at 2 MHz with the core extracted. The core measures 109.5 x 220.6 um, 24,159 um² (`core.area_um2` from `signoff run signoff/core.toml`, reported, not binding). The feedback network is not drawn yet; with its doubled capacitors we estimate it at about 42,000 um², 30,558 um² of MIM plates for the units of both sides taken 1.31 times for spacing and straps, the ratio of the titlna architecture's estimate for the first sizes (Whole macro), and about 2,200 um² for Rf. `doc/layout.rst` describes the arrangement.
+Each leaf has its own short script in `layout/`, built on the drawing helpers of `layout/draw.py` (PCell placement, stacked vias, strapped rows of fingers with their tap rows). `layout/core.py` draws the core: the input inverters in common-centroid rows (ABBA) with dummies, the node-x devices of both sides interdigitated, the replica head among the head's fingers, each cascode in a well of its own, and the sense resistors as interleaved 50 um segments with dummy segments. `layout/fbnet.py` puts Cin and Cf of both sides in one point-symmetric array with a ring of dummy units, every top plate on its gate, and Rf as interleaved segments. `layout/inbias.py` mirrors the two pins' capacitors and resistors about one centre, and `layout/bias.py` puts the reference between its copies and the Widlar pair in one centroid. `layout/lna.py` places the four leaves and joins them with TopMetal2 trunks and TopMetal1 drops into the macro lna, with its pins at its left edge, and writes `build/lef/lna.lef`. `make layout` writes every GDS into `build/gds/` (never committed). Each leaf has a configuration of its own (`signoff/core.toml`, `fbnet.toml`, `inbias.toml`, `bias.toml`): zero DRC errors, an LVS match, and the gain at 2 MHz with that leaf extracted. `signoff/lna.toml` signs the macro off as one flat extraction, with its LEF checks, its gain row and two project rows (noise at 2 MHz and the echo gain on the extracted macro). `doc/layout.rst` describes each arrangement.
+
+| cell | size | area (reported, not binding) |
+|---|---|---|
+| core | 109.5 x 220.6 um | 24,159 um² |
+| fbnet | 325.4 x 239.2 um | 77,848 um² |
+| inbias | 254.2 x 63.3 um | 16,098 um² |
+| bias | 53.3 x 66.3 um | 3,533 um² |
+| lna | 567.5 x 384.7 um | 218,300 um² |
+
+The areas are CELL.area_um2 from `signoff run signoff/CELL.toml`. The macro leaves much of its area empty, because the leaves stand in one row over a channel as wide as the row; a floor plan that folded the bias generator and the pin bias into that space would save much of it.
+
+![lna layout](doc/lna_layout.png)
 
 ![core layout](doc/core_layout.png)
 
 ## Results
 
-The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core is simulated from its Magic extraction (wiring capacitance only) and bias, fbnet and inbias from their schematics with estimated wire loads; signoff's own values.csv calls such a run schematic, after its weakest netlist, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gate_stress and burst show the worst of the five transducer connections, and recovery and baseline the worse of the two driven ones that blank. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
+The table is generated by `make results` (doc/results.py) from the values.csv of the last `signoff run` of each configuration in `signoff/`. In the titlna rows the core, fbnet, inbias and bias are each simulated from their Magic extraction (wiring capacitance only); signoff's own values.csv calls such a run configured, so the tag here reads the run's netlists. PSRR, pm_cmfb_mismatch and thd_mismatch show the worst of 30 fixed-seed mismatch samples. gate_stress and burst show the worst of the five transducer connections, and recovery and baseline the worse of the two driven ones that blank. gain_band and gain_band_peak are the lowest and highest gain from 0.5 to 5 MHz, the main figure of the specification.
 
 <!-- results begin -->
 | configuration | row | limit | tt | slow_cold | slow_hot | fast_hot | fast_cold | tag |
