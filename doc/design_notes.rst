@@ -110,7 +110,7 @@ The echo record was rebuilt for the echo bench's two runs (``make echo-records``
 
 With blank, the echo bench's recovery in connection 0 agrees exactly at every corner (5.00 us on the model and the extracted core, ``make echo-records``), and the earlier miss at fast_hot is gone. The model first tied each gate to its output through the switch's resistance from its block run (0.2 to 8 kOhm). That put a pole at 1 / (Rs Cgate) inside the fitted OTA's unity-gain band and the blanked model was unstable (an eigenvalue at +76e6 1/s at tt), while the transistors are not, because the gates' capacitance loads the real output stage. The model now holds the gates and the output at 0 while blank is high, and reads Rs only to show that Rs times the gate's capacitance (4 to 160 ns) is short against blank. A window whose output is held at exactly zero reads -inf dB in the gain track. The blank block deck first read the supply for its high level from the ac plot, where v(vdd) is the small-signal 0, and the record's first run found the switch open; the deck keeps the operating point's supply in a control variable.
 
-The echo train has no blank, since its bursts are received, not transmitted. Without the diodes across Rf its output falls below 20 mV 12.79 us after each burst on transistors at tt and 7.86 us after it in the model (``make echo-records``). With the channel resized for two channels' power (doubled Cf, 12 um clamp) the transistors recover in 8.56 us and the model in 7.85 us, still 0.21 us outside the record's tolerance. During the overload the gate clamp moves charge onto the gates that only Rf returns, and the model has no clamp. The record lists the ten bursts as misses, and the datasheet prints them. The fix would be the clamp's current against the gate voltage in the model's gate row, from a block run of the clamp. The echoes come 20 to 30 us after their bursts, and their gain on transistors holds to within 0.046 dB.
+The echo train has no blank, since its bursts are received, not transmitted. Without the diodes across Rf its output falls below 20 mV 12.79 us after each burst on transistors at tt and 7.86 us after it in the model (``make echo-records``). With the channel resized for two channels' power (doubled Cf, 12 um clamp) the transistors recovered in 8.56 us and the model in 7.85 us, still 0.21 us outside the record's tolerance, and with all four leaves extracted (commit 3791b40) the transistors recover in 8.10 us, within 0.25 us of the model, so the record lists no miss. During the overload the gate clamp moves charge onto the gates that only Rf returns, and the model has no clamp. The record lists the ten bursts as misses, and the datasheet prints them. The fix would be the clamp's current against the gate voltage in the model's gate row, from a block run of the clamp. The echoes come 20 to 30 us after their bursts, and their gain on transistors holds to within 0.046 dB.
 
 The first rerun of the record ran the echo bench with ``--at connection=0``, which judges every row at that connection, so the baseline row failed there and the sim's exit status stopped the record. The record runs the bench without ``--at`` again and reads its default run.
 
