@@ -14,7 +14,7 @@ vsup sup 0 dc {vdd}
 .param driven={connection>=2 ? 1 : 0}
 .param blanked={connection==4 ? 0 : 1}
 iref vdd irefpin dc 10u
-xlna inp inn outp outn blank irefpin vdd 0 lna
+xlna inp inn outp outn blank irefpin vdd 0 gp gn vbhead vbpc vbtail lna
 
 * board ground of inn
 rboard inn 0 {connection==1 ? 1 : 1e12}

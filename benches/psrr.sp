@@ -6,7 +6,7 @@ vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
 .param tx_ac=1
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 lna
+xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
 
 * transducer source
 vtx m3 inn dc 0 ac {tx_ac}

@@ -7,7 +7,7 @@ vsup sup 0 dc {vdd}
 .param out_peak=0.21
 .csparam out_peak={out_peak}
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 lna
+xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
 
 * transducer source, the tone
 vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)

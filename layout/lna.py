@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import box, via  # noqa: E402
 import draw  # noqa: E402
 
-PORTS = "inp inn outp outn blank iref vdd vss".split()
+PORTS = "inp inn outp outn blank iref vdd vss gp gn vbhead vbpc vbtail".split()
 # trunk order in the channel under the leaves, bottom up
 TRUNKS = "inp inn vss blank gp gn outp outn vdd vbhead vbpc vbtail iref".split()
 TRUNK_BASE, TRUNK_PITCH = 66.0, 4.5

@@ -6,7 +6,7 @@ vsup vdd 0 dc {vdd}
 
 * the whole amplifier, pins held by inbias, for the gates' operating point
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 lna
+xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
 
 * a copy of the feedback network with its pins at 0 V, its gate and output nets held at that point
 xfb fin fin fgp fgn fop fon fblank vdd 0 fbnet
@@ -21,7 +21,7 @@ vfbl fblank 0 dc 0
 .control
 set num_threads=1
 op
-let vg = v(xlna.gp)
+let vg = v(gp)
 let vo = v(outp)
 * the supply as a control variable, since the ac run makes a new plot whose v(vdd) is the small-signal 0
 let vsupply = v(vdd)

@@ -6,7 +6,7 @@ vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
 .param burst_amp=0
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 lna
+xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
 
 * transducer source, a 2 MHz carrier under the burst's envelope with 0.25 us edges
 vac m3 m4 dc 0 ac 1
