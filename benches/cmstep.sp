@@ -1,4 +1,5 @@
 * titlna cmstep: common-mode loop step response at the core's boundary
+.include spice/pdctl.spice
 .include spice/core.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}

@@ -1,4 +1,5 @@
 * titlna echo: the largest stated burst at the pins for each transducer connection, then a small echo
+.include spice/pdctl.spice
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -14,7 +15,9 @@ vsup sup 0 dc {vdd}
 .param driven={connection>=2 ? 1 : 0}
 .param blanked={connection==4 ? 0 : 1}
 iref vdd irefpin dc 10u
-xlna inp inn outp outn blank irefpin vdd 0 gp gn vbhead vbpc vbtail lna
+xlna inp inn outp outn blanki irefpin vdd 0 gp gn vbhead vbpc vbtail vddblank lna
+* the channel's power-down block as in titlna, held up
+xpdctl 0 blank blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 
 * board ground of inn
 rboard inn 0 {connection==1 ? 1 : 1e12}

@@ -1,11 +1,14 @@
 * titlna noise: output noise density and gains, 2 kHz to 20 MHz, referred by benches/noise_post.py
+.include spice/pdctl.spice
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=0
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
+xlna inp inn outp outn blanki irefpin vdd 0 gp gn vbhead vbpc vbtail vddblank lna
+* the channel's power-down block as in titlna, held up
+xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 
 * transducer source; Rm is the transducer's own noise and stays quiet
 vtx m3 inn dc 0 ac 1

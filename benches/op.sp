@@ -1,4 +1,5 @@
 * titlna operating point: currents at node x, output headroom, CMFB strength and Cp
+.include spice/pdctl.spice
 .include spice/core.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}

@@ -1,4 +1,5 @@
 * titlna psrr: differential output from ripple on the shared supply grid
+.include spice/pdctl.spice
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -6,7 +7,9 @@ vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
 .param tx_ac=1
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
+xlna inp inn outp outn blanki irefpin vdd 0 gp gn vbhead vbpc vbtail vddblank lna
+* the channel's power-down block as in titlna, held up
+xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 
 * transducer source
 vtx m3 inn dc 0 ac {tx_ac}

@@ -1,4 +1,5 @@
 * titlna stab: signal and common-mode loop gain by double injection at the OTA outputs
+.include spice/pdctl.spice
 .include spice/core.spice
 .include benches/fixture.inc
 vsup sup 0 dc {vdd}

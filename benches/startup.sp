@@ -1,14 +1,35 @@
 * titlna startup: power-up with a late reference and gate kicks, and release from held gates and outputs
+.include spice/pdctl.spice
+.include spice/bref.spice
 .include spice/core.spice
+.include spice/lna_b.spice
 .include benches/fixture.inc
 .param neigh_ac=0 rm_noisy=1
 .param ramp=1 iref_start=0 hold=0 held_high=0
 vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
 
-* the amplifier with its core ports in reach of the hold switches
+* the two-channel IP as in titlna, with channel A built from its parts so that the hold switches reach its core
 xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd 0 core
-.include benches/periphery.inc
+xbias iref_a vbhead vbpc vbtail vdd 0 bias
+xfbnet inp inn gp gn outp outn blanki vddblank 0 fbnet
+xinbias inp inn 0 inbias
+xpda 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
+xref irefpin iref_a iref_b 0 0 vdd 0 bref
+xpdb 0 0 blanki_b gp_b gn_b outp_b outn_b vbhead_b vbpc_b vbtail_b vddblank_b vdd 0 pdctl
+xb inp_b inn_b outp_b outn_b blanki_b 0 iref_b vdd 0 gp_b gn_b vbhead_b vbpc_b vbtail_b vddblank_b lna_b
+
+* channel B on at 20 dB with its own transducer at rest, pads and loads
+c0b inp_b inn_b 470p
+rmb inp_b m1b 200
+lmb m1b m2b 127u
+cmb m2b inn_b 49.7p
+xpadpbh vdd inp_b 0 diodevdd_2kv
+xpadpbl vdd inp_b 0 diodevss_2kv
+xpadnbh vdd inn_b 0 diodevdd_2kv
+xpadnbl vdd inn_b 0 diodevss_2kv
+xclpb outp_b 0 cap_cmim w=36.51u l=36.51u
+xclnb outn_b 0 cap_cmim w=36.51u l=36.51u
 
 * hold switches, released at 1 us
 vhold held 0 dc {0.7+held_high*(vdd-0.7)}

@@ -1,4 +1,5 @@
 * titlna thd: 1 MHz tone, then 0.5 MHz, each at 420 mVpp differential output
+.include spice/pdctl.spice
 .include spice/core.spice
 .include spice/lna.spice
 .include benches/fixture.inc
@@ -7,7 +8,9 @@ vsup sup 0 dc {vdd}
 .param out_peak=0.21
 .csparam out_peak={out_peak}
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
+xlna inp inn outp outn blanki irefpin vdd 0 gp gn vbhead vbpc vbtail vddblank lna
+* the channel's power-down block as in titlna, held up
+xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 
 * transducer source, the tone
 vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)

@@ -8,15 +8,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import box, via  # noqa: E402
 import draw  # noqa: E402
 
-PORTS = "inp inn outp outn blank iref vdd vss gp gn vbhead vbpc vbtail".split()
+PORTS = "inp inn outp outn blank iref vdd vss gp gn vbhead vbpc vbtail vddblank".split()
 # trunk order in the channel under the leaves, bottom up
-TRUNKS = "inp inn vss blank gp gn outp outn vdd vbhead vbpc vbtail iref".split()
+TRUNKS = "inp inn vss blank gp gn outp outn vdd vbhead vbpc vbtail iref vddblank".split()
 TRUNK_BASE, TRUNK_PITCH = 66.0, 4.5
 DROP_PITCH = 3.8
 FANOUT = 1.2  # depth step of the fbnet ports' jogs under the leaf
 PIN = 4.0  # length of a pin at the trunk's end
 JOG = 1.8  # Metal4 step down from a port's stub to its stack
 CORE_NETS = {"senp": "outp", "senn": "outn"}
+FBNET_NETS = {"vdd": "vddblank"}  # the blank buffer's supply, which power-down cuts
 
 layout, top = draw.start("lna")
 options = pya.LoadLayoutOptions()
@@ -73,7 +74,7 @@ def drop(net, x, y):
 
 
 # feedback network: each port's spine line down under the leaf, a Metal5 jog out to its own column, up to TopMetal1
-order = sorted((p for p in fbnet_ports if p in TRUNKS), key=lambda p: fbnet_ports[p][0])
+order = sorted((p for p in fbnet_ports if FBNET_NETS.get(p, p) in TRUNKS), key=lambda p: fbnet_ports[p][0])
 for index, net in enumerate(order):
     x, y, _ = fbnet_ports[net]
     depth = fbnet_box.bottom - 3.0 - FANOUT * index
@@ -82,7 +83,7 @@ for index, net in enumerate(order):
     via(top, x, depth, 4, 5)
     box(top, "m5", min(x, column) - 0.145, depth - 0.15, max(x, column) + 0.145, depth + 0.15)
     via(top, column, depth, 5, 6)
-    drop(net, column, depth)
+    drop(FBNET_NETS.get(net, net), column, depth)
 
 # core and bias: each port's track out to the left of the leaf on its own metal, up to TopMetal1
 for cell, cell_box, ports, origin in ((core, core_box, core_ports, (core_box.left - 10.65, core_box.bottom + 1.63)),

@@ -1,4 +1,5 @@
 * titlna model block run: the blank switch of one side, read between its gate and output nets
+.include spice/pdctl.spice
 .include spice/core.spice
 .include spice/lna.spice
 .include spice/fbnet.spice
@@ -6,7 +7,9 @@ vsup vdd 0 dc {vdd}
 
 * the whole amplifier, pins held by inbias, for the gates' operating point
 iref vdd irefpin dc 10u
-xlna inp inn outp outn 0 irefpin vdd 0 gp gn vbhead vbpc vbtail lna
+xlna inp inn outp outn blanki irefpin vdd 0 gp gn vbhead vbpc vbtail vddblank lna
+* the channel's power-down block as in titlna, held up
+xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 
 * a copy of the feedback network with its pins at 0 V, its gate and output nets held at that point
 xfb fin fin fgp fgn fop fon fblank vdd 0 fbnet
