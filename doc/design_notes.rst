@@ -241,3 +241,14 @@ With all four leaves extracted the CI run of commit 80db3fd failed two rows. psr
 
 In the same run the planted fault cf_trim_size failed to build: the kit's PCell library writes preprocessed modules into the temporary folder under fixed names, so two layout builds at once (the faults of one run, or a run beside another) took each other's files. ``make layout`` now gives every build its own temporary folder, build/tmp.
 
+
+Two channels and their modes
+----------------------------
+
+These were met while building the two-channel top: the shared reference bref, the power-down block pdctl around each channel, and channel B. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER`` with the four drawn leaves extracted and bref, pdctl and channel B's feedback network from their schematics.
+
+The first power-down drew 2.69 uA at tt with both channels down (modes bench), against 1 uA. Most of it, 1.14 uA a channel, was the bleed of the blank buffer's supply inside the feedback network, which holds that supply a few millivolts under vdd. The feedback network's supply port now comes out of the macro lna as its own pin (vddblank), and pdctl feeds it through a PMOS that opens while the channel is down: 0.45 uA at tt.
+
+The first pdctl ran its gates from vdd, and the echo_top bench read gate_stress 1.358 V at tt when pd_a rose. The NOR that makes the release reset had its stack node kicked past vss while its output sat at vdd, and the hold driver's rail, a PMOS diode with no load, was kicked 31 mV over vdd. At 1.32 V an edge that overshoots vdd or vss by a single millivolt breaks the 1.32 V limit on device voltages, since a pin at vdd already reads 1.3195 V against vss at fast_hot. Every gate of pdctl and bref now runs from a rail vdl one PMOS diode under vdd (0.1 to 0.3 V down) with its own capacitor (1.9 pF in pdctl, 0.6 pF in bref), whose diode is kept on by a weak PMOS bleed from a bias line while the channel is up; the release timer's capacitor hangs from vdl and is emptied by a bias-fed sink, so no timer node rests at vdd. Only the switches that must face vdd (the bias-line pulls and the blank supply's switch) have gates on vdd's side, each from its own inverter that drives nothing else, with 0.4 pF on its output.
+
+With pdctl in the channel benches, blank reached the feedback network's buffer from a fast gate instead of the chip's 5 ns edge, blank undershot vss by 16 mV and the echo bench read gate_stress 1.3483 V at fast_hot in connection 2. The last gate of pdctl now drives blank through 25 kOhm into 0.2 pF, which gives the edge of the chip's logic and filters the kicks of the gates before it: 1.3156 V there.

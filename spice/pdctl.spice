@@ -25,10 +25,16 @@ xcpl pulls vss cap_cmim w=16u l=16u
 xccu cut vss cap_cmim w=16u l=16u
 
 * bias legs to vdd while down; the channel's reference leg is opened in bref
-* Long and narrow, so that up, with the gate at vdl, each leaks nanoamperes into lines of microamperes.
-xuh vbhead pulls vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
-xup vbpc pulls vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
-xut vbtail pulls vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+* Small, so that up, with the gate at vdl, each leaks nanoamperes into lines of microamperes, and so that its
+* channel charge at turn-off kicks the line little over vdd; 0.5 pF from each line to vdd takes the rest.
+* The head's pull is wider: at fast_hot the Widlar leg leaks microamperes off vbhead, and a weak pull let it
+* sag to 1.04 V, where the heads drew 77 uA (modes bench, both channels down).
+xuh vbhead pulls vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xup vbpc pulls vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xut vbtail pulls vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xcuh vdd vbhead cap_cmim w=36u l=36u
+xcup vdd vbpc cap_cmim w=18u l=18u
+xcut vdd vbtail cap_cmim w=18u l=18u
 
 * blank buffer supply, cut while down, since its bleed draws about 1 uA at tt
 xvb vddblank cut vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -47,8 +53,13 @@ xtn hmn tie outn vss sg13_lv_nmos w=2u l=0.13u ng=1
 * hold and tie drivers
 xhdn hold pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xhdp hold pdb vdl vdl sg13_lv_pmos w=8u l=0.13u ng=1
-xtdn tie pdi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xtdp tie pdi vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xtdn tied pdi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xtdp tied pdi vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* the ties close some 50 ns after the release reset, so that the charge the hold leaves on its middle nodes
+* as it opens lands on the gates' 25 pF through the blank switches rather than on an output alone
+xrtd tied tie vss rppd w=0.5u l=190u
+xctd tie vss cap_cmim w=18u l=18u
 
 * release timer: crel hangs from vdl, so it starts full at power-up and is refilled while down; once up, a
 * bias-fed sink empties it and the reset holds until it crosses the trip. The sink is a fortieth of the tail
@@ -56,6 +67,8 @@ xtdp tie pdi vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 * No node of the timer rests at vdd.
 xtc tsrc vbtail vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
 xtd tsrc tsrc vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+* 0.2 pF, since the fall of vbtail at wake-up kicks tsrc under vss through xtc before xtc conducts
+xctc tsrc vss cap_cmim w=11.5u l=11.5u
 xtm srel tsrc vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xtr srel pdb vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xcrel vdl srel cap_cmim w=45u l=45u

@@ -6,6 +6,7 @@ exits non-zero when a simulation or a fit fails. The fitted model is left in
 SIGNOFF_DIR/model.json for the long records.
 """
 
+import dataclasses
 import math
 import os
 import sys
@@ -15,8 +16,10 @@ from titlna.model import ModelError, blocks, decks, supply
 from titlna.model.lna import Lna
 
 # the model's own block decks, then the signoff benches it runs as they are
-BLOCKS = ("fbnet", "loop")
+BLOCKS = ("fbnet", "fbnet_b", "loop")
 BENCHES = ("noise", "psrr", "ac")
+# channel B at 32 dB: its feedback network's block run above, and its transistor ac deck
+GAIN32 = {"g32": 1}
 # the thd bench at two output peaks, for the HD polynomial
 TONES = {"thd_low": 0.2, "thd_high": 0.4}
 
@@ -35,7 +38,8 @@ def simulate(folder, header, netlist, root):
         decks.prepare(root / "benches" / "model" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
     for name in BENCHES:
         decks.prepare(root / "benches" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
-    for name in (*BLOCKS, *BENCHES):
+    decks.prepare(root / "benches" / "ac_b.sp", header, netlist, root, folder / "ac_b.sp", GAIN32)
+    for name in (*BLOCKS, *BENCHES, "ac_b"):
         decks.run(f"{name}.sp", folder)
 
     # both tones write thd.raw, so each is renamed before the next
@@ -61,6 +65,13 @@ def fit(folder, corner):
         hd=hd["coefficients"],
     )
     return model, nz
+
+
+def channel_b32(model, folder):
+    """Channel B at 32 dB: the same OTA with channel B's feedback network as its block run read it."""
+    fb = blocks.feedback_network(folder, "fbnet_b")
+    lp = blocks.loop(folder)
+    return dataclasses.replace(model, cin=fb["cin"], cf=fb["cf"], rf=fb["rf"], cp=lp["cp_core"] + fb["cw"])
 
 
 def figures(model, nz, transistor):
@@ -105,6 +116,16 @@ def main():
         simulate(folder, header, netlist, root)
         model, nz = fit(folder, corner)
         values = figures(model, nz, blocks.transistor_ac(folder))
+        model32 = channel_b32(model, folder)
+        transistor32 = blocks.transistor_ac(folder, "ac_b")["gain_2mhz_db"]
+        g32 = float(model32.gain_db(blocks.F_REF))
+        values.update({
+            "gain_error_32_db": abs(g32 - transistor32),
+            "model_gain32_2mhz_db": g32,
+            "transistor_gain32_2mhz_db": transistor32,
+            "cf32_pf": model32.cf * 1e12,
+            "loop_gain32_2mhz_db": float(20 * math.log10(abs(model32.loop_gain(blocks.F_REF)))),
+        })
         model.save(folder / "model.json")
     except ModelError as error:
         sys.exit(f"model: {error}")

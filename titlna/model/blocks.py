@@ -39,11 +39,11 @@ def _at(freq, values, f):
     return np.interp(math.log10(f), x, values.real) + 1j * np.interp(math.log10(f), x, values.imag)
 
 
-def feedback_network(folder):
-    """Cin, Cf, Rf and the gate node's own capacitance Cw of one side, at 2 MHz."""
+def feedback_network(folder, name="fbnet"):
+    """Cin, Cf, Rf and the gate node's own capacitance Cw of one side, at 2 MHz, from the block run `name`."""
     currents = {}
     for drive in ("in", "out", "gate"):
-        raw = _raw(folder, f"fbnet_{drive}.raw", ("frequency", "i(vgate)"), "fbnet.sp")
+        raw = _raw(folder, f"{name}_{drive}.raw", ("frequency", "i(vgate)"), f"{name}.sp")
         currents[drive] = _at(raw["frequency"], raw["i(vgate)"], F_REF)
     w = 2 * math.pi * F_REF
     # the gate source holds the node at 0 V and takes the current that each drive pushes in
@@ -158,9 +158,9 @@ def tones(folder):
     return {"tones": found, "coefficients": distortion.fit(found)}
 
 
-def transistor_ac(folder):
-    """The figures the transistor ac deck printed in its log."""
-    log = Path(folder) / "ac.log"
+def transistor_ac(folder, name="ac"):
+    """The figures the transistor ac deck `name` printed in its log."""
+    log = Path(folder) / f"{name}.log"
     if not log.is_file():
         raise ModelError(f"{log}: no such file")
     figures = {}
