@@ -1,0 +1,34 @@
+* titlna noise_b: output noise density and gains of channel B, 2 kHz to 20 MHz, referred by benches/noise_post.py
+.include spice/core.spice
+.include spice/lna_b.spice
+.include benches/fixture.inc
+vsup sup 0 dc {vdd}
+.param neigh_ac=0 rm_noisy=0
+iref vdd irefpin dc 10u
+
+* gain select from the chip's logic, a vdd-level output stage through 200 Ohm
+.param g32=1
+bg32 g32src 0 v = g32*v(vdd)
+rg32 g32src g32 200
+
+xlna inp inn outp outn 0 g32 irefpin vdd 0 gp gn vbhead vbpc vbtail lna_b
+
+* transducer source; Rm is the transducer's own noise and stays quiet
+vtx m3 inn dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* gains from the pins and from the transducer's source, then the output noise; both sweeps hold 2 MHz
+ac dec 10 2k 20Meg
+write noise_ac.raw v(outp) v(outn) v(inp) v(inn) v(m3)
+noise v(outp,outn) vtx dec 10 2k 20Meg 1
+setplot noise1
+write noise.raw onoise_spectrum
+
+* every noise source's share for the model, as text: the kit's devices repeat some source names
+set filetype=ascii
+write noise_devices.raw all
+.endc
+.end
