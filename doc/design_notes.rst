@@ -241,3 +241,20 @@ With all four leaves extracted the CI run of commit 80db3fd failed two rows. psr
 
 In the same run the planted fault cf_trim_size failed to build: the kit's PCell library writes preprocessed modules into the temporary folder under fixed names, so two layout builds at once (the faults of one run, or a run beside another) took each other's files. ``make layout`` now gives every build its own temporary folder, build/tmp.
 
+
+Channel B at 20 and 32 dB
+-------------------------
+
+These were met while building fbnet_b, the switched feedback network of channel B. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --at g32=...`` with fbnet_b from its schematic and core, bias and inbias extracted.
+
+At 32 dB the fixed Cf is one trim-size unit (0.46 pF, Cin/45). With Cf alone the gain fell with frequency, from 31.88 dB at 1 MHz to 30.71 dB at 3 MHz at slow_cold (ac_b), a spread wider than the 1 dB window of the gain32_band rows. The loop gain at 2 MHz is only about 20 dB at 32 dB, so the closed-loop pole near 7 MHz is already felt across the band. We put a 25 kOhm rppd in series with the fixed unit. Its zero sits at about twice the closed-loop pole and leaves the response maximally flat: the band now spans 31.67 to 31.72 dB at slow_cold and 31.67 to 32.40 dB over the five corners. The resistor's own noise appears at the output unamplified, 0.5 nV/rtHz referred to the pins.
+
+The same resistor in series at 20 dB cost 4 deg of pm_signal, 56.1 deg at slow_hot (stab_b), because it drops the feedback factor above 16 MHz, under the 20 dB crossover. It now sits on the gate side with a 20 um NMOS across it that is on at 20 dB, and pm_signal_b reads 60.3 to 64.7 deg, within 2 deg of channel A.
+
+The first switch drivers sat on vdd. In channel A's echo run a burst in connection 1 takes the gate nets to -0.20 V at fast_cold and -0.15 V at tt, so an on switch with its gate at vdd would see 1.52 V. The drivers now run from vdds, a rail through 81 kOhm from vdd clamped by three diode-connected NMOS in weak inversion. It sits at 1.00 V at tt, 1.05 V at fast_cold and 0.72 V at fast_hot, and 6 mV under vdd at slow_cold, where the 100 um switch needs every millivolt (0.34 kOhm there). It draws 2.4 uA at tt and 8 uA at fast_hot.
+
+With vdds at 0.72 V at fast_hot, the NMOS switches opened once the gate nets passed about 0.4 V in a burst, and the output then kicked the plates behind them over vdd: 1.45 V on the zero resistor's node in connection 1 and 1.39 V on the switched plate in connection 3 (echo_b, fast_hot, 20 dB). A PMOS beside each switch, its body on the switched node, conducts over the top of the swing, and gate_stress_b reads 1.3193 V in both connections, the supply itself.
+
+At 32 dB the gates follow the pins' common mode more closely, because Cf is a quarter of its 20 dB value, and the gate nets reach -0.31 V in connection 1 at tt (echo_b). The PMOS gates, then on vdds at 1.0 V, saw 1.35 V. They are now driven from the rail's first tap (0.47 to 0.72 V over the corners), which is still above vtrip and holds them off in normal operation.
+
+The stab_b bench at fast_cold and 32 dB found no operating point from zero (gmin and source stepping failed in the extracted core). A nodeset of the gates and outputs at 0.4 V lets it converge, and the margins it gives match the neighbouring corners.
