@@ -48,6 +48,10 @@ vblank blankctl 0 pwl(0 0 5.2u 0 5.205u {blanked} 9.495u {blanked} 9.5u 0)
 bblank blanksrc 0 v = v(vdd)*v(blankctl)
 rblank blanksrc blank 200
 
+* The operating point at tt and 32 dB found no solution from zero; starting the gates and outputs near the
+* trip point lets it converge.
+.nodeset v(gp)=0.4 v(gn)=0.4 v(outp)=0.4 v(outn)=0.4
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -255,6 +255,8 @@ The first switch drivers sat on vdd. In channel A's echo run a burst in connecti
 
 With vdds at 0.72 V at fast_hot, the NMOS switches opened once the gate nets passed about 0.4 V in a burst, and the output then kicked the plates behind them over vdd: 1.45 V on the zero resistor's node in connection 1 and 1.39 V on the switched plate in connection 3 (echo_b, fast_hot, 20 dB). A PMOS beside each switch, its body on the switched node, conducts over the top of the swing, and gate_stress_b reads 1.3193 V in both connections, the supply itself.
 
-At 32 dB the gates follow the pins' common mode more closely, because Cf is a quarter of its 20 dB value, and the gate nets reach -0.31 V in connection 1 at tt (echo_b). The PMOS gates, then on vdds at 1.0 V, saw 1.35 V. They are now driven from the rail's first tap (0.47 to 0.72 V over the corners), which is still above vtrip and holds them off in normal operation.
+At 32 dB the gates follow the pins' common mode more closely, because Cf is a quarter of its 20 dB value, and the gate nets reach -0.31 V in connection 1 at tt (echo_b). The PMOS gates, then on vdds at 1.0 V, saw 1.35 V. We first drove them from the rail's first tap, but at fast_hot that tap sits at 0.455 V against a gate net at 0.425 V, and the PMOS leak across the fixed Cf took bw_low_32 to 527 kHz (ac_b). They are now driven from vpg, a rhigh divider halfway between vdds and that tap (0.59 V at fast_hot), and bw_low_32 reads 41 to 163 kHz over the corners. The leak still raises the fast_hot corner from 132 kHz.
 
-The stab_b bench at fast_cold and 32 dB found no operating point from zero (gmin and source stepping failed in the extracted core). A nodeset of the gates and outputs at 0.4 V lets it converge, and the margins it gives match the neighbouring corners.
+At 32 dB blank's rising edge kicked the off switch gates about 40 mV under vss through the 100 um switches. They hung on the gain inverter's output, and that inverter's NMOS, its gate on g32 at vdd, saw 1.36 V in connection 3 and 1.34 V in connection 1 (echo_b, fast_hot). The gain inverter now drives only the second inverter, and a third inverter, whose input sits on vdds, drives the NMOS switch gates.
+
+The stab_b bench at fast_cold and the echo_b bench at tt, both at 32 dB, found no operating point from zero (gmin and source stepping failed in the extracted core). A nodeset of the gates and outputs at 0.4 V lets stab_b converge, and the margins it gives match the neighbouring corners.

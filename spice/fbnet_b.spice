@@ -64,20 +64,21 @@ xcsn csn outn cap_cmim w=32.05u l=32.05u
 * Their terminals rest at vtrip, so the resistance does not move with the signal. 100/0.13 um reads 0.34 kOhm at
 * slow_cold (gate at vdds 1.07 V, vtrip 0.52 V) and 24 to 105 Ohm at the fast corners, a pole above 300 MHz with
 * the 1.5 pF unit. The junctions add about 0.2 pF to Cp.
-xwp gp g32b csp vss sg13_lv_nmos w=100u l=0.13u ng=10
-xwn gn g32b csn vss sg13_lv_nmos w=100u l=0.13u ng=10
+xwp gp g32n csp vss sg13_lv_nmos w=100u l=0.13u ng=10
+xwn gn g32n csn vss sg13_lv_nmos w=100u l=0.13u ng=10
 * PMOS beside each switch, body on the switched node
 * With vdds at 0.72 V at fast_hot the NMOS opens once the gate net passes about 0.4 V in a burst, and the output
 * then kicked the floating plate to 1.39 V (echo_b, fast_hot, connection 3, 20 dB). The PMOS conducts over the
-* top of the swing instead. Its gate rests at dvs1 at 32 dB, just above vtrip, because a burst in connection 1
-* takes the gate nets to -0.31 V at 32 dB and a gate on vdds saw 1.35 V (echo_b, tt, 32 dB).
+* top of the swing instead. Its gate rests at vpg at 32 dB, under vdds, because a burst in connection 1 takes the
+* gate nets to -0.31 V at 32 dB and a gate on vdds saw 1.35 V (echo_b, tt, 32 dB). The rail's first tap alone
+* (0.455 V at fast_hot) left the PMOS 30 mV from vtrip, and its leak took bw_low_32 to 527 kHz (ac_b, fast_hot).
 xwpp gp g32p csp csp sg13_lv_pmos w=20u l=0.13u ng=2
 xwnp gn g32p csn csn sg13_lv_pmos w=20u l=0.13u ng=2
 
 * shorts of the zero resistor at 20 dB, which alone cost 4 deg of pm_signal there
 * 20/0.13 um reads 1.7 kOhm at slow_cold, a pole near 200 MHz with the fixed unit.
-xzp gp g32b cfp vss sg13_lv_nmos w=20u l=0.13u ng=2
-xzn gn g32b cfn vss sg13_lv_nmos w=20u l=0.13u ng=2
+xzp gp g32n cfp vss sg13_lv_nmos w=20u l=0.13u ng=2
+xzn gn g32n cfn vss sg13_lv_nmos w=20u l=0.13u ng=2
 xzpp gp g32p cfp cfp sg13_lv_pmos w=5u l=0.13u ng=1
 xznp gn g32p cfn cfn sg13_lv_pmos w=5u l=0.13u ng=1
 
@@ -93,8 +94,8 @@ xrfp2 rmp gp vss rhigh w=0.5u l=680u
 xrfn1 outn rmn vss rhigh w=0.5u l=680u
 xrfn2 rmn gn vss rhigh w=0.5u l=680u
 * 1/0.13 um, 0.15 MOhm at slow_cold, 7 % of the half it shorts
-xhp gp g32b rmp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xhn gn g32b rmn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhp gp g32n rmp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhn gn g32n rmn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * gain inverter, g32 to g32b, and the second inverter, g32b to g32d, both on vdds
 * Minimum devices: they switch only when the gain changes and drive gates alone.
@@ -102,9 +103,15 @@ xgainn g32b g32 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xgainp g32b g32 vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdrvn g32d g32b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdrvp g32d g32b vdds vdds sg13_lv_pmos w=0.6u l=0.13u ng=1
-* PMOS switch gates, high at the rail's first tap (0.47 to 0.72 V over the corners)
-xpoln g32p g32b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpolp g32p g32b dvs1 dvs1 sg13_lv_pmos w=0.6u l=0.13u ng=1
+* NMOS switch gates, g32d to g32n
+* The gain inverter drives nothing else, because at 32 dB blank's rising edge kicked the switch gates 40 mV under
+* vss through the 100 um switches, and the gain inverter's NMOS, its gate on g32 at vdd, saw 1.36 V (echo_b,
+* fast_hot, connection 3). This inverter's input sits on vdds.
+xswn g32n g32d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xswp g32n g32d vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1
+* PMOS switch gates, high at vpg, halfway between vdds and the rail's first tap (0.59 to 0.9 V over the corners)
+xpoln g32p g32n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpolp g32p g32n vpg vpg sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * switch drive rail vdds, held under vdd at the fast corners
 * A burst in connection 1 takes the gate nets to -0.20 V at fast_cold and -0.15 V at tt (echo, channel A), so a
@@ -117,6 +124,8 @@ xdvs1 vdds vdds dvs1 vss sg13_lv_nmos w=16u l=0.13u ng=1
 xdvs2 dvs1 dvs1 dvs2 vss sg13_lv_nmos w=16u l=0.13u ng=1
 xdvs3 dvs2 dvs2 vss vss sg13_lv_nmos w=16u l=0.13u ng=1
 xcvs vdds vss cap_cmim w=25.82u l=25.82u
+xrpg1 vdds vpg vss rhigh w=0.5u l=100u
+xrpg2 vpg dvs1 vss rhigh w=0.5u l=100u
 
 * gate clamp, off while the loop holds gp and gn together
 * A burst on one pin or from a driver couples about 0.8 V through Cin; the pair shares it with the other gate.
