@@ -62,8 +62,8 @@ xcsn csn outn cap_cmim w=32.05u l=32.05u
 
 * Cf switches, on at 20 dB, gate side only
 * Their terminals rest at vtrip, so the resistance does not move with the signal. 100/0.13 um reads 0.34 kOhm at
-* slow_cold (gate at vdds 1.07 V, vtrip 0.52 V) and 24 to 105 Ohm at the fast corners, a pole above 300 MHz with
-* the 1.5 pF unit. The junctions add about 0.2 pF to Cp.
+* slow_cold (gate at vdds 1.07 V, vtrip 0.52 V, a two-device run at the corners) and 24 to 105 Ohm at the fast
+* corners, a pole above 300 MHz with the 1.5 pF unit. The junctions add about 0.2 pF to Cp.
 xwp gp g32n csp vss sg13_lv_nmos w=100u l=0.13u ng=10
 xwn gn g32n csn vss sg13_lv_nmos w=100u l=0.13u ng=10
 * PMOS beside each switch, body on the switched node
@@ -88,7 +88,7 @@ xtp csp g32d outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtn csn g32d outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Rf, two halves of fbnet's length, 4.4 MOhm at 32 dB; the gate-side half is shorted at 20 dB
-* High-pass corner 41 to 132 kHz at 32 dB and 22 to 58 kHz at 20 dB (ac_b, all corners, core extracted).
+* High-pass corner 41 to 163 kHz at 32 dB and 22 to 57 kHz at 20 dB (ac_b, all corners, core extracted).
 xrfp1 outp rmp vss rhigh w=0.5u l=680u
 xrfp2 rmp gp vss rhigh w=0.5u l=680u
 xrfn1 outn rmn vss rhigh w=0.5u l=680u
