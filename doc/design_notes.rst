@@ -252,3 +252,25 @@ The first power-down drew 2.69 uA at tt with both channels down (modes bench), a
 The first pdctl ran its gates from vdd, and the echo_top bench read gate_stress 1.358 V at tt when pd_a rose. The NOR that makes the release reset had its stack node kicked past vss while its output sat at vdd, and the hold driver's rail, a PMOS diode with no load, was kicked 31 mV over vdd. At 1.32 V an edge that overshoots vdd or vss by a single millivolt breaks the 1.32 V limit on device voltages, since a pin at vdd already reads 1.3195 V against vss at fast_hot. Every gate of pdctl and bref now runs from a rail vdl one PMOS diode under vdd (0.1 to 0.3 V down) with its own capacitor (1.9 pF in pdctl, 0.6 pF in bref), whose diode is kept on by a weak PMOS bleed from a bias line while the channel is up; the release timer's capacitor hangs from vdl and is emptied by a bias-fed sink, so no timer node rests at vdd. Only the switches that must face vdd (the bias-line pulls and the blank supply's switch) have gates on vdd's side, each from its own inverter that drives nothing else, with 0.4 pF on its output.
 
 With pdctl in the channel benches, blank reached the feedback network's buffer from a fast gate instead of the chip's 5 ns edge, blank undershot vss by 16 mV and the echo bench read gate_stress 1.3483 V at fast_hot in connection 2. The last gate of pdctl now drives blank through 25 kOhm into 0.2 pF, which gives the edge of the chip's logic and filters the kicks of the gates before it: 1.3156 V there.
+Channel B at 20 and 32 dB
+-------------------------
+
+At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run. What remains sits inside the drawn bias generator, so the row stands in signoff/pending with its best figure. In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
+
+With the head's pull at 0.3/2 um the power-down current read 76.8 uA at fast_hot (modes bench): the Widlar leg leaks microamperes off vbhead at 125 C and the weak pull let the line sag to 1.04 V, where the heads conducted. At 1/0.13 um vbhead stays within 6 mV of vdd and a hand .op of the same netlist read 11.4 uA, which is leakage.
+
+These were met while building fbnet_b, the switched feedback network of channel B. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --at g32=...`` with fbnet_b from its schematic and core, bias and inbias extracted.
+
+At 32 dB the fixed Cf is one trim-size unit (0.46 pF, Cin/45). With Cf alone the gain fell with frequency, from 31.88 dB at 1 MHz to 30.71 dB at 3 MHz at slow_cold (ac_b), a spread wider than the 1 dB window of the gain32_band rows. The loop gain at 2 MHz is only about 20 dB at 32 dB, so the closed-loop pole near 7 MHz is already felt across the band. We put a 25 kOhm rppd in series with the fixed unit. Its zero sits at about twice the closed-loop pole and leaves the response maximally flat: the band now spans 31.67 to 31.72 dB at slow_cold and 31.67 to 32.40 dB over the five corners. The resistor's own noise appears at the output unamplified, 0.5 nV/rtHz referred to the pins.
+
+The same resistor in series at 20 dB cost 4 deg of pm_signal, 56.1 deg at slow_hot (stab_b), because it drops the feedback factor above 16 MHz, under the 20 dB crossover. It now sits on the gate side with a 20 um NMOS across it that is on at 20 dB, and pm_signal_b reads 60.3 to 64.7 deg, within 2 deg of channel A.
+
+The first switch drivers sat on vdd. In channel A's echo run a burst in connection 1 takes the gate nets to -0.20 V at fast_cold and -0.15 V at tt, so an on switch with its gate at vdd would see 1.52 V. The drivers now run from vdds, a rail through 81 kOhm from vdd clamped by three diode-connected NMOS in weak inversion. It sits at 1.00 V at tt, 1.05 V at fast_cold and 0.72 V at fast_hot, and 6 mV under vdd at slow_cold, where the 100 um switch needs every millivolt (0.34 kOhm there). It draws 2.4 uA at tt and 8 uA at fast_hot.
+
+With vdds at 0.72 V at fast_hot, the NMOS switches opened once the gate nets passed about 0.4 V in a burst, and the output then kicked the plates behind them over vdd: 1.45 V on the zero resistor's node in connection 1 and 1.39 V on the switched plate in connection 3 (echo_b, fast_hot, 20 dB). A PMOS beside each switch, its body on the switched node, conducts over the top of the swing, and gate_stress_b reads 1.3193 V in both connections, the supply itself.
+
+At 32 dB the gates follow the pins' common mode more closely, because Cf is a quarter of its 20 dB value, and the gate nets reach -0.31 V in connection 1 at tt (echo_b). The PMOS gates, then on vdds at 1.0 V, saw 1.35 V. We first drove them from the rail's first tap, but at fast_hot that tap sits at 0.455 V against a gate net at 0.425 V, and the PMOS leak across the fixed Cf took bw_low_32 to 527 kHz (ac_b). They are now driven from vpg, a rhigh divider halfway between vdds and that tap (0.59 V at fast_hot), and bw_low_32 reads 41 to 163 kHz over the corners. The leak still raises the fast_hot corner from 132 kHz.
+
+At 32 dB blank's rising edge kicked the off switch gates about 40 mV under vss through the 100 um switches. They hung on the gain inverter's output, and that inverter's NMOS, its gate on g32 at vdd, saw 1.36 V in connection 3 and 1.34 V in connection 1 (echo_b, fast_hot). The gain inverter now drives only the second inverter, and a third inverter, whose input sits on vdds, drives the NMOS switch gates.
+
+The stab_b bench at fast_cold and the echo_b bench at tt, both at 32 dB, found no operating point from zero (gmin and source stepping failed in the extracted core). A nodeset of the gates and outputs at 0.4 V lets stab_b converge, and the margins it gives match the neighbouring corners.

@@ -233,10 +233,48 @@ That design was reviewed by measurement once more, on the noise across the band 
    * - PR3
      - In the two-channel top a power-down hold of one NMOS on each gate net leaks 239 nA at fast_hot when off, 5.6 nV/rtHz at 0.5 MHz through the doubled Cin, which would put noise_band near 11.1 nV/rtHz and set the gates 0.23 V under the output common mode through Rf (the reviewer's one-device runs).
      - blocks noise_band in the two-channel top
-     - Not built in this change, since the channel has no power-down yet. The series pair of the titlna architecture (Modes), with its middle node on the output, comes with the power-down pin, and the noise bench will count it with the clamp and the blank switch.
-     - None yet. The two-channel top is not built.
+     - The hold in pdctl is two 80/0.13 um NMOS in series a side, the middle node tied to the channel's own output while the channel is up.
+     - The channel benches of channel A carry pdctl around lna, so noise_band, noise_2mhz and the gain rows count the hold with the clamp and the blank switch (signoff run). The noise bench is not yet run with channel B present.
    * - PR4
      - A power-down hold with its gate at vdd sees 1.322 to 1.336 V when a driver edge takes the gate net under vss at fast_hot.
      - blocks gate_stress in power-down
-     - Not built in this change, as PR3. The hold's gate will sit one PMOS diode below vdd.
-     - None yet.
+     - The hold's gate is driven from vdl, one PMOS diode under vdd, as every gate of pdctl.
+     - echo_top bench, case 2 (the largest burst from a bridge driver on channel B's pins while pd_b is high): the largest device voltage stayed at the pins' own 1.3195 V at fast_hot until the wake-up (design notes, Two channels and their modes).
+
+The plan for the modes was reviewed by hand before they were built (MD1 to MD5). "Modes bench", "echo_top bench", "crosstalk bench" and the channel-B benches mean ``signoff sim signoff/titlna.toml BENCH --corner CORNER``, with the four drawn leaves extracted and bref, pdctl and fbnet_b from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - MD1
+     - pd_a pulling shared bias lines to vdd takes channel B down with A, and a switched copy of a shared line rails B for 80 ns when A wakes.
+     - blocks one channel receiving while the other sleeps
+     - bref gives each channel its own 10 uA PMOS leg into that channel's own bias generator, and pd acts only on its own leg and lines.
+     - echo_top bench, case 1 (pd_a high at 8 us and low at 20 us while B receives a 2 mV echo at 32 dB): B's echo gain is held by echo_top_gain at slow_cold and fast_hot. Crosstalk bench: 0.06 uV referred to B's pins at tt.
+   * - MD2
+     - Two channels of today's 453 uA on one reference would draw 1.05 mW, and 8 MHz at 32 dB needs about twice the GBW.
+     - blocks power
+     - The channel was brought to 0.425 mW first (Two channels' power); channel B at 32 dB is held to 5 MHz. At 32 dB the feedback factor is about 1/55 against 1/14 at 20 dB, 12 dB less loop gain, so 8 MHz would need about four times the GBW of the 20 dB channel at 16 to 27 MHz; channel B's upper edge at 32 dB reads 7.7 to 13.2 MHz.
+     - power (1.0 mW) and power_budget (0.95 mW) on the whole IP, both channels on (startup bench, tt); modes bench at tt: 0.877 mW with B at 32 dB. bw_high_32 at every corner (ac_b).
+   * - MD3
+     - Start-up time times bw_low is about 3,000 us kHz, so a longer Rf costs start-up.
+     - blocks noise_band or startup
+     - A release reset: a timer fed from the channel's bias holds the blank switches on for about 6 us after pd falls and after power-up.
+     - startup_32 (modes bench): 13.3 us from the ramp and 2.2 us from power-down at tt, 14.5 and 2.3 us at slow_cold. The startup row, now on the two-channel IP with the reset: 38.9 us at tt.
+   * - MD4
+     - A 40 um gate-side Cf switch reads 1.2 to 1.5 kOhm at slow_cold and costs pm_signal 9 deg; an output-side switch changes 50 times over the swing.
+     - costs pm_signal, blocks THD on the output side
+     - 100/0.13 um NMOS switches on the gate side with a PMOS beside each, driven from a rail under vdd (design notes, Channel B at 20 and 32 dB).
+     - pm_signal_32 and pm_signal_b at every corner (stab_b), thd32_1mhz at every corner (thd_b).
+   * - MD5
+     - With the gates tied to the outputs while down, a 1.0 V burst couples through Cin and takes the node under vss.
+     - blocks gate_stress
+     - The gates are held at vss through the series hold while down, and tied to the outputs only by the release reset.
+     - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stands in signoff/pending at 1.3230 V for the wake-up in case 1.
+
