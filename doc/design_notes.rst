@@ -255,7 +255,7 @@ With pdctl in the channel benches, blank reached the feedback network's buffer f
 Channel B at 20 and 32 dB
 -------------------------
 
-At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run. What remains sits inside the drawn bias generator, so the row stands in signoff/pending with its best figure. In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
+At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run, and with channel B's own feedback network in place the same bench read 1.3203 V in case 1 and 1.3196 V in case 2 at fast_hot, and 1.089 V at slow_cold. What remains sits inside the drawn bias generator, so the row stands in signoff/pending with its best figure. In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
 
 With the head's pull at 0.3/2 um the power-down current read 76.8 uA at fast_hot (modes bench): the Widlar leg leaks microamperes off vbhead at 125 C and the weak pull let the line sag to 1.04 V, where the heads conducted. At 1/0.13 um vbhead stays within 6 mV of vdd and a hand .op of the same netlist read 11.4 uA, which is leakage.
 

@@ -276,5 +276,5 @@ The plan for the modes was reviewed by hand before they were built (MD1 to MD5).
      - With the gates tied to the outputs while down, a 1.0 V burst couples through Cin and takes the node under vss.
      - blocks gate_stress
      - The gates are held at vss through the series hold while down, and tied to the outputs only by the release reset.
-     - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stands in signoff/pending at 1.3230 V for the wake-up in case 1.
+     - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stands in signoff/pending at 1.3203 V for the wake-up in case 1 at fast_hot; case 2 reads 1.3196 V there and both cases 1.089 V at slow_cold, with echo_top_gain 31.67 to 31.91 dB.
 
