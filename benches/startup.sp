@@ -47,7 +47,8 @@ ikick gp gn pwl(0 0 5u 0 5.01u {kick} 7u {kick} 7.01u 0 150u 0 150.01u {kick} 15
 * transducer source
 vtx m3 inn dc 0
 
-.options method=gear reltol=1e-4
+* a tighter charge tolerance: at tt the ramp start stopped with a timestep too small in a pad diode at 24.5 us
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcore.vtrip) v(vdd) v(grid)

@@ -259,6 +259,10 @@ At wake-up the echo_top bench (case 1, channel A powered down and up while chann
 
 With the head's pull at 0.3/2 um the power-down current read 76.8 uA at fast_hot (modes bench): the Widlar leg leaks microamperes off vbhead at 125 C and the weak pull let the line sag to 1.04 V, where the heads conducted. At 1/0.13 um vbhead stays within 6 mV of vdd and a hand .op of the same netlist read 11.4 uA, which is leakage.
 
+The model's gain of channel B at 32 dB read 3.77 dB under the transistors at fast_hot and 0.31 dB under them at slow_cold in the CI run of commit 1d1d638 (model_gain_32, model bench). The block run of fbnet_b held every node at 0 V, where at fast_hot the gain switches and the PMOS beside them do not sit as they do in the amplifier. With the gates and outputs of the block run at 0.42 V the model bench reads 0.08 dB at fast_hot and 0.10 dB at tt, but still 0.312 dB at slow_cold. A closed loop from the OTA's gain as measured at 2 MHz instead of its two-pole fit, worked by hand on the slow_cold run folder, gave 0.357 dB, further off. At 32 dB the loop gain at 2 MHz is only about 4 dB, so the closed loop leans on what the model leaves out of the core's gate admittance (its conductance, and Cp read in channel A's loop at 20 dB). The row stands in signoff/pending at 0.312 dB after these three attempts.
+
+The startup bench on the two-channel IP stopped at tt in the CI run of commit 1d1d638 with "timestep too small" in a pad diode at 24.5 us, so startup, power and power_budget had no value there. A hand run of the ramp start reproduced it, and each of a charge tolerance of 1e-16, a 1 TOhm shunt on every node and the trapezoidal method got past it. The bench now sets chgtol=1e-16 and reads 38.9 us and 0.880 mW at tt, and startup 25.1 to 68.4 us at the other corners (startup bench, one run per corner).
+
 These were met while building fbnet_b, the switched feedback network of channel B. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --at g32=...`` with fbnet_b from its schematic and core, bias and inbias extracted.
 
 At 32 dB the fixed Cf is one trim-size unit (0.46 pF, Cin/45). With Cf alone the gain fell with frequency, from 31.88 dB at 1 MHz to 30.71 dB at 3 MHz at slow_cold (ac_b), a spread wider than the 1 dB window of the gain32_band rows. The loop gain at 2 MHz is only about 20 dB at 32 dB, so the closed-loop pole near 7 MHz is already felt across the band. We put a 25 kOhm rppd in series with the fixed unit. Its zero sits at about twice the closed-loop pole and leaves the response maximally flat: the band now spans 31.67 to 31.72 dB at slow_cold and 31.67 to 32.40 dB over the five corners. The resistor's own noise appears at the output unamplified, 0.5 nV/rtHz referred to the pins.

@@ -260,7 +260,7 @@ The plan for the modes was reviewed by hand before they were built (MD1 to MD5).
    * - MD2
      - Two channels of today's 453 uA on one reference would draw 1.05 mW, and 8 MHz at 32 dB needs about twice the GBW.
      - blocks power
-     - The channel was brought to 0.425 mW first (Two channels' power); channel B at 32 dB is held to 5 MHz. At 32 dB the feedback factor is about 1/55 against 1/14 at 20 dB, 12 dB less loop gain, so 8 MHz would need about four times the GBW of the 20 dB channel at 16 to 27 MHz; channel B's upper edge at 32 dB reads 7.7 to 13.2 MHz.
+     - The channel was brought to 0.425 mW first (Two channels' power); channel B at 32 dB is held to 5 MHz. At 32 dB the feedback factor is about 1/55 against 1/14 at 20 dB (by hand, from Cin, Cf and a Cp of about 10 pF in the model bench), 12 dB less loop gain, so 8 MHz would need about four times the GBW of the 20 dB channel; channel B's upper edge at 32 dB reads 7.7 to 13.2 MHz (ac_b at the five corners).
      - power (1.0 mW) and power_budget (0.95 mW) on the whole IP, both channels on (startup bench, tt); modes bench at tt: 0.877 mW with B at 32 dB. bw_high_32 at every corner (ac_b).
    * - MD3
      - Start-up time times bw_low is about 3,000 us kHz, so a longer Rf costs start-up.

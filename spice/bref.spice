@@ -6,7 +6,7 @@ xdl vdl vdl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbl vss pref vdl vdl sg13_lv_pmos w=0.5u l=2u ng=1
 xcdl vdl vss cap_cmim w=20u l=20u
 
-* reference on while either channel is on
+* reference on while either channel is on, minimum gates, which switch only with pd
 xnd1 refon pd_a vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xnd2 refon pd_b vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xnd3 refon pd_a nds vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -23,14 +23,14 @@ xmr0 sr nin vss vss sg13_lv_nmos w=2u l=4u ng=1
 xmrc nin nin sr vss sg13_lv_nmos w=4u l=0.5u ng=1
 xoff nin refoff vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* 10 uA into the PMOS diode, then one PMOS leg a channel
+* 10 uA into the PMOS diode, then one PMOS leg a channel; the NMOS leg is a copy of the reference stack
 xm0 sm nin vss vss sg13_lv_nmos w=2u l=4u ng=1
 xmc pref nin sm vss sg13_lv_nmos w=4u l=0.5u ng=1
 * L 2 for output resistance; gm/ID near 20 keeps vsd - vdsat over 100 mV with the channel's diode at 0.8 V
 xpd pref pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 xpu pref refon vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 
-* channel legs, each opened by its own pd
+* channel legs, each opened by its own pd; the switches at 4/0.13 um drop a few mV at 10 uA
 xpa la pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 xsa iref_a pd_a la vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xpb lb pref vdd vdd sg13_lv_pmos w=16u l=2u ng=2

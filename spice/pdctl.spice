@@ -5,11 +5,12 @@
 * At 1.32 V any edge that overshoots vdd by a millivolt breaks the 1.32 V limit on device voltages, so every
 * gate here runs from vdl, 0.1 to 0.3 V down. The bleed, a weak PMOS on vbtail, holds the diode on while the
 * channel is up, and stops with the bias while it is down, so vdl costs no current then.
+* The diode at 2/0.13 um sits 0.1 to 0.3 V under vdd at the bleed's fraction of a microampere.
 xdl vdl vdl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbl vss vbtail vdl vdl sg13_lv_pmos w=0.5u l=2u ng=1
 xcdl vdl vss cap_cmim w=36u l=36u
 
-* pd buffer
+* pd buffer, minimum gates, which switch only with pd
 xi1n pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xi1p pdb pd vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi2n pdi pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -50,7 +51,7 @@ xhn2 hmn hold vss vss sg13_lv_nmos w=80u l=0.13u ng=8
 xtp hmp tie outp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtn hmn tie outn vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* hold and tie drivers
+* hold and tie drivers; the hold's PMOS at 8 um charges the four 80 um gates in a few ns
 xhdn hold pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xhdp hold pdb vdl vdl sg13_lv_pmos w=8u l=0.13u ng=1
 xtdn tied pdi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -63,9 +64,11 @@ xctd tie vss cap_cmim w=18u l=18u
 
 * release timer: crel hangs from vdl, so it starts full at power-up and is refilled while down; once up, a
 * bias-fed sink empties it and the reset holds until it crosses the trip. The sink is a fortieth of the tail
-* reference, so the timer runs only once the channel's bias is alive, also with a late reference: about 6 us at tt.
+* reference, so the timer runs only once the channel's bias is alive, also with a late reference: about 6 us at tt
+* by hand (3 pF, a trip near half of vdl, 0.25 uA).
 * No node of the timer rests at vdd.
 xtc tsrc vbtail vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
+* 1:1 NMOS mirror at L 2, so the sink holds its 0.25 uA over crel's whole swing
 xtd tsrc tsrc vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 * 0.2 pF, since the fall of vbtail at wake-up kicks tsrc under vss through xtc before xtc conducts
 xctc tsrc vss cap_cmim w=11.5u l=11.5u

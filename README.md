@@ -26,7 +26,7 @@ Every analog block is in transistors and drawn. Four leaves (the core of OTA, CM
 
 ## Two channels and their modes
 
-The top level `titlna` (spice/titlna.spice) holds two channels on one reference: channel A (`lna`, 20 dB) and channel B (`lna_b`, 20 dB or 32 dB), each with its own power-down block `pdctl`, and the shared reference `bref`. bref takes the 10 uA reference once and gives each channel its own PMOS leg into that channel's bias generator, so one channel can sleep while the other receives; with both channels down it opens the reference pin. Channel B's feedback network `fbnet_b` switches part of Cf with 100/0.13 um NMOS switches on the gate side and shorts half of a doubled Rf, so the high-pass corner stays inside 20 to 200 kHz at both gains; its switch drivers run from a rail held under vdd. While a channel is down, pdctl pulls its bias lines to vdd, cuts the blank buffer's supply and holds each gate at vss through two 80/0.13 um NMOS in series, whose middle node sits on the channel's own output while it is up. On release, and at power-up, a timer fed from the channel's bias holds the blank switches on for about 6 us, so the gates start on the outputs instead of creeping in through Rf. Every gate of pdctl and bref runs from a rail one PMOS diode under vdd, because an edge that overshoots vdd by a millivolt would break the 1.32 V limit on device voltages at the fast corners.
+The top level `titlna` (spice/titlna.spice) holds two channels on one reference: channel A (`lna`, 20 dB) and channel B (`lna_b`, 20 dB or 32 dB), each with its own power-down block `pdctl`, and the shared reference `bref`. bref takes the 10 uA reference once and gives each channel its own PMOS leg into that channel's bias generator, so one channel can sleep while the other receives; with both channels down it opens the reference pin. Channel B's feedback network `fbnet_b` switches part of Cf with 100/0.13 um NMOS switches on the gate side and shorts half of a doubled Rf, so the high-pass corner stays inside 20 to 200 kHz at both gains; its switch drivers run from a rail held under vdd. While a channel is down, pdctl pulls its bias lines to vdd, cuts the blank buffer's supply and holds each gate at vss through two 80/0.13 um NMOS in series, whose middle node sits on the channel's own output while it is up. On release, and at power-up, a timer fed from the channel's bias holds the blank switches on for about 6 us at tt (a hand estimate from its 3 pF, 0.25 uA and trip), so the gates start on the outputs instead of creeping in through Rf. Every gate of pdctl and bref runs from a rail one PMOS diode under vdd, because an edge that overshoots vdd by a millivolt would break the 1.32 V limit on device voltages at the fast corners.
 
 ```
  inp_a, inn_a ──► lna   (A, 20 dB) ──► outp_a, outn_a       pd_a, blank_a ──► pdctl A ──► gates, bias lines, blank of A
@@ -161,4 +161,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. `signoff/pending` is empty. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. That was before the two channels. `signoff/pending` now holds two rows of the modes that three recorded attempts left unmet (gate_stress_top at 1.3203 V, model_gain_32 at 0.312 dB, both on the schematics of bref, pdctl and fbnet_b) and three parts not built (the delay match of the two channels, the specification's rows with the other channel present, and the power-down pulls of cmc and cmn), so titlna ends SIGNOFF OPEN. The results table and the datasheet below are still those of commit 3791b40, a single channel. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
