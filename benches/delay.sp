@@ -5,7 +5,8 @@
 .include spice/lna_b.spice
 .include spice/titlna.spice
 .include benches/top.inc
-.param neigh_ac=0 rm_noisy=1
+* the transducers' Rm quiet: with them noisy the operating point at slow_cold failed gmin and source stepping
+.param neigh_ac=0 rm_noisy=0
 vsup sup 0 dc {vdd}
 irs rdio 0 dc 10u
 

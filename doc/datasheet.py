@@ -23,6 +23,12 @@ RUNS = Path("build/signoff")
 SPEC = RUNS / "titlna" / "spec"
 RUN = "`signoff run signoff/titlna.toml`"
 TAG = "all four leaves extracted"
+TAG_A = "all four leaves extracted, pdctl from its schematic"
+# blocks that stay schematic, by the file a deck includes
+SCHEMATIC = {"bref.spice": "bref", "pdctl.spice": "pdctl", "fbnet_b.spice": "fbnet_b", "lna_b.spice": "fbnet_b"}
+# benches of channel B alone, and of the two-channel IP
+CHANNEL_B = {"ac_b", "noise_b", "thd_b", "stab_b", "echo_b"}
+TWO_CHANNEL = {"modes", "crosstalk", "delay", "echo_top", "ac_top"}
 RECORDS = Path("build/records")
 
 
@@ -64,12 +70,34 @@ def pad_note():
     currents = {corner: echo_figure(corner, 1, "pad_current_ma") for corner in CORNERS}
     worst = max(currents, key=currents.get)
     return (f"{currents[worst]:.2f} mA peak at {worst} and {min(currents.values()):.2f} mA at "
-            f"{min(currents, key=currents.get)} (echo bench, connection 1, {RUN}, {TAG})")
+            f"{min(currents, key=currents.get)} (echo bench, connection 1, {RUN}, {TAG_A})")
 
 
 def pins_note():
     peaks = [echo_figure(corner, k, "pin_peak_v") for corner in CORNERS for k in range(5)]
     return f"{min(peaks):.3f} to {max(peaks):.3f} V"
+
+
+def decks():
+    config = tomllib.loads(Path("signoff/titlna.toml").read_text())
+    return {bench["name"]: bench.get("deck") for bench in config.get("bench", [])}
+
+
+def tag(spec, benches):
+    """What a row's bench simulates extracted and what from schematics."""
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model against transistors"
+    deck = benches.get(bench)
+    if not deck:
+        fail(f"row {spec['name']}: no deck for bench {bench}")
+    text = Path(deck).read_text()
+    found = sorted({block for name, block in SCHEMATIC.items() if f"spice/{name}" in text})
+    return TAG + (f"; {', '.join(found)} schematic" if found else "")
+
+
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
 
 
 def limits():
@@ -149,9 +177,12 @@ CONDITIONS = {
 }
 
 
-def characteristics(specs, values):
+def characteristics(specs, values, keep=lambda spec: True):
     rows = []
+    benches = decks()
     for name, spec in specs.items():
+        if not keep(spec):
+            continue
         if name not in values:
             fail(f"row {name} has no value in {SPEC / 'values.csv'}")
         found = values[name]
@@ -166,10 +197,10 @@ def characteristics(specs, values):
             where += f", connections {', '.join(connections)}"
         elif count > len(corners):
             where += f", {count} samples"
-        tag = "model against extracted" if name == "model_gain" else TAG
         label = name + (" (stretch)" if spec.get("stretch") else "")
         rows.append([label, CONDITIONS.get(name.replace("_stretch", ""), spec.get("about", "")),
-                     number(min(numbers)), typ, number(max(numbers)), limit(spec), where, tag])
+                     number(min(numbers)), typ, number(max(numbers)), limit(spec) if "min" in spec or "max" in spec else f"printed, {spec.get('unit', '')}", where,
+                     tag(spec, benches)])
     return table(["row", "conditions", "min", "typ", "max", "limit and unit", "over", "tag"], rows)
 
 
@@ -290,8 +321,8 @@ def macro_pins():
     text = lef.read_text()
     size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
     pins = re.findall(r"PIN (\w+)\n.*?LAYER (\w+) ;\s+RECT (\S+) (\S+) (\S+) (\S+) ;", text, re.S)
-    if not size or len(pins) != 8:
-        fail(f"{lef}: no SIZE or not eight pins")
+    if not size or len(pins) != 14:
+        fail(f"{lef}: no SIZE or not fourteen pins")
     rows = [[name, layer, f"{float(x0):.2f}", f"{(float(y0) + float(y1)) / 2:.2f}"] for name, layer, x0, y0, x1, y1 in pins]
     return float(size[1]), float(size[2]), table(["pin", "layer", "left edge x um", "centre y um"], rows)
 
@@ -321,6 +352,39 @@ def listed_misses():
         for failure in failures:
             lines.append(f"- {document} (`make {name.replace('_', '-')}`): {failure}")
     return "\n".join(lines) + "\n"
+
+
+def delay_table():
+    found = samples("delay", "tt", "run.log", "delay_ab_ps")
+    rows = [["tt, 30 samples", number(statistics.mean(found), 3), number(statistics.stdev(found), 3),
+             number(min(found), 3), number(max(found), 3)]]
+    for corner in CORNERS:
+        figures = printed(SPEC / "delay" / corner / "run.log", ("delay_a_ns", "delay_b_ns", "delay_ab_ps"))
+        rows.append([f"{corner}, no mismatch", number(figures["delay_ab_ps"], 3), "", "", "",
+                     f"{figures['delay_a_ns']:.2f} / {figures['delay_b_ns']:.2f}"])
+    rows[0].append("")
+    return table(["corner", "A - B ps", "sigma ps", "least ps", "greatest ps", "A / B group delay ns"], rows)
+
+
+SUPPLY_MODES = Path("build/signoff/titlna.sim.supply_modes/spec/supply_modes/tt/run.log")
+
+
+def modes_table():
+    currents = printed(SUPPLY_MODES, ("supply_on_ua", "supply_on_32_ua", "supply_a_only_ua", "supply_b_only_ua",
+                                      "supply_down_ua"))
+    power = printed(SPEC / "startup" / "tt" / "run.log", ("power_mw",))["power_mw"]
+    modes = printed(SPEC / "modes" / "tt" / "post.log", ("power_on_mw", "pd_current_ua"))
+    rows = [
+        ["both on, B at 20 dB", "0", "0", "0", number(currents["supply_on_ua"]),
+         f"{power / 1.2 * 1e3:.4g} (startup bench)"],
+        ["both on, B at 32 dB", "0", "0", "1", number(currents["supply_on_32_ua"]),
+         f"{modes['power_on_mw'] / 1.2 * 1e3:.4g} (modes bench)"],
+        ["A on, B down", "0", "1", "x", number(currents["supply_a_only_ua"]), ""],
+        ["A down, B on", "1", "0", "0", number(currents["supply_b_only_ua"]), ""],
+        ["both down", "1", "1", "x", number(currents["supply_down_ua"]),
+         f"{number(modes['pd_current_ua'])} (modes bench)"],
+    ]
+    return table(["mode", "pd_a", "pd_b", "g32_b", "supply uA, operating point", "supply uA, transient"], rows)
 
 
 def span(values, digits, scale=1.0):
@@ -407,9 +471,17 @@ holds the gates together after the chip has transmitted. A CMFB holds
 the output common mode at the trip point of a replica input inverter, which also sets the
 gates' DC level through Rf. The OTA, CMFB and replica form the drawn core.
 
+The IP holds two such channels on one reference. Channel A is the drawn macro lna at 20 dB.
+Channel B (lna_b) is the same core, bias and pin bias with its own feedback network fbnet_b,
+which switches part of Cf and half of Rf, so it runs at 20 dB or 32 dB. Each channel has a
+power-down pin and its own power-down block pdctl, and the shared reference bref gives each
+channel its own mirror leg, so one channel can sleep while the other receives. bref, pdctl
+and fbnet_b are simulated from their schematics, and channel B and the two-channel macro are
+not drawn yet.
+
 Every figure below comes from {RUN} with the core, the feedback network, the pin bias and
 the bias generator each simulated from its Magic extraction (wiring capacitance),
-tagged "{TAG}", unless it is marked as the model's or its section names another run. The model is the Python model of
+tagged "{TAG}" with the blocks that each bench holds from their schematics, unless it is marked as the model's or its section names another run. The model is the Python model of
 titlna.model, fitted at each corner from block runs on the same netlists (the model bench).
 
 Block diagram
@@ -427,14 +499,24 @@ Block diagram
      blank --> two inverters --> rst, the gate of each switch sw (gate to output while blank is high)
      iref 10 uA --> bias --> vbhead, vbpc, vbtail
 
+The two-channel IP titlna::
+
+   inp_a, inn_a --> lna   (A, 20 dB) --> outp_a, outn_a     pd_a, blank_a --> pdctl A --> gates, bias lines, blank of A
+   inp_b, inn_b --> lna_b (B, 20/32) --> outp_b, outn_b     pd_b, blank_b --> pdctl B --> gates, bias lines, blank of B
+                                                            g32_b --> fbnet_b switches
+   iref 10 uA --> bref --> iref_a (open while pd_a) --> bias of A
+                       --> iref_b (open while pd_b) --> bias of B
+
 Pins
 ----
 
 {table(["pin", "direction", "description"], [
-    ["inp, inn", "input", "transducer, through the on-chip Cin; biased to vss by 2 kOhm and 10 pF each (inbias)"],
-    ["outp, outn", "output", "differential output, common mode at the replica's trip point, 0.39 to 0.50 V over the corners (op table, schematic)"],
-    ["blank", "input", "vdd logic level, high while the chip blanks the receiver after transmit (operating conditions); hold low otherwise"],
-    ["iref", "input", "10 uA reference current into the bias generator"],
+    ["inp_a, inn_a, inp_b, inn_b", "input", "each channel's transducer, through the on-chip Cin; biased to vss by 2 kOhm and 10 pF each (inbias)"],
+    ["outp_a, outn_a, outp_b, outn_b", "output", "differential outputs, common mode at the replica's trip point, 0.39 to 0.50 V over the corners (op table, schematic)"],
+    ["blank_a, blank_b", "input", "vdd logic level, high while the chip blanks the channel after transmit (operating conditions); hold low otherwise"],
+    ["pd_a, pd_b", "input", "vdd logic level, high to power the channel down; the reference is off while both are high"],
+    ["g32_b", "input", "vdd logic level, high for 32 dB on channel B, low for 20 dB"],
+    ["iref", "input", "10 uA reference current into bref"],
     ["vdd", "supply", "1.2 V shared with the digital logic"],
     ["vss", "ground", "substrate and ground"],
 ])}
@@ -487,15 +569,54 @@ Minimum and maximum are taken over the five corners and, for rows with mismatch 
 over every sample. Typical is the tt value (the median of its samples where it has them).
 Each row is the specification's or the project's, with its limit.
 
-{characteristics(specs, values)}
+{characteristics(specs, values, lambda spec: bench_of(spec) not in CHANNEL_B | TWO_CHANNEL)}
 Input offset
 ~~~~~~~~~~~~
 
 There is no offset trim. The DC gain from the gates to the outputs is unity through Rf, so
 the output offset equals the input offset. It is read from the operating point of each of
-the 30 fixed-seed mismatch samples of the psrr bench at each corner ({RUN}, {TAG}).
+the 30 fixed-seed mismatch samples of the psrr bench at each corner ({RUN}, {TAG_A}).
 
 {offset_table}
+Modes
+-----
+
+Each channel is down while its pd pin is high. pdctl then pulls the channel's bias lines to
+vdd, cuts the supply of its blank buffer and holds each gate at vss through two NMOS in series,
+so a burst on the pins couples nothing through Cin. When pd falls, and at power-up, a timer fed
+from the channel's own bias holds the blank switches on for about 6 us at tt (a hand
+estimate), so the gates start on the outputs. g32_b switches channel B between 20 and 32 dB
+while it runs. The supply current of each mode at tt is below, from operating points
+(`signoff sim signoff/titlna.toml supply_modes --corner tt`, {TAG}; bref, pdctl, fbnet_b
+schematic) and, where a bench reads it, from the settled transient of {RUN}. The chip's
+reference is included, and while both channels are down its pin is open.
+
+{modes_table()}
+Channel B
+~~~~~~~~~
+
+Channel B alone, with its transducer, pads and loads, at 32 dB unless the conditions say 20 dB.
+
+{characteristics(specs, values, lambda spec: bench_of(spec) in CHANNEL_B)}
+Two channels
+~~~~~~~~~~~~
+
+Rows of the whole two-channel IP: the specification's small-signal rows for each channel
+with the other channel on (ac_top), the mode changes (modes), channel B's output while
+channel A takes the largest stated burst (crosstalk), channel B receiving while channel A
+wakes and a burst on a powered-down channel (echo_top), and the delay match (delay).
+
+{characteristics(specs, values, lambda spec: bench_of(spec) in TWO_CHANNEL)}
+A time-of-flight difference taken across the two channels reads the difference of their group
+delays at 2 MHz directly. It is fixed for a part, so a zero-flow calibration takes it out,
+but its drift over temperature and supply is not. Both channels at 20 dB, pins to
+differential output (delay bench, {RUN}, {TAG}; bref, pdctl, fbnet_b schematic):
+
+{delay_table()}
+.. image:: modes_wake.png
+
+.. image:: modes_gain_switch.png
+
 Plots
 -----
 
@@ -513,7 +634,7 @@ Plots
 
 .. image:: core_layout.png
 
-The gain, noise and PSRR plots are made by doc/datasheet_plots.py from {RUN}. The THD
+The gain, noise, PSRR and mode plots are made by doc/datasheet_plots.py from {RUN}. The THD
 against amplitude plot comes from the dynamic-range record and the echo plot from the
 echo bench at tt (doc/plots.py), the echo train from the echo record. The layout is the drawn core (doc/layout_png.py).
 
@@ -546,7 +667,7 @@ Gain error
 The gain error at 2 MHz against 20 dB, split by the model into its causes. The cap ratio
 is set on purpose 0.39 dB high (ten units and a trim unit against one), because the finite
 loop gain and Cp take about as much back. The mismatch sigma is that of the gain at 1 MHz
-over the 30 samples of the psrr bench at each corner ({RUN}, {TAG}).
+over the 30 samples of the psrr bench at each corner ({RUN}, {TAG_A}).
 
 {gain_budget(lnas)}
 Noise
@@ -607,7 +728,7 @@ The 1 ms train at tt on transistors (`signoff sim signoff/titlna.toml echo_train
 Dynamic range
 ~~~~~~~~~~~~~
 
-The noise is integrated from 0.5 to 5 MHz (the noise bench inside the model bench, {TAG}, transducer
+The noise is integrated from 0.5 to 5 MHz (the noise bench inside the model bench, {TAG_A}, transducer
 quiet), and the floor is the output sine whose RMS equals it. The top is the output at
 which THD at 1 MHz reaches -45 dBc, from the thd bench swept from 50 mVpp to 2.4 Vpp
 ({TAG}). The model's cubic, fitted at 400 and 800 mVpp, cannot clip. It follows the

@@ -94,9 +94,32 @@ def worst_psrr(path):
     sys.exit(f"datasheet_plots: {path / 'post.log'} has no psrr_1mhz_db")
 
 
+def modes():
+    data = read_raw(folder("modes", "tt") / "modes.raw", require=("time", "voda", "vodb"))
+    time = np.real(data["time"]) * 1e6
+    for name, window, events, title in (
+            ("modes_wake", (120, 160), [(100, "pd_a, pd_b rise"), (130, "pd_a, pd_b fall")],
+             "wake-up: both channels down from 100 to 130 us, 2 mV tone at each channel's pins"),
+            ("modes_gain_switch", (150, 220), [(160, "g32_b falls"), (190, "g32_b rises")],
+             "gain switch: channel B from 32 to 20 dB at 160 us and back at 190 us, 2 mV tone")):
+        figure, axis = axes()
+        shown = (time >= window[0]) & (time <= window[1])
+        axis.plot(time[shown], np.real(data["voda"])[shown] * 1e3, lw=0.5, label="channel A")
+        axis.plot(time[shown], np.real(data["vodb"])[shown] * 1e3, lw=0.5, label="channel B")
+        for at, label in events:
+            if window[0] <= at <= window[1]:
+                axis.axvline(at, color="k", lw=0.6)
+                axis.annotate(label, (at, 0.92), xycoords=("data", "axes fraction"), fontsize=7, xytext=(3, 0),
+                              textcoords="offset points")
+        axis.set_xlabel("time (us)")
+        axis.set_ylabel("differential output mV")
+        axis.legend(fontsize=7, loc="lower right")
+        save(figure, name, f"{title}\nmodes bench, tt ({SOURCE}; bref, pdctl, fbnet_b from schematics)")
+
+
 if __name__ == "__main__":
     try:
-        for name in sys.argv[1:] or ["gain", "noise", "psrr"]:
-            {"gain": gain, "noise": noise, "psrr": psrr}[name]()
+        for name in sys.argv[1:] or ["gain", "noise", "psrr", "modes"]:
+            {"gain": gain, "noise": noise, "psrr": psrr, "modes": modes}[name]()
     except (MeasurementError, ModelError) as error:
         sys.exit(f"datasheet_plots: {error}")

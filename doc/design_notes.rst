@@ -252,8 +252,6 @@ The first power-down drew 2.69 uA at tt with both channels down (modes bench), a
 The first pdctl ran its gates from vdd, and the echo_top bench read gate_stress 1.358 V at tt when pd_a rose. The NOR that makes the release reset had its stack node kicked past vss while its output sat at vdd, and the hold driver's rail, a PMOS diode with no load, was kicked 31 mV over vdd. At 1.32 V an edge that overshoots vdd or vss by a single millivolt breaks the 1.32 V limit on device voltages, since a pin at vdd already reads 1.3195 V against vss at fast_hot. Every gate of pdctl and bref now runs from a rail vdl one PMOS diode under vdd (0.1 to 0.3 V down) with its own capacitor (1.9 pF in pdctl, 0.6 pF in bref), whose diode is kept on by a weak PMOS bleed from a bias line while the channel is up; the release timer's capacitor hangs from vdl and is emptied by a bias-fed sink, so no timer node rests at vdd. Only the switches that must face vdd (the bias-line pulls and the blank supply's switch) have gates on vdd's side, each from its own inverter that drives nothing else, with 0.4 pF on its output.
 
 With pdctl in the channel benches, blank reached the feedback network's buffer from a fast gate instead of the chip's 5 ns edge, blank undershot vss by 16 mV and the echo bench read gate_stress 1.3483 V at fast_hot in connection 2. The last gate of pdctl now drives blank through 25 kOhm into 0.2 pF, which gives the edge of the chip's logic and filters the kicks of the gates before it: 1.3156 V there.
-Channel B at 20 and 32 dB
--------------------------
 
 At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run, and with channel B's own feedback network in place the same bench read 1.3203 V in case 1 and 1.3196 V in case 2 at fast_hot, and 1.089 V at slow_cold. What remains sits inside the drawn bias generator, so the row stands in signoff/pending with its best figure. In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
 
@@ -262,6 +260,17 @@ With the head's pull at 0.3/2 um the power-down current read 76.8 uA at fast_hot
 The model's gain of channel B at 32 dB read 3.77 dB under the transistors at fast_hot and 0.31 dB under them at slow_cold in the CI run of commit 1d1d638 (model_gain_32, model bench). The block run of fbnet_b held every node at 0 V, where at fast_hot the gain switches and the PMOS beside them do not sit as they do in the amplifier. With the gates and outputs of the block run at 0.42 V the model bench reads 0.08 dB at fast_hot and 0.10 dB at tt, but still 0.312 dB at slow_cold. A closed loop from the OTA's gain as measured at 2 MHz instead of its two-pole fit, worked by hand on the slow_cold run folder, gave 0.357 dB, further off. At 32 dB the loop gain at 2 MHz is only about 4 dB, so the closed loop leans on what the model leaves out of the core's gate admittance (its conductance, and Cp read in channel A's loop at 20 dB). The row stands in signoff/pending at 0.312 dB after these three attempts.
 
 The startup bench on the two-channel IP stopped at tt in the CI run of commit 1d1d638 with "timestep too small" in a pad diode at 24.5 us, so startup, power and power_budget had no value there. A hand run of the ramp start reproduced it, and each of a charge tolerance of 1e-16, a 1 TOhm shunt on every node and the trapezoidal method got past it. The bench now sets chgtol=1e-16 and reads 38.9 us and 0.880 mW at tt, and startup 25.1 to 68.4 us at the other corners (startup bench, one run per corner).
+
+The planted fault cmfb_tail_halved (the CMFB tail at half its width) is judged by the start-up row. With the release reset holding the gates on the outputs at power-up, start-up with the fault read 38.3 us at tt, 67.2 us at slow_cold and 31.7 us at fast_cold, inside 100 us, and the row caught it only at the hot corners, where the output common mode stays 19 to 25 mV off vtrip and the bench prints its 300 us record (startup bench on a patched copy, one run per corner). The same patch is now also judged by cm_settle, which it moves from at most 0.28 us to 7.9 us at slow_hot and fast_hot (cmstep bench on the copy).
+
+An operating point of the two-channel IP with a channel down converged at tt and fast_hot, but at slow_cold both gmin and source stepping failed and ngspice fell back to its transient operating point, which ran for minutes. The supply current of each mode (supply_modes bench) is therefore a bench that no row uses, run by hand at tt, and the power-down rows keep their transient in the modes bench.
+
+In the first run of the delay bench at slow_cold the operating point of the whole IP with both channels on failed gmin and source stepping and fell back to ngspice's transient operating point, which ran for more than ten minutes, while the ac_top bench, the same circuit with the transducers' Rm quiet, converged by gmin stepping. With Rm quiet in the delay bench too it converges at once (delay bench, slow_cold). We have not found why the noisy flag of a resistor moves the operating point's convergence.
+
+The delay bench reads the group delay of channel A 418 ps longer than channel B's at tt and 1,104 ps longer at fast_hot, without mismatch, and over 30 fixed-seed samples at tt the difference spans -1,265 to 2,253 ps with a sigma of 706 ps (each channel's own delay has a sigma near 0.49 ns). The two feedback networks differ (fbnet_b's zero resistor and switches), but we have not traced which part sets the systematic difference or the spread. No limit is set for it; the datasheet prints it.
+
+Channel B at 20 and 32 dB
+-------------------------
 
 These were met while building fbnet_b, the switched feedback network of channel B. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --at g32=...`` with fbnet_b from its schematic and core, bias and inbias extracted.
 

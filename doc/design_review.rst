@@ -256,7 +256,7 @@ The plan for the modes was reviewed by hand before they were built (MD1 to MD5).
      - pd_a pulling shared bias lines to vdd takes channel B down with A, and a switched copy of a shared line rails B for 80 ns when A wakes.
      - blocks one channel receiving while the other sleeps
      - bref gives each channel its own 10 uA PMOS leg into that channel's own bias generator, and pd acts only on its own leg and lines.
-     - echo_top bench, case 1 (pd_a high at 8 us and low at 20 us while B receives a 2 mV echo at 32 dB): B's echo gain is held by echo_top_gain at slow_cold and fast_hot. Crosstalk bench: 0.06 uV referred to B's pins at tt.
+     - echo_top bench, case 1 (pd_a high at 8 us and low at 20 us while B receives a 2 mV echo at 32 dB): B's echo gain is held by echo_top_gain at slow_cold and fast_hot. Crosstalk bench: 0.06 uV referred to B's pins at tt. ac_top bench: each channel's gain, band edges and noise at every corner and PSRR over 30 samples at slow_cold with the other channel on, against the specification's limits.
    * - MD2
      - Two channels of today's 453 uA on one reference would draw 1.05 mW, and 8 MHz at 32 dB needs about twice the GBW.
      - blocks power

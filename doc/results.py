@@ -2,6 +2,7 @@
 """Results table of the README from the last `signoff run` of every configuration in signoff/."""
 import csv
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -38,6 +39,8 @@ def limit(spec):
         parts.append(f"≥ {spec['min']:g}")
     if "max" in spec:
         parts.append(f"≤ {spec['max']:g}")
+    if not parts:
+        return f"printed, {spec.get('unit', '')}".rstrip(", ")
     return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
@@ -79,6 +82,8 @@ def tag_of(netlist, extracted):
 
 def worst_of(spec, values):
     """The sample nearest the row's bound; a row with both bounds takes the side with less margin."""
+    if "min" not in spec and "max" not in spec:
+        raise MeasurementError("a printed row has no bound to be worst against")
     if "min" in spec and "max" in spec:
         low, high = worst(values, "min"), worst(values, "max")
         return low if low[1] - spec["min"] < spec["max"] - high[1] else high
@@ -101,13 +106,21 @@ def render():
                     continue
                 samples = measured[corner]
                 tags |= {tag_of(tag, extracted) for _, tag in samples.values()}
-                try:
-                    _, value = worst_of(spec, {where: value for where, (value, _) in samples.items()})
-                except MeasurementError as error:
-                    sys.exit(f"results: {config.stem} row {name} at {corner}: {error}")
-                cell = f"{value:.4g}"
-                if len(samples) > 1:
-                    cell += f" (worst of {len(samples)})"
+                found = [value for value, _ in samples.values()]
+                if spec.get("statistic") == "sigma":
+                    cell = f"{statistics.stdev(found) if len(found) > 1 else found[0]:.4g} (sigma of {len(samples)})"
+                elif "min" not in spec and "max" not in spec:
+                    cell = f"{min(found):.4g} to {max(found):.4g}" if len(found) > 1 else f"{found[0]:.4g}"
+                    if len(samples) > 1:
+                        cell += f" ({len(samples)} samples)"
+                else:
+                    try:
+                        _, value = worst_of(spec, {where: value for where, (value, _) in samples.items()})
+                    except MeasurementError as error:
+                        sys.exit(f"results: {config.stem} row {name} at {corner}: {error}")
+                    cell = f"{value:.4g}"
+                    if len(samples) > 1:
+                        cell += f" (worst of {len(samples)})"
                 cells.append(cell)
             label = name + (" (stretch)" if spec.get("stretch") else "")
             tag = ", ".join(sorted(tags)) or "not measured"

@@ -2,7 +2,7 @@
 
 titlna is a fully differential receive LNA for a 2 MHz ultrasonic time-of-flight flow meter on IHP SG13G2, built from sg13_lv devices only. It sits on the 1.2 V supply that the chip's digital logic also uses (1.08 to 1.32 V, −40 to 125 °C). The transducer drives two input capacitors of about 20.9 pF, an inverter-based current-mirror OTA with cross-coupled gain boost holds its gates at virtual ground, and 2 pF feedback capacitors set the gain of 20 dB. rhigh resistors across the feedback capacitors give the DC path and a high-pass corner at 35 kHz (ac bench, tt, extracted core), so the amplifier recovers quickly after each transmit burst. While the input `blank` is high, as the chip's logic raises it after transmit, a switch on each side ties each gate to its output, which empties the feedback capacitors and holds the gates together.
 
-Every analog block is in transistors and drawn. Four leaves (the core of OTA, CMFB and replica, the feedback network, the pin bias and the bias generator) are drawn by klayout.db scripts, each DRC and LVS clean, every titlna row below is simulated with all four extracted at five corners, and the macro lna, assembled from them with a LEF abstract, is signed off as one extracted cell. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Every analog block is in transistors. The blocks of one channel are drawn: four leaves (the core of OTA, CMFB and replica, the feedback network, the pin bias and the bias generator) are drawn by klayout.db scripts, each DRC and LVS clean, every titlna row below is simulated with all four extracted at five corners, and the macro lna, assembled from them with a LEF abstract, is signed off as one extracted cell. The blocks that the two-channel top adds (the shared reference bref, the power-down block pdctl and channel B's feedback network fbnet_b) and the two-channel macro are simulated from their schematics and not drawn yet. A Python model (`titlna/model/`), fitted at each corner from block runs on the same netlists, runs the records that are too long for transistors. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  transducer ─┬─ inp ──┤Cin├──┬── gp ──►┌─────────────┐ outp ─┬──► ADC (2 pF)
@@ -15,6 +15,8 @@ Every analog block is in transistors and drawn. Four leaves (the core of OTA, CM
    blank ──► two inverters ──► rst, the gate of each switch sw (gate to output while blank is high)
    iref 10 uA ──► bias ──► vbhead, vbpc, vbtail
 ```
+
+One channel (lna) has these pins; the two-channel top's are under "Two channels and their modes".
 
 | pin | direction | what it is |
 |---|---|---|
@@ -44,12 +46,17 @@ The top level `titlna` (spice/titlna.spice) holds two channels on one reference:
 | iref | input | 10 uA reference current |
 | vdd, vss | supply | as above |
 
-| mode | supply current at tt (modes bench, schematic of bref, pdctl and fbnet_b, the drawn leaves extracted) |
-|---|---|
-| both channels on, B at 32 dB | 730 uA (0.877 mW) |
-| both channels down | 0.45 uA (11.4 uA at fast_hot from a hand .op, leakage) |
+| mode | pd_a | pd_b | g32_b | supply current at tt |
+|---|---|---|---|---|
+| both channels on, B at 20 dB | 0 | 0 | 0 | 731 uA |
+| both channels on, B at 32 dB | 0 | 0 | 1 | 731 uA |
+| channel A on, B down | 0 | 1 | x | 375 uA |
+| channel A down, B on | 1 | 0 | 0 | 378 uA |
+| both channels down | 1 | 1 | x | 0.38 uA |
 
-The rows of the modes are project rows in `signoff/titlna.toml`: start-up of channel B at 32 dB from the supply ramp and from power-down (modes bench), the wake-up and gain-switch times, the power-down current, crosstalk from a burst on channel A into channel B, and the 32 dB rows of channel B alone (ac_b, noise_b, stab_b, thd_b, echo_b). The echo_top bench runs channel B receiving while pd_a toggles, and the largest burst on channel B's pins while it is down. The power row of the specification and the start-up row now measure the whole two-channel IP (startup bench), with channel A built from its parts so that the bench's holds reach its core. Channel B's feedback network, bref, pdctl and the two-channel macro are not drawn yet: they are simulated from their schematics, with the four drawn leaves extracted. The macro lna brings its gates, bias lines and the blank buffer's supply out as pins for pdctl. The channel benches of channel A (ac, noise, thd, psrr, echo, stab, cmstep, op) carry channel A's pdctl around lna, but neither channel B nor bref; the channel-B benches carry neither pdctl nor channel A. What stands open is listed in `signoff/pending`.
+The currents come from operating points of the whole IP (`signoff sim signoff/titlna.toml supply_modes --corner tt`, schematics of bref, pdctl and fbnet_b, the drawn leaves extracted), the chip's reference included. The modes bench's transient at tt reads 0.877 mW with both channels on and B at 32 dB, and 0.45 uA with both down. Both down at fast_hot reads 11.5 uA (pd_current_corners, printed), which is leakage at 125 C.
+
+The rows of the modes are project rows in `signoff/titlna.toml`: start-up of channel B at 32 dB from the supply ramp and from power-down (modes bench), the wake-up and gain-switch times, the power-down current, crosstalk from a burst on channel A into channel B, and the 32 dB rows of channel B alone (ac_b, noise_b, stab_b, thd_b, echo_b). The echo_top bench runs channel B receiving while pd_a toggles, and the largest burst on channel B's pins while it is down. The power row of the specification and the start-up row now measure the whole two-channel IP (startup bench), with channel A built from its parts so that the bench's holds reach its core. Channel B's feedback network, bref, pdctl and the two-channel macro are not drawn yet: they are simulated from their schematics, with the four drawn leaves extracted. The macro lna brings its gates, bias lines and the blank buffer's supply out as pins for pdctl. The channel benches of channel A (ac, noise, thd, psrr, echo, stab, cmstep, op) carry channel A's pdctl around lna, but neither channel B nor bref; the channel-B benches carry neither pdctl nor channel A. The ac_top bench runs the specification's gain, band-edge, noise and PSRR rows on each channel of the whole two-channel IP with the other channel on, and the delay bench prints the difference of the two channels' group delays at 2 MHz over 30 fixed-seed samples (rows delay_match, delay_match_sigma and delay_match_corners, printed without a limit). What stands open is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -62,7 +69,12 @@ The rows of the modes are project rows in `signoff/titlna.toml`: start-up of cha
 | fbnet | spice/fbnet.spice | inp inn gp gn outp outn blank vdd vss | Cin twenty 1 pF cap_cmim units and two trim units, Cf two units, Rf rhigh 2.2 MOhm, a 12/0.13 um diode-connected NMOS clamp pair between the gates, and a 5/0.13 um blank switch per side from gate to output, driven by two inverters on their own supply node a few mV under vdd |
 | inbias | spice/inbias.spice | inp inn vss | 2 kOhm rppd and 10 pF cap_cmim from each pin to vss |
 | core | spice/core.spice | gp gn outp outn senp senn vbhead vbpc vbtail vdd vss | ota, cmfb and replica, the drawn block; the CMFB sense inputs are ports of their own, so a bench can open both loops at the core's boundary |
-| lna | spice/lna.spice | inp inn outp outn blank iref vdd vss | top level, with senp and senn tied to outp and outn |
+| lna | spice/lna.spice | inp inn outp outn blank iref vdd vss gp gn vbhead vbpc vbtail vddblank | channel A, the drawn macro, with senp and senn tied to outp and outn; the gates, bias lines and the blank buffer's supply are pins for pdctl |
+| fbnet_b | spice/fbnet_b.spice | inp inn gp gn outp outn blank g32 vdd vss | channel B's feedback network: fbnet's Cin, clamp and blank switches, a fixed Cf unit with a 25 kOhm zero resistor, a switched Cf unit on 100/0.13 um gate-side NMOS switches, and Rf in two halves with one shorted at 20 dB |
+| lna_b | spice/lna_b.spice | inp inn outp outn blank g32 iref vdd vss gp gn vbhead vbpc vbtail vddblank | channel B: core, bias, inbias and fbnet_b |
+| bref | spice/bref.spice | iref iref_a iref_b pd_a pd_b vdd vss | the shared reference: one NMOS stack and PMOS diode, and a PMOS leg into each channel's bias generator opened by that channel's pd; the pin opens while both are down |
+| pdctl | spice/pdctl.spice | pd blank_in blank gp gn outp outn vbhead vbpc vbtail vddblank vdd vss | one channel's power-down: bias-line pulls, the blank buffer's supply switch, the series gate hold and the release timer, all on a logic rail one PMOS diode under vdd |
+| titlna | spice/titlna.spice | inp_a inn_a outp_a outn_a inp_b inn_b outp_b outn_b g32_b pd_a pd_b blank_a blank_b iref vdd vss | the two-channel top |
 
 The pins may carry a transmit burst of at most 1.0 V peak differential, however the transducer is connected: floating between the pins (0.5 V peak on each pin against vss), with one terminal on the board's ground (the other pin swings the whole 1.0 V), or driven by a square transmit driver at the pins. The echo bench has a parameter `connection` for these (0 floating, 1 inn on ground, 2 a 50 Ohm driver with 10 ns edges on both pins, 3 the driver on inp alone, 4 the bridge driver with blank held low, a sequencing slip of the chip's logic). After its last edge the driver damps the pins, both low through its 50 Ohm, for 4.5 us, five ring-down constants of the damped transducer, and blank is high from 0.2 us after that edge until the damping ends, in every connection but 4. A diode-connected NMOS pair between the gates shares a gate's excess with the other gate during any burst; it is off while the loop holds. Every bench carries the kit's pad diodes on each pin: with one transducer terminal on the board's ground they carry the negative half of the burst, from 0.93 mA peak at slow_cold up to 1.70 mA at slow_hot (echo bench, connection 1, in the CI run of 4912f5b, core extracted).
 
@@ -140,9 +152,9 @@ The table is generated by `make results` (doc/results.py) from the values.csv of
 
 Every row of every configuration is met at every corner, noise_band (9.32 nV/rtHz at worst, fast_hot) and the project row power_channel (0.425 mW at tt, a channel's share of a two-channel budget) among them, with all four leaves extracted in the titlna rows and the whole macro extracted in the lna rows. The table is from the CI run of commit 3791b40 in a fresh clone; the commit after it adds only this table, the datasheet, the records and their text.
 
-signoff also applies five planted faults, each a patch in `tests/faults/` applied to a copy: cmfb_tail_halved (the CMFB tail at half width, caught on startup), cf_trim_size (the Cf units drawn at the trim size in layout and schematic, caught on gain_2mhz) and g32_inverter_slip (channel B's gain switches fed from the gain inverter's input instead of its output, caught on gain32_2mhz) in titlna, sense_end_open (a sense resistor end left open in the layout, caught by LVS) in core, and cin_strap_open (one Cin unit's top plate left off its strap, caught by LVS) in fbnet.
+signoff also applies five planted faults, each a patch in `tests/faults/` applied to a copy: cmfb_tail_halved (the CMFB tail at half width, caught on startup at the hot corners and, as a second entry cmfb_tail_halved_cm, on cm_settle), cf_trim_size (the Cf units drawn at the trim size in layout and schematic, caught on gain_2mhz) and g32_inverter_slip (channel B's gain switches fed from the gain inverter's input instead of its output, caught on gain32_2mhz) in titlna, sense_end_open (a sense resistor end left open in the layout, caught by LVS) in core, and cin_strap_open (one Cin unit's top plate left off its strap, caught by LVS) in fbnet.
 
-`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget, the offset spread, the blank and damping timing that the IP needs, and the misses that the long records list; it was made from the same CI run as the table, with the records of `make echo-records` and `make dynamic-range` on the same design. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`), run on the present design, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
+`doc/datasheet.rst` (`make datasheet`) gives minimum, typical and maximum of every row with the error budget, the offset spread, the blank and damping timing that the IP needs, and the misses that the long records list; it was made from the same run as the table, with the records of `make echo-records` and `make dynamic-range` from commit 80db3fd, before the two channels. Its Modes section gives the supply current of each mode, channel B's rows, the rows of the whole two-channel IP with the wake-up and gain-switch transients, and the delay match. `doc/margins.rst` records the CM step at each corner, the 100-sample gain runs, the THD samples and the thirteen crossings (`make margins`), run on the single channel before the two channels, and `doc/op_table.rst` the operating point at each corner on the schematic (`make op-table`). `doc/design_review.rst` and `doc/design_notes.rst` record the review findings and the design failures met on the way.
 
 ![echo at tt](doc/echo_tt.png)
 
@@ -161,4 +173,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. That was before the two channels. `signoff/pending` now holds two rows of the modes that three recorded attempts left unmet (gate_stress_top at 1.3203 V, model_gain_32 at 0.312 dB, both on the schematics of bref, pdctl and fbnet_b) and three parts not built (the delay match of the two channels, the specification's rows with the other channel present, and the power-down pulls of cmc and cmn), so titlna ends SIGNOFF OPEN. The results table and the datasheet below are still those of commit 3791b40, a single channel. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. That was before the two channels. `signoff/pending` now holds two rows of the modes that three recorded attempts left unmet (gate_stress_top at 1.3203 V, model_gain_32 at 0.312 dB at slow_cold, both with bref, pdctl and fbnet_b from their schematics) and two parts not built (the specification's transient and loop rows with the other channel present, and the power-down pulls of cmc and cmn), so titlna ends SIGNOFF OPEN. With the two-channel benches the titlna configuration takes far longer than the 30 minutes that CI aims at: its rows and faults took about 80 minutes here on 8 cores, most of it the thd bench's 30 samples, the echo benches and the transients of the whole IP. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
