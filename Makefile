@@ -103,6 +103,7 @@ model-fault: models
 # datasheet and its plots from the last signoff run and the long records
 datasheet: setup
 	signoff sim signoff/titlna.toml supply_modes --corner tt > /dev/null
+	signoff sim signoff/titlna.toml delay > /dev/null
 	$(PYTHON) doc/datasheet_plots.py
 	$(PYTHON) doc/datasheet.py
 

@@ -354,13 +354,19 @@ def listed_misses():
     return "\n".join(lines) + "\n"
 
 
+DELAY = Path("build/signoff/titlna.sim.delay/spec/delay")
+
+
 def delay_table():
-    found = samples("delay", "tt", "run.log", "delay_ab_ps")
-    rows = [["tt, 30 samples", number(statistics.mean(found), 3), number(statistics.stdev(found), 3),
-             number(min(found), 3), number(max(found), 3)]]
+    folders = sorted(DELAY.glob("tt_sample_*"))
+    if len(folders) != 30:
+        fail(f"{DELAY}: {len(folders)} mismatch samples at tt, 30 expected; run `make datasheet`")
+    found = [printed(path / "run.log", ("delay_ab_ps",))["delay_ab_ps"] for path in folders]
+    rows = [["tt, 30 samples", f"{statistics.mean(found):.0f}", f"{statistics.stdev(found):.0f}",
+             f"{min(found):.0f}", f"{max(found):.0f}"]]
     for corner in CORNERS:
-        figures = printed(SPEC / "delay" / corner / "run.log", ("delay_a_ns", "delay_b_ns", "delay_ab_ps"))
-        rows.append([f"{corner}, no mismatch", number(figures["delay_ab_ps"], 3), "", "", "",
+        figures = printed(DELAY / corner / "run.log", ("delay_a_ns", "delay_b_ns", "delay_ab_ps"))
+        rows.append([f"{corner}, no mismatch", f"{figures['delay_ab_ps']:.0f}", "", "", "",
                      f"{figures['delay_a_ns']:.2f} / {figures['delay_b_ns']:.2f}"])
     rows[0].append("")
     return table(["corner", "A - B ps", "sigma ps", "least ps", "greatest ps", "A / B group delay ns"], rows)
@@ -604,13 +610,15 @@ Two channels
 Rows of the whole two-channel IP: the specification's small-signal rows for each channel
 with the other channel on (ac_top), the mode changes (modes), channel B's output while
 channel A takes the largest stated burst (crosstalk), channel B receiving while channel A
-wakes and a burst on a powered-down channel (echo_top), and the delay match (delay).
+wakes and a burst on a powered-down channel (echo_top), and, below the table, the delay match (delay).
 
-{characteristics(specs, values, lambda spec: bench_of(spec) in TWO_CHANNEL)}
+{characteristics(specs, values, lambda spec: bench_of(spec) in TWO_CHANNEL - {"delay"})}
 A time-of-flight difference taken across the two channels reads the difference of their group
 delays at 2 MHz directly. It is fixed for a part, so a zero-flow calibration takes it out,
 but its drift over temperature and supply is not. Both channels at 20 dB, pins to
-differential output (delay bench, {RUN}, {TAG}; bref, pdctl, fbnet_b schematic):
+differential output (`signoff sim signoff/titlna.toml delay`, at five corners and on 30 fixed-seed
+samples at tt, {TAG}; bref, pdctl, fbnet_b schematic; the rows delay_match, delay_match_sigma and
+delay_match_corners print the same figures in {RUN}):
 
 {delay_table()}
 .. image:: modes_wake.png

@@ -51,7 +51,7 @@ def figures(config):
     table = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" ")[0]
+            corner = record["where"].split(" ")[0].rstrip(",")
             if corner not in CORNERS:
                 sys.exit(f"results: unknown corner in {values}: {record}")
             table.setdefault(record["row"], {}).setdefault(corner, {})[record["where"]] = (
@@ -108,7 +108,9 @@ def render():
                 tags |= {tag_of(tag, extracted) for _, tag in samples.values()}
                 found = [value for value, _ in samples.values()]
                 if spec.get("statistic") == "sigma":
-                    cell = f"{statistics.stdev(found) if len(found) > 1 else found[0]:.4g} (sigma of {len(samples)})"
+                    # signoff records a sigma row as the one statistic, or as its samples
+                    cell = (f"{statistics.stdev(found):.4g} (sigma of {len(found)})" if len(found) > 1
+                            else f"{found[0]:.4g} (sigma of the samples)")
                 elif "min" not in spec and "max" not in spec:
                     cell = f"{min(found):.4g} to {max(found):.4g}" if len(found) > 1 else f"{found[0]:.4g}"
                     if len(samples) > 1:
