@@ -92,7 +92,14 @@ def tag(spec, benches):
     if not deck:
         fail(f"row {spec['name']}: no deck for bench {bench}")
     text = Path(deck).read_text()
-    found = sorted({block for name, block in SCHEMATIC.items() if f"spice/{name}" in text})
+    for include in re.findall(r"^\.include (benches/\S+\.inc)\s*$", text, re.M):
+        text += Path(include).read_text()
+    found = {block for name, block in SCHEMATIC.items() if f"spice/{name}" in text}
+    # instances of the schematic blocks, and of the blocks that hold them
+    for cell in re.findall(r"^x\S*\s.*\s(\w+)\s*$", text, re.M):
+        found |= {"lna_b": {"fbnet_b"}, "titlna": {"bref", "pdctl", "fbnet_b"}}.get(cell, set())
+        found |= {cell} & {"bref", "pdctl", "fbnet_b"}
+    found = sorted(found)
     return TAG + (f"; {', '.join(found)} schematic" if found else "")
 
 
