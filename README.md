@@ -213,4 +213,4 @@ make test           # unit tests, the layout, then signoff run on every configur
 
 The measurement code in `titlna/measure/` (THD and harmonics by coherent FFT, PSRR from AC data, differential gain, noise density and integration, MOS terminal nets from a netlist and their largest pair voltage, a worst-of picker) reads ngspice raw files with spicelib. The thd, psrr, noise and echo benches write raw files, and their post scripts (`benches/*_post.py`) compute the judged figures with it.
 
-CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. That was before the two channels. `signoff/pending` now holds two rows of the modes that three recorded attempts left unmet (gate_stress_top at 1.3203 V, model_gain_32 at 0.312 dB at slow_cold, both with bref, pdctl and fbnet_b from their schematics) and two parts not built (the specification's transient and loop rows with the other channel present, and the power-down pulls of cmc and cmn), so titlna ends SIGNOFF OPEN. With the two-channel benches the titlna configuration takes far longer than the 30 minutes that CI aims at: its rows and faults took about 80 minutes here on 8 cores, most of it the thd bench's 30 samples, the echo benches and the transients of the whole IP. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
+CI runs `bash .ci/run`, which installs what is missing, builds the venv and calls `make test`. A run in a fresh clone of commit 3791b40 with an empty HOME ended SIGNOFF PASS for all six configurations (bias, core, fbnet, inbias, lna, titlna) and took 61 minutes here on 8 cores, beside the echo and dynamic-range records running on three more; the run of commit 4912f5b, before the leaves were drawn and with nothing else running, took 19 minutes. That was before the two channels. `signoff/pending` now holds two rows of the modes that three recorded attempts left unmet (gate_stress_top at 1.3203 V, model_gain_32 at 0.312 dB at slow_cold, both with bref, pdctl and fbnet_b from their schematics) and two parts not built (the specification's transient and loop rows with the other channel present, and the power-down pulls of cmc and cmn), so titlna ends SIGNOFF OPEN. With the two-channel benches CI takes far longer than the 30 minutes it aims at: the run of commit 0c3d913 in a fresh clone with an empty HOME took 107 minutes here on 8 cores (titlna's rows 71 minutes and its four faults 29), with bias, core, fbnet, inbias and lna at SIGNOFF PASS and titlna at SIGNOFF OPEN on the pending rows above. Most of the time goes to the thd bench's 30 samples, the echo benches and the transients of the whole IP. The long records are make targets outside CI: `make models` took 16 minutes on commit 4912f5b, the echo record (records/echo_records.py after it) 19 and the dynamic-range sweep about 40 on three cores, each beside other runs on the machine. The committed echo record is from commit 3791b40, with the models of commit 80db3fd; the dynamic-range record and the model-fault record (`make model-fault`, 4 minutes) are from commit 80db3fd, whose leaves differ from 3791b40 only in the order of the feedback network's device straps and spine lines.
