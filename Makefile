@@ -3,12 +3,13 @@
 VENV ?= build/venv
 PYTHON ?= $(VENV)/bin/python3
 CORNERS = tt slow_cold slow_hot fast_hot fast_cold
+LEAVES = core fbnet inbias bias
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test unit signoff layout layout-png echo plots models model-fault datasheet op-table crossings margins gmid results dynamic-range clean
+.PHONY: setup test unit signoff layout $(addprefix gds-,$(LEAVES)) layout-png echo plots models model-fault datasheet op-table crossings margins gmid results dynamic-range clean
 
 setup: $(VENV)/bin/activate
 
@@ -22,24 +23,30 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# each configuration's wall time, and the total, so every CI log shows where the time goes
 signoff: layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@start=$$(date +%s); \
+	for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
+		begin=$$(date +%s); \
 		signoff run $$config || exit 1; \
-	done
+		echo "== $$config took $$(( $$(date +%s) - begin )) s"; \
+	done; \
+	echo "== signoff of every configuration took $$(( $$(date +%s) - start )) s"
 
 # drawn leaves into build/gds/CELL.gds with IHP's PCells, then the macro lna with its LEF in build/lef
 PDK_ROOT ?= /opt/pdk
 # the kit's PCell library writes preprocessed modules into TMPDIR under fixed names, so every build gets its own
 KLAYOUT_PCELLS = mkdir -p build/tmp && TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout:
-	$(KLAYOUT_PCELLS) klayout -zz -r layout/core.py
-	$(KLAYOUT_PCELLS) klayout -zz -r layout/fbnet.py
-	$(KLAYOUT_PCELLS) klayout -zz -r layout/inbias.py
-	$(KLAYOUT_PCELLS) klayout -zz -r layout/bias.py
+# the macro reads the leaves' GDS, so it comes last
+layout: $(addprefix gds-,$(LEAVES))
 	$(KLAYOUT_PCELLS) klayout -zz -r layout/lna.py
+
+# one leaf alone, for a fault that touches only that leaf
+$(addprefix gds-,$(LEAVES)): gds-%:
+	$(KLAYOUT_PCELLS) klayout -zz -r layout/$*.py
 
 layout-png: layout
 	$(KLAYOUT_PCELLS) klayout -zz -r doc/layout_png.py

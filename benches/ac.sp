@@ -16,7 +16,7 @@ xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 * transducer source
 vtx m3 inn dc 0 ac 1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)

@@ -19,7 +19,7 @@ xlna inp inn outp outn 0 g32 irefpin vdd 0 gp gn vbhead vbpc vbtail vdd lna_b
 * transducer source
 vtx m3 inn dc 0 ac 1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)

@@ -18,6 +18,7 @@ vbla ctl_blank_a 0 dc 0
 vblb ctl_blank_b 0 dc 0
 vg32 ctl_g32 0 dc 0
 
+* ngspice's default Sparse solver, since KLU gives wrong .noise results
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

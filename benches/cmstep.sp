@@ -17,7 +17,7 @@ vsn senn outn pwl(0 0 2u 0 2.005u 10m)
 * transducer source
 vtx m3 inn dc 0
 
-.options method=gear reltol=1e-5 vntol=1e-7
+.options method=gear reltol=1e-5 vntol=1e-7 klu
 .control
 set num_threads=1
 save v(outp) v(outn)

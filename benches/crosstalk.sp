@@ -25,7 +25,7 @@ vbla ctl_blank_a 0 pwl(0 0 5.2u 0 5.205u 1 9.495u 1 9.5u 0)
 vblb ctl_blank_b 0 dc 0
 vg32 ctl_g32 0 dc {g32}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 

@@ -19,7 +19,7 @@ vbla ctl_blank_a 0 dc 0
 vblb ctl_blank_b 0 dc 0
 vg32 ctl_g32 0 dc 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp_a) v(outn_a) v(inp_a) v(inn_a) v(outp_b) v(outn_b) v(inp_b) v(inn_b)

@@ -45,7 +45,7 @@ vblank blankctl 0 pwl(0 0 5.2u 0 5.205u {blanked} 9.495u {blanked} 9.5u 0)
 bblank blanksrc 0 v = v(vdd)*v(blankctl)
 rblank blanksrc blank 200
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

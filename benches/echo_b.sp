@@ -52,7 +52,7 @@ rblank blanksrc blank 200
 * trip point lets it converge.
 .nodeset v(gp)=0.4 v(gn)=0.4 v(outp)=0.4 v(outn)=0.4
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

@@ -33,7 +33,7 @@ vbla ctl_blank_a 0 dc 0
 vblb ctl_blank_b 0 dc 0
 vg32 ctl_g32 0 dc {g32}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

@@ -41,7 +41,7 @@ vecho echo 0 pwl(
 + 831u 0 831.25u 0.2 835.75u 0.2 836u 0
 + 926u 0 926.25u 2 930.75u 2 931u 0 )
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

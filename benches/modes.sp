@@ -25,7 +25,7 @@ btxa m4a inn_a v = amp_a*v(tone)*sin(2*pi*2e6*time)
 btxb m4b inn_b v = amp_b*v(tone)*sin(2*pi*2e6*time)
 vtone tone 0 pwl(0 0 80u 0 80.25u 1)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

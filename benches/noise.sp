@@ -13,6 +13,7 @@ xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 * transducer source; Rm is the transducer's own noise and stays quiet
 vtx m3 inn dc 0 ac 1
 
+* ngspice's default Sparse solver, since KLU gives wrong .noise results
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -16,6 +16,7 @@ xlna inp inn outp outn 0 g32 irefpin vdd 0 gp gn vbhead vbpc vbtail vdd lna_b
 * transducer source; Rm is the transducer's own noise and stays quiet
 vtx m3 inn dc 0 ac 1
 
+* ngspice's default Sparse solver, since KLU gives wrong .noise results
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ iin 0 xn dc 0 ac {icm-idm}
 * transducer source
 vtx m3 inn dc 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(xp) v(xn) v(outp) v(outn) i(vip) i(vin)

@@ -28,7 +28,7 @@ vtx m3 inn dc 0
 * near the trip point lets it converge.
 .nodeset v(gp)=0.4 v(gn)=0.4 v(outp)=0.4 v(outn)=0.4 v(xp)=0.4 v(xn)=0.4
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(xp) v(xn) v(outp) v(outn) i(vip) i(vin)

@@ -48,7 +48,7 @@ ikick gp gn pwl(0 0 5u 0 5.01u {kick} 7u {kick} 7.01u 0 150u 0 150.01u {kick} 15
 vtx m3 inn dc 0
 
 * a tighter charge tolerance: at tt the ramp start stopped with a timestep too small in a pad diode at 24.5 us
-.options method=gear reltol=1e-4 chgtol=1e-16
+.options method=gear reltol=1e-4 chgtol=1e-16 klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(xcore.vtrip) v(vdd) v(grid)
@@ -76,17 +76,18 @@ let power_mw = pavg*1e3
 echo "settle_ramp_us = $&settle_ramp_us"
 echo "kick_recover_us = $&kick_recover_us"
 
-* starts 2 and 3: gates and outputs held at 0.7 V, then at the supply
+* starts 2 and 3: gates and outputs held at 0.7 V, then at the supply; 150 us records, half again the
+* 100 us row, print their length when they have not settled
 alterparam ramp=0
 alterparam kick=0
 alterparam iref_start=10u
 alterparam hold=1
 reset
-tran 20n 300u 0 50n
+tran 20n 150u 0 50n
 let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
-meas tran efinal2 find err at=300u
+meas tran efinal2 find err at=150u
 meas tran tlast2 when err=0.01 fall=last
-let settle_mid_us = 300
+let settle_mid_us = 150
 if efinal2 < 0.01
   let settle_mid_us = (tlast2-1.1e-6)*1e6
 end
@@ -94,11 +95,11 @@ echo "settle_mid_us = $&settle_mid_us"
 
 alterparam held_high=1
 reset
-tran 20n 300u 0 50n
+tran 20n 150u 0 50n
 let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
-meas tran efinal3 find err at=300u
+meas tran efinal3 find err at=150u
 meas tran tlast3 when err=0.01 fall=last
-let settle_high_us = 300
+let settle_high_us = 150
 if efinal3 < 0.01
   let settle_high_us = (tlast3-1.1e-6)*1e6
 end

@@ -15,10 +15,10 @@ xpdctl 0 0 blanki gp gn outp outn vbhead vbpc vbtail vddblank vdd 0 pdctl
 * transducer source, the tone
 vtx m3 inn dc 0 ac 1 sin(0 10m 1e6)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xlna.xcore.vtrip)
+save v(outp) v(outn) v(xlna.xcore.vtrip)
 
 * source amplitude for out_peak at the output of this corner, 420 mVpp unless swept
 ac lin 1 1e6 1e6
@@ -29,8 +29,7 @@ alter @vtx[sin] = [ 0 $&vpk 1e6 ]
 * settle through the high-pass corner, then eight periods
 tran 2n 30u 21.5u
 let vod = v(outp)-v(outn)
-let vid = v(inp)-v(inn)
-write thd.raw vod vid
+write thd.raw vod
 
 * CMFB offset of this sample, output common mode against the trip point
 let cmoff = (v(outp)+v(outn))/2-v(xlna.xcore.vtrip)
@@ -45,7 +44,6 @@ let vpk2 = vpeak2
 alter @vtx[sin] = [ 0 $&vpk2 0.5e6 ]
 tran 4n 38u 21.5u
 let vod = v(outp)-v(outn)
-let vid = v(inp)-v(inn)
-write thd_500k.raw vod vid
+write thd_500k.raw vod
 .endc
 .end

@@ -20,7 +20,7 @@ vfop fop 0 dc 0
 vfon fon 0 dc 0
 vfbl fblank 0 dc 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 op

@@ -16,7 +16,7 @@ vac m3 m4 dc 0 ac 1
 btx m4 inn v = burst_amp*v(burst)*sin(2*pi*2e6*time)
 vburst burst 0 pwl(0 0 0.25u 1 4.75u 1 5u 0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set filetype=binary

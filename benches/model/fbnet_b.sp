@@ -14,7 +14,7 @@ vinn inn 0 dc 0
 voutn outn 0 dc {vcm}
 vgaten gn 0 dc {vcm}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 alterparam a_in=1

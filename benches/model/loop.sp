@@ -19,7 +19,7 @@ vprn fgn gn dc 0
 * transducer source
 vtx m3 inn dc 0 ac 1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 ac dec 20 1k 500Meg

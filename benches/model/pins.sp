@@ -9,7 +9,7 @@ xpadl vdd inp 0 diodevss_2kv
 vin inp 0 dc 0 ac 1
 vinn inn 0 dc 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 ac dec 10 100k 20Meg

@@ -18,6 +18,8 @@ from titlna.model.lna import Lna
 # the model's own block decks, then the signoff benches it runs as they are
 BLOCKS = ("fbnet", "fbnet_b", "loop")
 BENCHES = ("noise", "psrr", "ac")
+# the psrr bench's whole sweep, for the supply fit; its rows read 1 MHz alone
+SWEEP = {"psrr": {"sweep": 1}}
 # channel B at 32 dB: its feedback network's block run above, and its transistor ac deck
 GAIN32 = {"g32": 1}
 # the thd bench at two output peaks, for the HD polynomial
@@ -37,7 +39,7 @@ def simulate(folder, header, netlist, root):
     for name in BLOCKS:
         decks.prepare(root / "benches" / "model" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
     for name in BENCHES:
-        decks.prepare(root / "benches" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp")
+        decks.prepare(root / "benches" / f"{name}.sp", header, netlist, root, folder / f"{name}.sp", SWEEP.get(name))
     decks.prepare(root / "benches" / "ac_b.sp", header, netlist, root, folder / "ac_b.sp", GAIN32)
     for name in (*BLOCKS, *BENCHES, "ac_b"):
         decks.run(f"{name}.sp", folder)
