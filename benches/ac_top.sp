@@ -1,4 +1,5 @@
-* titlna ac_top: gain, band edges and noise of each channel at 20 dB with the other channel present and on
+* titlna ac_top: gain, band edges and noise of each channel at 20 dB with the other channel present and on;
+* the PSRR of each channel on the same circuit is the psrr_top bench
 .include spice/bref.spice
 .include spice/pdctl.spice
 .include spice/lna.spice
@@ -18,8 +19,8 @@ vbla ctl_blank_a 0 dc 0
 vblb ctl_blank_b 0 dc 0
 vg32 ctl_g32 0 dc 0
 
-* ngspice's default Sparse solver, since KLU gives wrong .noise results
-.options method=gear reltol=1e-4
+* KLU for the operating points and the sweep, ngspice's Sparse solver for .noise, where KLU gives wrong results
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(outp_a) v(outn_a) v(inp_a) v(inn_a) v(outp_b) v(outn_b) v(inp_b) v(inn_b) v(vdd)
@@ -30,10 +31,6 @@ let gain_a = db((v(outp_a)-v(outn_a))/(v(inp_a)-v(inn_a)))
 let gain_b = db((v(outp_b)-v(outn_b))/(v(inp_b)-v(inn_b)))
 meas ac g2m_a find gain_a at=2e6
 meas ac g2m_b find gain_b at=2e6
-meas ac g1m_a find gain_a at=1e6
-meas ac g1m_b find gain_b at=1e6
-set g1a = $&g1m_a
-set g1b = $&g1m_b
 let edge_a = g2m_a - 3
 let edge_b = g2m_b - 3
 meas ac f_low_a when gain_a=edge_a rise=1
@@ -41,20 +38,8 @@ meas ac f_high_a when gain_a=edge_a fall=last
 meas ac f_low_b when gain_b=edge_b rise=1
 meas ac f_high_b when gain_b=edge_b fall=last
 
-* the neighbour's current into the grid, the transducers quiet; PSRR at 1 MHz from each channel's gain there
-alterparam tx_ac=0
-alterparam neigh_ac=1
-reset
-ac lin 1 1e6 1e6
-let psrr_a = $g1a+db(v(vdd))-db(v(outp_a)-v(outn_a))
-let psrr_b = $g1b+db(v(vdd))-db(v(outp_b)-v(outn_b))
-set psrr_a_db = $&psrr_a
-set psrr_b_db = $&psrr_b
-alterparam tx_ac=1
-alterparam neigh_ac=0
-reset
-
 * output noise of each channel at 2 MHz, referred to its pins by its gain there
+option sparse
 save all
 noise v(outp_a,outn_a) vaca lin 1 2e6 2e6
 set out_a = $&onoise_spectrum
@@ -80,8 +65,6 @@ if g2m_a > 0
         echo "f_low_b_khz = $&f_low_b_khz"
         echo "vn_2mhz_a_nv = $&vn_a_nv"
         echo "vn_2mhz_b_nv = $&vn_b_nv"
-        echo "psrr_1mhz_a_db = $psrr_a_db"
-        echo "psrr_1mhz_b_db = $psrr_b_db"
       end
     end
   end

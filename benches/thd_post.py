@@ -2,6 +2,7 @@
 """Harmonic distortion of the thd bench output at its two tones, from the raw files the deck writes."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -23,10 +24,11 @@ def tone(raw, vector, f0, cycles, deck, suffix=""):
     }
 
 
-def measure(raw, raw_low, vector, f0, cycles, deck):
+def measure(raw, raw_low, vector, f0, cycles, deck, low_tone=True):
     figures = tone(raw, vector, f0, cycles, deck)
-    # the second tone of the deck, at half the frequency
-    figures.update(tone(raw_low, vector, f0 / 2, cycles, deck, suffix="_500k"))
+    # the second tone of the deck, at half the frequency, unless the run's low_tone parameter left it out
+    if low_tone:
+        figures.update(tone(raw_low, vector, f0 / 2, cycles, deck, suffix="_500k"))
     return finite(figures)
 
 
@@ -40,7 +42,10 @@ def main():
     args = parser.parse_args()
 
     folder = run_folder("thd_post")
-    report("thd_post", lambda: measure(folder / args.raw, folder / args.raw_low, args.vector, args.f0, args.cycles, folder / "run.sp"))
+    # signoff sets SIGNOFF_LOW_TONE only where a row's at-list sets the deck's low_tone; unset, the tone is required
+    low_tone = float(os.environ.get("SIGNOFF_LOW_TONE", "1")) != 0
+    report("thd_post", lambda: measure(folder / args.raw, folder / args.raw_low, args.vector, args.f0, args.cycles,
+                                       folder / "run.sp", low_tone))
 
 
 if __name__ == "__main__":

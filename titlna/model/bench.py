@@ -44,9 +44,10 @@ def simulate(folder, header, netlist, root):
     for name in (*BLOCKS, *BENCHES, "ac_b"):
         decks.run(f"{name}.sp", folder)
 
-    # both tones write thd.raw, so each is renamed before the next
+    # both tones write thd.raw, so each is renamed before the next; the model reads the 1 MHz tone only
     for name, peak in TONES.items():
-        decks.prepare(root / "benches" / "thd.sp", header, netlist, root, folder / f"{name}.sp", {"out_peak": peak})
+        decks.prepare(root / "benches" / "thd.sp", header, netlist, root, folder / f"{name}.sp",
+                      {"out_peak": peak, "low_tone": 0})
         decks.run(f"{name}.sp", folder)
         (folder / "thd.raw").replace(folder / f"{name}.raw")
 
