@@ -30,8 +30,9 @@ signoff: layout
 	for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		begin=$$(date +%s); \
-		signoff run $$config || exit 1; \
+		signoff run $$config; status=$$?; \
 		echo "== $$config took $$(( $$(date +%s) - begin )) s"; \
+		[ $$status -eq 0 ] || exit 1; \
 	done; \
 	echo "== signoff of every configuration took $$(( $$(date +%s) - start )) s"
 
