@@ -5,6 +5,9 @@
 vsup sup 0 dc {vdd}
 .param neigh_ac=0 rm_noisy=1
 .param out_peak=0.21
+* low_tone=0 leaves out the 0.5 MHz tone, for runs whose rows read 1 MHz only
+.param low_tone=1
+.csparam low_tone={low_tone}
 .csparam out_peak={out_peak}
 iref vdd irefpin dc 10u
 
@@ -41,12 +44,14 @@ let cm_offset_mv = cm_offset*1e3
 echo "cm_offset_mv = $&cm_offset_mv"
 
 * the same output at 0.5 MHz, where a leak across Rf weighs most; eight periods, 500 points each at most
-ac lin 1 0.5e6 0.5e6
-let vpeak2 = out_peak/mag(v(outp)-v(outn))
-let vpk2 = vpeak2
-alter @vtx[sin] = [ 0 $&vpk2 0.5e6 ]
-tran 4n 38u 21.5u
-let vod = v(outp)-v(outn)
-write thd_500k.raw vod
+if low_tone > 0
+  ac lin 1 0.5e6 0.5e6
+  let vpeak2 = out_peak/mag(v(outp)-v(outn))
+  let vpk2 = vpeak2
+  alter @vtx[sin] = [ 0 $&vpk2 0.5e6 ]
+  tran 4n 38u 21.5u
+  let vod = v(outp)-v(outn)
+  write thd_500k.raw vod
+end
 .endc
 .end
