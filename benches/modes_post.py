@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure import MeasurementError  # noqa: E402
-from titlna.measure.echo import gain_db, gain_track, recovery_time  # noqa: E402
+from titlna.measure.echo import gain_db, settle_after  # noqa: E402
 from titlna.measure.post import finite, report, run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
 from titlna.measure.settle import settle_time, window_mean  # noqa: E402
@@ -29,11 +29,7 @@ SETTLED = 5e-6  # the settled gain is read over the last 5 us before the next ev
 
 def track_settle(time, vod, vid, event, stop):
     """Time from event until the gain stays within TOLERANCE_DB of the gain just before stop."""
-    settled = gain_db(time, vod, vid, FREQUENCY, stop - SETTLED, stop)
-    ends, gains = gain_track(time, vod, vid, FREQUENCY, event, stop)
-    if abs(gains[-1] - settled) > TOLERANCE_DB:
-        return float(ends[-1] - event), settled
-    return recovery_time(ends, gains, settled, TOLERANCE_DB, event), settled
+    return settle_after(time, vod, vid, FREQUENCY, event, stop, SETTLED, TOLERANCE_DB)
 
 
 def measure(raw, deck):

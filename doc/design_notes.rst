@@ -287,3 +287,16 @@ At 32 dB the gates follow the pins' common mode more closely, because Cf is a qu
 At 32 dB blank's rising edge kicked the off switch gates about 40 mV under vss through the 100 um switches. They hung on the gain inverter's output, and that inverter's NMOS, its gate on g32 at vdd, saw 1.36 V in connection 3 and 1.34 V in connection 1 (echo_b, fast_hot). The gain inverter now drives only the second inverter, and a third inverter, whose input sits on vdds, drives the NMOS switch gates.
 
 The stab_b bench at fast_cold and the echo_b bench at tt, both at 32 dB, found no operating point from zero (gmin and source stepping failed in the extracted core). A nodeset of the gates and outputs at 0.4 V lets stab_b converge, and the margins it gives match the neighbouring corners.
+
+The modes made safe
+-------------------
+
+These were met while taking in the review of the modes (slow edges at every mode change, the Widlar foot switch, pulls on cmc and cmn) and while building the wake bench, in which both channels wake at once from the operating point of a long power-down, channel B at 32 dB. Figures are from ``signoff sim signoff/titlna.toml BENCH --corner CORNER --samples 0`` with core, bias, fbnet and inbias extracted and bref, pdctl and fbnet_b from their schematics; where a figure is from a working copy with a change that the product does not carry, that is said.
+
+The product carries three changes. The hold's driver NMOS is 0.3/2 um instead of 2/0.13 um, so the hold opens slowly and its channel charge leaves through the hold rather than through the release reset onto the outputs. pd enters pdctl and bref through 25 kOhm into 0.2 pF, as blank leaves pdctl, since the pin sits at vdd and its fast edge kicked the first gate's output under vss. bref's refoff has 0.4 pF to vss against the pin switch's kick as the open pin falls from the rail. With them gate_stress_top reads 1.31993 V at fast_hot in case 1, the largest pair then being g32_b's inverter on the pin's own level, and at most 1.0887 V at slow_cold, with echo_top_gain 31.675 to 31.905 dB (echo_top bench, both cases at both corners). The row leaves signoff/pending.
+
+The wake bench reads 1.3230 V at fast_hot on the product and 1.1596 V at slow_cold, and both channels' gain is within 0.5 dB after 5 to 6 us (wake_long). At fast_hot va in each bias generator falls 3 mV under vss at 2.053 us, 53 ns after pd, as vbtail leaves vdd, so the Widlar leg's PMOS sees 1.3230 V; next come g32_b at 1.3202 V and pulls at 1.32007 V, both from the supply ringing 0.2 mV over its level as the pulls' driver charges its 0.4 pF in 1.5 ns, about 240 uA through vdl into the package's 2 nH and the 100 pF of decoupling. gate_stress_wake stands in signoff/pending after three attempts, two of them on working copies:
+
+- The foot switch of the review's MO3, an NMOS of 10/0.13 um at the foot of the Widlar resistor gated by iref, with rppd at 11.2 um instead of 12 to keep the head leg within -1.2 to +0.6 % of its current (hand op runs of the generator alone), cut the generator's leak in power-down from 4.24 to 0.096 uA at fast_hot and pd_current to 2.68 uA there (modes bench, 0.063 uA at tt). With the switch open the node above it floats 0.215 V up, and at wake-up its fall through the Widlar transistor's gate capacitance pulled va 33 mV under vss (1.353 V); 0.2 pF from iref to va, which rises first, held va at its power-down level. The head line and vdd then rose over 1.32 V (1.3204 V).
+- The pulls' drivers reached their 0.4 pF through rhigh (about 0.1 us for pulls, half that for cut), so the supply stayed under 1.31985 V, and the head's pull was 3 um wide instead of 1, since the Widlar gate's rise kicks vbhead through 220 um of overlap while the pull holds it; with pd through 100 kOhm in bref against a 0.11 mV kick of refon, the wake read 1.31997 V at fast_hot and 1.0958 V at slow_cold, in 5.5 and 6 us. A driver PMOS of 0.3/2 um instead had let pdi's edge kick pulls under vss (1.3239 V).
+- With those changes, power-down entry broke gate_stress_top: in echo_top case 1 at fast_hot the replica's head node followed vtrip, which floats once the replica's head stops, under vss: 1.3465 V with pulls on cmc (to vdd) and cmn (to vss) brought out of the core as pins, 1.3302 V without the pulls, and 1.32455 V also without the foot switch. Only the three changes above, without the slowed pulls and the wider head pull, keep power-down entry within the row, so the product carries only those. Holding vtrip, inside the drawn core, while the bias goes down is the next step.

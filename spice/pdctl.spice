@@ -10,9 +10,14 @@ xdl vdl vdl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xbl vss vbtail vdl vdl sg13_lv_pmos w=0.5u l=2u ng=1
 xcdl vdl vss cap_cmim w=36u l=36u
 
+* pd enters through 25 kOhm into 0.2 pF, as blank leaves: the pin sits at vdd, and its fast edge alone kicked
+* pdb under vss through the first gate's gate-drain capacitance
+xrpd pd pdf vss rppd w=0.5u l=47.5u
+xcpd pdf vss cap_cmim w=11.5u l=11.5u
+
 * pd buffer, minimum gates, which switch only with pd
-xi1n pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xi1p pdb pd vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xi1n pdb pdf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xi1p pdb pdf vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi2n pdi pdb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xi2p pdi pdb vdl vdl sg13_lv_pmos w=1.2u l=0.13u ng=1
 
@@ -52,7 +57,9 @@ xtp hmp tie outp vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtn hmn tie outn vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * hold and tie drivers; the hold's PMOS at 8 um charges the four 80 um gates in a few ns
-xhdn hold pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The NMOS opens the hold slowly, so its channel charge leaves through the hold itself: at 2/0.13 um the fast
+* opening kicked the middle nodes under vss, and the release reset passed the kick on to the outputs.
+xhdn hold pdb vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 xhdp hold pdb vdl vdl sg13_lv_pmos w=8u l=0.13u ng=1
 xtdn tied pdi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtdp tied pdi vdl vdl sg13_lv_pmos w=0.6u l=0.13u ng=1

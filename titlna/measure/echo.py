@@ -112,6 +112,19 @@ def recovery_time(ends, gains, settled, tolerance, release):
     return float(ends[np.flatnonzero(outside)[-1]] - release)
 
 
+def settle_after(time, vod, vid, frequency, event, stop, settled_span, tolerance):
+    """Time from event until the gain stays within tolerance (dB) of the gain over the last settled_span before stop.
+
+    A track that ends outside the tolerance gives its whole length, which fails any row on the time.
+    Returns the time and the settled gain.
+    """
+    settled = gain_db(time, vod, vid, frequency, stop - settled_span, stop)
+    ends, gains = gain_track(time, vod, vid, frequency, event, stop)
+    if abs(gains[-1] - settled) > tolerance:
+        return float(ends[-1] - event), settled
+    return recovery_time(ends, gains, settled, tolerance, event), settled
+
+
 def baseline(time, vod, frequency, start, stop, step):
     """Largest magnitude of the mean of vod over one period of frequency, for every window inside [start, stop].
 
