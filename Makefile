@@ -23,18 +23,26 @@ test: setup unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# each configuration's wall time, and the total, so every CI log shows where the time goes
+# every configuration at once, so the small ones run beside titlna's rows; each one's log, its wall time at its
+# end, is printed in turn once all are done, then the total, so every CI log shows where the time goes.
+# signoff shares its -j among the faults, which run together, so 2.5 times the cores lets the start-up fault's
+# five runs go at once; the rows' runs are single-threaded ngspice either way.
+JOBS ?= $(shell echo $$(( $$(nproc) * 5 / 2 )))
 signoff: layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@start=$$(date +%s); \
+	@mkdir -p build/ci; start=$$(date +%s); pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-		echo "== signoff run $$config"; \
-		begin=$$(date +%s); \
-		signoff run $$config; status=$$?; \
-		echo "== $$config took $$(( $$(date +%s) - begin )) s"; \
-		[ $$status -eq 0 ] || exit 1; \
+		name=$$(basename $$config .toml); \
+		( begin=$$(date +%s); signoff run $$config -j $(JOBS) > build/ci/$$name.log 2>&1; status=$$?; \
+		  echo "== $$config took $$(( $$(date +%s) - begin )) s" >> build/ci/$$name.log; exit $$status ) & \
+		pids="$$pids $$!"; \
 	done; \
-	echo "== signoff of every configuration took $$(( $$(date +%s) - start )) s"
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff of every configuration took $$(( $$(date +%s) - start )) s"; \
+	exit $$failed
 
 # drawn leaves into build/gds/CELL.gds with IHP's PCells, then the macro lna with its LEF in build/lef
 PDK_ROOT ?= /opt/pdk

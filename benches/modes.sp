@@ -40,8 +40,8 @@ alterparam amp_b = $&pb
 reset
 
 save v(outp_a) v(outn_a) v(inp_a) v(inn_a) v(outp_b) v(outn_b) v(inp_b) v(inn_b) v(vdd) v(grid) v(xtop.xa.xcore.vtrip) v(xtop.xb.xcore.vtrip)
-* 10 ns steps hold 50 points a period of the tone
-tran 10n 220u 0 10n uic
+* steps of at most 20 ns hold 25 points a period of the tone, for gains read over two periods
+tran 20n 220u 0 20n uic
 let voda = v(outp_a)-v(outn_a)
 let vida = v(inp_a)-v(inn_a)
 let vodb = v(outp_b)-v(outn_b)

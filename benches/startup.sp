@@ -54,9 +54,9 @@ set num_threads=1
 save v(outp) v(outn) v(xcore.vtrip) v(vdd) v(grid)
 
 * start 1: supply ramp from zero, reference 20 us late, kicked at 5 us and 150 us
-* Steps of at most 0.2 us: the settling times are read against a 100 us row, and the solver's own error
+* Steps of at most 0.1 us: the settling times are read against a 100 us row, and the solver's own error
 * control takes the ramp and the kicks in finer steps.
-tran 20n 300u 0 200n uic
+tran 20n 300u 0 100n uic
 let cmerr = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 let err = max(cmerr, abs(v(outp)-v(outn)))
 meas tran eramp find err at=149.9u
@@ -85,7 +85,7 @@ alterparam kick=0
 alterparam iref_start=10u
 alterparam hold=1
 reset
-tran 20n 150u 0 200n
+tran 20n 150u 0 100n
 let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 meas tran efinal2 find err at=150u
 meas tran tlast2 when err=0.01 fall=last
@@ -97,7 +97,7 @@ echo "settle_mid_us = $&settle_mid_us"
 
 alterparam held_high=1
 reset
-tran 20n 150u 0 200n
+tran 20n 150u 0 100n
 let err = abs((v(outp)+v(outn))/2-v(xcore.vtrip))
 meas tran efinal3 find err at=150u
 meas tran tlast3 when err=0.01 fall=last
