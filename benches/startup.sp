@@ -7,7 +7,9 @@
 .param neigh_ac=0 rm_noisy=1
 .param ramp=1 iref_start=0 hold=0 held_high=0
 vsup sup 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 20.1u 10u)
+* the reference rises over 1 us: with a 0.1 us step, and the CMFB tail halved, the ramp start stopped on a
+* timestep too small in a pad diode at 20 us, at tt in one run and at fast_cold in another
+iref vdd irefpin pwl(0 {iref_start} 20u {iref_start} 21u 10u)
 
 * the two-channel IP as in titlna, with channel A built from its parts so that the hold switches reach its core
 xcore gp gn outp outn outp outn vbhead vbpc vbtail vdd 0 core
