@@ -253,7 +253,7 @@ The first pdctl ran its gates from vdd, and the echo_top bench read gate_stress 
 
 With pdctl in the channel benches, blank reached the feedback network's buffer from a fast gate instead of the chip's 5 ns edge, blank undershot vss by 16 mV and the echo bench read gate_stress 1.3483 V at fast_hot in connection 2. The last gate of pdctl now drives blank through 25 kOhm into 0.2 pF, which gives the edge of the chip's logic and filters the kicks of the gates before it: 1.3156 V there.
 
-At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run, and with channel B's own feedback network in place the same bench read 1.3203 V in case 1 and 1.3196 V in case 2 at fast_hot, and 1.089 V at slow_cold. What remains sits inside the drawn bias generator, so the row stands in signoff/pending with its best figure. In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
+At wake-up the echo_top bench (case 1, channel A powered down and up while channel B receives) recorded three attempts on gate_stress_top at fast_hot, each with the figure it left. First, gates on vdd: 1.358 V at tt in the release NOR. Second, gates on vdl: 1.3304 V at fast_hot, a cascode with its gate on vbpc, kicked 7 mV over vdd by its pull's channel charge at turn-off, against an output kicked under vss by the charge the opening hold left on its middle node. Third, pulls of 0.15/0.5 um with 0.5 pF from each bias line to vdd, and the middle-node ties closed some 50 ns after the release reset, so that the hold's charge lands on the gates: 1.3230 V, now set by diode nodes (the Widlar leg's va inside the drawn bias generator and the timer's own mirror) kicked 2 to 4 mV under vss as vbtail leaves vdd. A 0.2 pF capacitor on the timer's node came after that run, and with channel B's own feedback network in place the same bench read 1.3203 V in case 1 and 1.3196 V in case 2 at fast_hot, and 1.089 V at slow_cold. What remained then sat inside the drawn bias generator, so the row stood in signoff/pending with its best figure, until the slow hold and pd's RC met it (The modes made safe). In power-down itself, with the burst on the held pins (case 2), the largest device voltage stayed at the pins' own 1.3195 V until the wake-up.
 
 With the head's pull at 0.3/2 um the power-down current read 76.8 uA at fast_hot (modes bench): the Widlar leg leaks microamperes off vbhead at 125 C and the weak pull let the line sag to 1.04 V, where the heads conducted. At 1/0.13 um vbhead stays within 6 mV of vdd and a hand .op of the same netlist read 11.4 uA, which is leakage.
 
@@ -295,8 +295,26 @@ These were met while taking in the review of the modes (slow edges at every mode
 
 The product carries three changes. The hold's driver NMOS is 0.3/2 um instead of 2/0.13 um, so the hold opens slowly and its channel charge leaves through the hold rather than through the release reset onto the outputs. pd enters pdctl and bref through 25 kOhm into 0.2 pF, as blank leaves pdctl, since the pin sits at vdd and its fast edge kicked the first gate's output under vss. bref's refoff has 0.4 pF to vss against the pin switch's kick as the open pin falls from the rail. With them gate_stress_top reads 1.31993 V at fast_hot in case 1, the largest pair then being g32_b's inverter on the pin's own level, and at most 1.0887 V at slow_cold, with echo_top_gain 31.675 to 31.905 dB (echo_top bench, both cases at both corners). The row leaves signoff/pending.
 
-The wake bench reads 1.3230 V at fast_hot on the product and 1.1596 V at slow_cold, and both channels' gain is within 0.5 dB after 5 to 6 us (wake_long). At fast_hot va in each bias generator falls 3 mV under vss at 2.053 us, 53 ns after pd, as vbtail leaves vdd, so the Widlar leg's PMOS sees 1.3230 V; next come g32_b at 1.3202 V and pulls at 1.32007 V, both from the supply ringing 0.2 mV over its level as the pulls' driver charges its 0.4 pF in 1.5 ns, about 240 uA through vdl into the package's 2 nH and the 100 pF of decoupling. gate_stress_wake stands in signoff/pending after three attempts, two of them on working copies:
+The wake bench reads 1.3230 V at fast_hot on the product and 1.1596 V at slow_cold, and both channels' gain is within 0.5 dB after 5 to 6 us (wake_long). At fast_hot va in each bias generator falls 3 mV under vss at 2.053 us, 53 ns after pd, as vbtail leaves vdd, so the Widlar leg's PMOS sees 1.3230 V; next come g32_b at 1.3202 V and pulls at 1.32007 V, both from the supply ringing 0.2 mV over its level as the pulls' driver charges its 0.4 pF in 1.5 ns, about 240 uA through vdl into the package's 2 nH and the 100 pF of decoupling. The slow hold also moves figures while the channel is up. Its gate, held low by the 0.3/2 um NMOS against the 8 um PMOS's leakage, sits 2.7 mV over vss at fast_hot (0.04 mV before) and is no longer an AC ground for the hold's 320 um of overlap on the gate nets. Against the signoff run of 2699bbc, the CI runs of commits ca3afc6 and 95189fd (the same circuit) read pm_cmfb 0.69 deg higher at fast_hot (82.22 deg), thd_1mhz 1.04 dB lower at slow_cold (-63.86 dBc), bw_low 0.004 kHz higher at slow_cold and every gain within 0.001 dB; wake reads 5.5 us at tt instead of 5.0 us, one period window later. We have not traced the THD move to a device. The new devices in pdctl and bref also move every mismatch sample to other random draws, so the mismatch rows were compared by their spread: psrr_1mhz_top_a's worst sample reads 56.36 dB (57.06 dB before) and psrr_1mhz_top_b's 56.76 dB (58.37 dB), thd_mismatch -70.60 to -66.37 dBc (-70.64 to -66.36), pm_cmfb_mismatch 74.16 to 75.52 deg (74.00 to 75.38).
+
+gate_stress_wake stands in signoff/pending after three attempts, two of them on working copies:
 
 - The foot switch of the review's MO3, an NMOS of 10/0.13 um at the foot of the Widlar resistor gated by iref, with rppd at 11.2 um instead of 12 to keep the head leg within -1.2 to +0.6 % of its current (hand op runs of the generator alone), cut the generator's leak in power-down from 4.24 to 0.096 uA at fast_hot and pd_current to 2.68 uA there (modes bench, 0.063 uA at tt). With the switch open the node above it floats 0.215 V up, and at wake-up its fall through the Widlar transistor's gate capacitance pulled va 33 mV under vss (1.353 V); 0.2 pF from iref to va, which rises first, held va at its power-down level. The head line and vdd then rose over 1.32 V (1.3204 V).
 - The pulls' drivers reached their 0.4 pF through rhigh (about 0.1 us for pulls, half that for cut), so the supply stayed under 1.31985 V, and the head's pull was 3 um wide instead of 1, since the Widlar gate's rise kicks vbhead through 220 um of overlap while the pull holds it; with pd through 100 kOhm in bref against a 0.11 mV kick of refon, the wake read 1.31997 V at fast_hot and 1.0958 V at slow_cold, in 5.5 and 6 us. A driver PMOS of 0.3/2 um instead had let pdi's edge kick pulls under vss (1.3239 V).
 - With those changes, power-down entry broke gate_stress_top: in echo_top case 1 at fast_hot the replica's head node followed vtrip, which floats once the replica's head stops, under vss: 1.3465 V with pulls on cmc (to vdd) and cmn (to vss) brought out of the core as pins, 1.3302 V without the pulls, and 1.32455 V also without the foot switch. Only the three changes above, without the slowed pulls and the wider head pull, keep power-down entry within the row, so the product carries only those. Holding vtrip, inside the drawn core, while the bias goes down is the next step.
+Regression time
+---------------
+
+CI took 6,747 s on 8 cores in the run of commit 2699bbc, most of it in titlna's transients on ngspice's default Sparse solver. These notes are what the cuts moved and what they left, read against a ``signoff run signoff/CONFIG.toml --only spec`` of every configuration on commit 2699bbc (Sparse, the old benches) and the CI runs named below (four leaves extracted, bref, pdctl and fbnet_b from their schematics, in all). The CI run of commit 54cb3bf, with all of it, took 25.5 minutes on 8 cores.
+
+KLU. Every deck that runs no .noise asks for KLU (``.options ... klu``); noise and noise_b stay on Sparse, and ac_top switches to Sparse (``option sparse``) before its two noise analyses, since KLU gives wrong .noise results here. In hand runs of one PSRR sample of the whole IP at slow_cold, each operating point took 24 s on Sparse and 4 s on KLU, and the four of that deck were most of its time. KLU solves the same equations with another pivoting, so the Newton iterates and with them the solver's time steps differ within its tolerance (reltol 1e-4), and figures read by interpolation between time points move in their last digits. In the CI run of commit 11257d1 (a fresh clone, beside other runs of ours; KLU, the PSRR sweep cut, the held starts at 150 us), whose netlist matches 2699bbc's device for device, 958 of the 968 figures of values.csv were compared one by one, every corner, sample and case (the ten figures of the model had no value there: the thd deck no longer wrote the pins' tone, which the model reads, and writes it again since a4c36e4). 351 moved by more than their last printed digit, in sixteen rows. The largest move of each: psrr_1mhz 1.45 dB on sample 27 at slow_cold, the operating point below; crosstalk 0.014 uV at slow_cold (0.074 to 0.060 uV, a figure at the simulator's numerical floor, 300 times under its 20 uV row); baseline 0.00095 mV; pm_cmfb_b 0.0027 deg and pm_signal_b 0.0013 deg (stab_b at slow_hot, 20 dB); cm_overshoot 0.0008; thd_1mhz 0.0005 dB; gate_stress 0.21 mV; delay_match_sigma 0.0019 ps; cm_settle 0.00013 us; startup, pm_signal_32, thd32_1mhz and thd_mismatch 0.0002. The other rows, among them every gain, band edge, noise and PSRR row of the whole IP, moved by no more than their last digit.
+
+PSRR samples. The psrr bench reads 1 MHz, so each sample sweeps 0.9 to 1.1 MHz in three points where it swept 10 kHz to 20 MHz; the nominal run keeps the sweep for the datasheet (``sweep=1``, set by the model bench). Its operating point gets a nodeset of the gates and outputs at 0.4 V, as stab_b's: in the CI run of 2699bbc the operating point of sample 27 at slow_cold and at fast_hot converged only by ngspice's transient fallback. That sample's PSRR moved from 75.18 to 73.72 dB, and its CMFB offset from -0.389 to -0.339 mV: the transient fallback ends on a point that has not quite settled, where the nodeset lets Newton's method find the operating point itself; the other 149 samples moved by at most 0.0023 dB, from KLU and from the gain read at 1 MHz itself instead of on the sweep. The later changes add devices to pdctl and bref, which moves every mismatch sample to other random draws, so from then on the samples were compared by their spread, not one by one. The 30 PSRR samples of the whole IP (psrr_1mhz_top_a and _b) run the psrr_top bench, the same circuit as ac_top with only its two 1 MHz analyses, where each sample ran ac_top's 213-point sweep and its two noise analyses, which no sample row reads.
+
+THD. The rows of thd_mismatch (30 samples at fast_hot), thd32_1mhz and the model's two tones read 1 MHz, so their runs leave out the 0.5 MHz tone (``low_tone = 0``); the nominal thd runs keep it for the datasheet. The 1 MHz run is unchanged, and so are its figures. The 21.5 us of settling before the eight periods stay: in hand runs of the 1 MHz tone at tt and fast_hot against a 60 us record, 9.5 us of settling moved thd_dbc by 0.66 and 0.25 dB, and a tone started under a 4 us raised-cosine envelope, then 9.5 us, by 0.16 and 0.035 dB, where 21.5 us stays within 0.06 and 0.003 dB.
+
+Start-up. The two held starts (gates and outputs at 0.7 V and at vdd) run 150 us instead of 300 us, since their row reads a settling time under 100 us and a start that has not settled by the end prints the record's length; the ramp start keeps 300 us for its kick at 150 us and the 100 us after it. The bench's steps are at most 0.1 us instead of 50 ns; the solver's own error control still takes the ramp and the kicks in fine steps. At most 0.2 us was tried first: in a hand run of the ramp start at fast_hot it moved kick_recover_us from 17.4734 to 17.4632 us and took the run from 160 to 92 s, but with the start-up fault planted the run at fast_cold stopped on a timestep too small at the reference's step at 20 us (CI run of commit ca3afc6), so the fault's judgement had an error in place of a figure. At 0.1 us that run goes through in 128 s and reads 31.72 us, and the clean run at fast_cold reads 32.2254 us against 32.2177 us at 0.2 us (hand runs of the CI run's decks). In the next CI run (commit 95189fd) the same fault's ramp start stopped the same way at tt, at 0.1 us, where a run of the same deck beside other runs had gone through: the reference's 0.1 us step at 20 us sits at the edge of what the solver takes with the CMFB tail halved. The chip's reference now rises over 1 us; hand runs of that deck with the fault planted went through at all five corners (the hot ones and tt at the 300 us record, slow_cold 67.23 us, fast_cold 31.72 us), and clean runs moved startup by 0.0002 us at fast_cold and 0.0001 us at tt (32.2256 and 38.9431 us).
+
+Modes. The modes bench steps at most 20 ns instead of 10 ns, 25 points a period of the 2 MHz tone. Its rows read times in steps of half a microsecond and did not move at tt (startup_32 13.3111 us, wake 5.5 us, gain_switch 1 us); the gains it prints moved by up to 0.004 dB (gain_b32_db 31.9632 to 31.959 dB) and startup_pd_a_us from 2.17088 to 2.1719 us (modes bench at tt, ``signoff sim``).
+
+Faults. Each fault rebuilds only the leaf its patch touches (``make gds-core``, ``make gds-fbnet``), not every leaf and the macro. cmfb_tail_halved is still judged by the startup row, the row it was planted for; the same patch is also judged by cm_settle on the shorter cmstep bench (cmfb_tail_halved_cm). signoff shares its -j among the faults, which run together, so ``make test`` gives it 2.5 times the cores, and the start-up fault's five runs go at once; the configurations themselves run at once, so bias, core, fbnet, inbias and lna run beside titlna's rows.

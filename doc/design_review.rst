@@ -276,5 +276,42 @@ The plan for the modes was reviewed by hand before they were built (MD1 to MD5).
      - With the gates tied to the outputs while down, a 1.0 V burst couples through Cin and takes the node under vss.
      - blocks gate_stress
      - The gates are held at vss through the series hold while down, and tied to the outputs only by the release reset.
-     - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stands in signoff/pending at 1.3203 V for the wake-up in case 1 at fast_hot; case 2 reads 1.3196 V there and both cases 1.089 V at slow_cold, with echo_top_gain 31.67 to 31.91 dB.
+     - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stood in signoff/pending at 1.3203 V for the wake-up in case 1 at fast_hot until the fixes of MO2 and MS2 (1.31993 V); case 2 reads 1.3196 V there and both cases 1.089 V at slow_cold, with echo_top_gain 31.67 to 31.91 dB.
 
+
+The modes were then reviewed by measurement on the two-channel IP (MO1 to MO3), and the plan for making them safe by hand and by the run times of a CI run (MS1 to MS4); MS3 and MS4 stand with the drawing of the remaining blocks. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME and nothing else running, on 8 cores; its log prints each configuration's time. "echo_top bench" and "wake bench" mean ``signoff sim signoff/titlna.toml BENCH --corner CORNER``, with the four drawn leaves extracted and bref, pdctl and fbnet_b from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - MS1
+     - The CI run of commit 2699bbc took 6,747 s on 8 cores, against CI's limit of 120 minutes and its aim of 30: titlna's rows held 106 transient runs and 150 PSRR samples on ngspice's Sparse solver, about 45,000 CPU-seconds, and its four faults rebuilt every leaf and took 29 minutes.
+     - breaks the 30-minute CI budget
+     - KLU on every deck, with Sparse kept for .noise (the noise benches, and the noise analyses of ac_top, which switches solver before them); the faults rebuild only the leaf their patch touches; what no figure reads is left out: the 0.5 MHz tone in the runs of thd_mismatch, thd32_1mhz and the model, the 10 kHz to 20 MHz sweep of each PSRR sample, startup's held starts past 150 us, the steps finer than 0.2 us in the startup bench, the sweeps and noise analyses in the 30 PSRR samples of the whole IP, which run the lean psrr_top bench; the psrr bench gets a nodeset; ``make test`` prints each configuration's time. Every row, sample count, corner, case and fault stays (design notes, Regression time).
+     - CI run of commit 54cb3bf: 25.5 minutes on 8 cores, titlna 1,486 s (its rows 1,357 s, its four faults 129 s, the other configurations beside it), against 6,747 s for 2699bbc; every row, sample count, corner, case and fault kept.
+   * - MO1
+     - Both channels waking together from the operating point of a long power-down, fast_hot, B at 32 dB, a PMOS-mirror reference: 1.3253 V, first bref's pin switch as the open pin falls from 1.319 V and kicks refoff to -5.5 mV, then both output cascodes. No bench measured device voltage during that wake.
+     - blocks gate_stress in the modes
+     - refoff gets 0.4 pF to vss; the wake bench runs that case, with gate_stress_wake and wake_long at fast_hot and slow_cold.
+     - wake bench: 1.3230 V at fast_hot, set now by va inside the bias generators as vbtail leaves vdd, and 1.1596 V at slow_cold; wake_long 5 to 6 us. gate_stress_wake stands in signoff/pending (design notes, The modes made safe).
+   * - MO2
+     - gate_stress_top is set by channel A's output cascode 4 ns after pd_a falls: the hold's fast opening kicks its middle node to -96 mV, and the release reset passes the kick to outp_a.
+     - keeps a row unmet
+     - The hold's driver NMOS is 0.3/2 um, so the hold opens slowly.
+     - echo_top bench, both cases at fast_hot and slow_cold: gate_stress_top at most 1.31993 V, met.
+   * - MO3
+     - 8.81 of the 11.50 uA of power-down current at fast_hot is the Widlar NMOS of the two bias generators, its drain on vbhead held at vdd.
+     - costs power-down current
+     - Not in the product yet: a foot switch gated by iref cut the generator's leak to 0.096 uA (pd_current 2.68 uA at fast_hot), but with it and the pulls' slower release, power-down entry took the replica's head node under vss (design notes, The modes made safe).
+     - modes bench: pd_current_corners, printed, stays near 11.5 uA at fast_hot; pd_current holds at tt.
+   * - MS2
+     - echo_top case 1, fast_hot, with the slow hold release of MO2: 1.32007 V at pd_a's rise, pdb undershooting 1.7 mV while the first gate sits on the pd pin at 1.3198 V.
+     - keeps a row unmet
+     - pd enters pdctl and bref through 25 kOhm into 0.2 pF, as blank does.
+     - echo_top bench, case 1 at fast_hot: 1.31993 V, pdb at 1.31993 V from vdd.
