@@ -11,10 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.echo import baseline, echo_difference, gain_db, gain_track, recovery_time  # noqa: E402
-from titlna.measure.netlist import devices_under  # noqa: E402
 from titlna.measure.post import run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
-from titlna.measure.stress import worst_pair  # noqa: E402
+from titlna.measure.stress import run_stress  # noqa: E402
 
 FREQUENCY = 2e6
 STEP = 1e-9
@@ -30,11 +29,8 @@ def record(path, deck, extra=()):
 
 
 def measure(run_dir, args):
+    stress, count = run_stress(run_dir, args.nodes_raw, args.instance)
     deck = run_dir / "run.sp"
-    cells = run_dir / "cells.spice"
-    for path in (deck, cells):
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file")
 
     # echo through the recovering amplifier
     burst = record(run_dir / args.burst_raw, deck, ("i(ipadp)", "i(ipadn)"))  # ngspice names a current vector i(...)
@@ -57,10 +53,6 @@ def measure(run_dir, args):
     pins_peak = float(np.max(np.abs(echo[2])))
     pad = float(max(np.max(np.abs(burst[3])), np.max(np.abs(burst[4]))))
 
-    devices = devices_under([cells.read_text()], deck.read_text(), args.instance)
-    nodes = read_raw(run_dir / args.nodes_raw, require=("time",), newer_than=deck)
-    stress = worst_pair(devices, nodes)
-
     figures = {
         "gain_db": settled,
         "recovery_us": recovery * 1e6,
@@ -69,7 +61,7 @@ def measure(run_dir, args):
         "pin_peak_v": pins_peak,
         "pad_current_ma": pad * 1e3,
         "gate_stress_v": stress.volts,
-        "gate_stress_devices": len(devices),
+        "gate_stress_devices": count,
     }
     return figures, stress, ends, gains, (offset, offset_at)
 

@@ -9,10 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from titlna.measure import MeasurementError  # noqa: E402
 from titlna.measure.echo import settle_after  # noqa: E402
-from titlna.measure.netlist import devices_under  # noqa: E402
 from titlna.measure.post import run_folder  # noqa: E402
 from titlna.measure.raw import read_raw  # noqa: E402
-from titlna.measure.stress import worst_pair  # noqa: E402
+from titlna.measure.stress import run_stress  # noqa: E402
 
 FREQUENCY = 2e6
 TOLERANCE_DB = 0.5
@@ -21,11 +20,8 @@ SETTLED = 4e-6  # the settled gain over the last eight periods of the record
 
 
 def measure(run_dir, args):
+    stress, count = run_stress(run_dir, args.nodes_raw, "xtop")
     deck = run_dir / "run.sp"
-    cells = run_dir / "cells.spice"
-    for path in (deck, cells):
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file")
     vectors = read_raw(run_dir / args.raw, require=("time", "voda", "vida", "vodb", "vidb"), newer_than=deck)
     time = vectors["time"]
     figures = {}
@@ -36,11 +32,8 @@ def measure(run_dir, args):
         figures[f"gain_{side}_db"] = gain
     figures["wake_us"] = max(figures["wake_a_us"], figures["wake_b_us"])
 
-    devices = devices_under([cells.read_text()], deck.read_text(), "xtop")
-    nodes = read_raw(run_dir / args.nodes_raw, require=("time",), newer_than=deck)
-    stress = worst_pair(devices, nodes)
     figures["gate_stress_v"] = stress.volts
-    figures["gate_stress_devices"] = len(devices)
+    figures["gate_stress_devices"] = count
     return figures, stress
 
 

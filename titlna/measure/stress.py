@@ -6,6 +6,8 @@ import itertools
 import numpy as np
 
 from titlna.measure import MeasurementError, RawFileError
+from titlna.measure.netlist import devices_under
+from titlna.measure.raw import read_raw
 
 PAIRS = tuple(itertools.combinations("dgsb", 2))
 
@@ -56,3 +58,15 @@ def worst_pair(devices, vectors, time_name="time"):
             if best is None or volts > best.volts:
                 best = Stress(volts, device.path, first + second, nets, when)
     return best
+
+
+def run_stress(run_dir, nodes_raw, instance):
+    """The largest pair voltage of the devices under instance in a bench's run folder: its deck, its cells
+    and the raw file of every node. Returns the Stress and the number of devices."""
+    deck, cells = run_dir / "run.sp", run_dir / "cells.spice"
+    for path in (deck, cells):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    devices = devices_under([cells.read_text()], deck.read_text(), instance)
+    nodes = read_raw(run_dir / nodes_raw, require=("time",), newer_than=deck)
+    return worst_pair(devices, nodes), len(devices)
