@@ -539,7 +539,7 @@ Operating conditions
 {table(["parameter", "min", "typ", "max", "unit"], [
     ["supply vdd", "1.08", "1.2", "1.32", "V"],
     ["temperature", "-40", "27", "125", "C"],
-    ["reference current iref", "", "10", "", "uA"],
+    ["reference current iref, its pin carrying only the source's drain", "", "10", "", "uA"],
     ["burst at the pins, differential peak", "", "", "1.0", "V"],
     ["load on each output (cap_cmim)", "", "2", "", "pF"],
     ["driver's damping after its last edge, both pins low through its 50 Ohm", "4.5", "4.5", "", "us"],
@@ -547,6 +547,14 @@ Operating conditions
     ["blank falls, at the end of the damping", "", "4.5", "", "us after the last edge"],
     ["blank edges", "", "5", "", "ns"],
 ])}
+The figures are for the transducer that the benches put on each channel's pins, a
+Butterworth-Van Dyke model: C0 470 pF across the pins and an arm of Rm 200 Ohm, Lm 127 uH and
+Cm 49.7 pF (series resonance 2 MHz, Qm 8). The reference of the two-channel benches, the wake
+bench among them, is a PMOS mirror from vdd whose pin carries only its own drain, and the
+largest device voltage as both channels wake (row gate_stress_wake) holds for that pin alone.
+Capacitance on the iref pin raises it: with 0.5 pF on the pin, the wake of both channels
+fails gate_stress_wake by far more, on bref's input device.
+
 The transducer's arm rings down with a time constant of about 0.93 us while the driver damps
 it (hand estimate: 2 Lm over the arm's resistance with the damping), so 4.5 us of damping is
 five ring-down constants. Blank rises once the pins have settled
@@ -583,6 +591,11 @@ over every sample. Typical is the tt value (the median of its samples where it h
 Each row is the specification's or the project's, with its limit.
 
 {characteristics(specs, values, lambda spec: bench_of(spec) not in CHANNEL_B | TWO_CHANNEL)}
+Channel A's PSRR rows (psrr_1mhz, psrr_1mhz_stretch and psrr_1mhz_margin above, psrr_1mhz_top_a
+below) are for its core, bias generator, feedback network and pin bias each extracted alone.
+The drawn lna's own wiring, which these figures leave out, couples vdd more strongly into gn
+than into gp and lowers channel A's PSRR (Error budget, Supply coupling).
+
 Input offset
 ~~~~~~~~~~~~
 
@@ -706,9 +719,12 @@ headroom and is largest at fast_hot, where the output NMOS has the least vds mar
 Supply coupling
 ~~~~~~~~~~~~~~~
 
-A symmetric circuit turns no supply ripple into a differential output, so the PSRR without
-mismatch (the psrr bench inside the model bench, which still has the drawn core's own asymmetry) is
-far above the mismatch samples, which set the figure. Each sample's coupling, the size of
+A symmetric circuit turns no supply ripple into a differential output. The figures here are for
+the four leaves each extracted alone, where the PSRR without mismatch (the psrr bench inside the
+model bench, which still has the drawn core's own asymmetry) is far above the mismatch samples.
+Channel A as drawn is not symmetric in its wiring: the drawn lna couples vdd more strongly into
+gn than into gp, which lowers channel A's PSRR and is not in these figures, so mismatch alone
+does not set channel A's figure. Each sample's coupling, the size of
 its supply-to-differential transfer A_dm 10^(-PSRR/20), is taken from its PSRR, and the
 table gives its mean and sigma
 over the 30 samples and the PSRR of a sample 3 sigma above the mean. The limit is 40 dB.

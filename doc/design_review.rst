@@ -279,7 +279,7 @@ The plan for the modes was reviewed by hand before they were built (MD1 to MD5).
      - echo_top bench, case 2, held by gate_stress_top and echo_top_gain at slow_cold and fast_hot. gate_stress_top stood in signoff/pending at 1.3203 V for the wake-up in case 1 at fast_hot until the fixes of MO2 and MS2 (1.31993 V); case 2 reads 1.3196 V there and both cases 1.089 V at slow_cold, with echo_top_gain 31.67 to 31.91 dB.
 
 
-The modes were then reviewed by measurement on the two-channel IP (MO1 to MO3), and the plan for making them safe by hand and by the run times of a CI run (MS1 to MS4); MS3 and MS4 stand with the drawing of the remaining blocks. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME and nothing else running, on 8 cores; its log prints each configuration's time. "echo_top bench" and "wake bench" mean ``signoff sim signoff/titlna.toml BENCH --corner CORNER``, with the four drawn leaves extracted and bref, pdctl and fbnet_b from their schematics.
+The modes were then reviewed by measurement on the two-channel IP (MO1 to MO4), and the plan for making them safe by hand and by the run times of a CI run (MS1 to MS4); MS3 and MS4 stand with the drawing of the remaining blocks. "CI run" means ``bash .ci/run`` in a fresh clone with an empty HOME and nothing else running, on 8 cores; its log prints each configuration's time. "echo_top bench" and "wake bench" mean ``signoff sim signoff/titlna.toml BENCH --corner CORNER``, with the four drawn leaves extracted and bref, pdctl and fbnet_b from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,8 @@ The modes were then reviewed by measurement on the two-channel IP (MO1 to MO3), 
      - keeps a row unmet
      - pd enters pdctl and bref through 25 kOhm into 0.2 pF, as blank does.
      - echo_top bench, case 1 at fast_hot: 1.31993 V, pdb at 1.31993 V from vdd.
+   * - MO4
+     - Channel A's PSRR figures omit the drawn lna's wiring, which couples vdd more into gn than gp; gate_stress_wake assumes an iref pin without capacitance.
+     - misleads a user
+     - Stated in the datasheet, README and signoff/pending; transducer named.
+     - None run.
